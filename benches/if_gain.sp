@@ -1,0 +1,101 @@
+* if_gain: sampler input to IF4 at 30, 60 and 90 MHz IF
+.include sg13g2_stdcell.spice
+.include cells/bandgap.spice
+.include cells/clkbuf.spice
+.include cells/sampler.spice
+.include cells/if_stage.spice
+.include cells/ifcore.spice
+.include cells/envdet.spice
+.include benches/match.spice
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vstim vdd_stim 0 {vdd}
+
+* CLOCK AND ENABLE
+Vclk clk_stim 0 pulse(0 {vdd} 0 100p 100p {0.5/195e6-100p} {1/195e6})
+* No logic is in this bench, so it starts from the operating point with en high and the bias settled.
+Ven en_stim 0 {vdd}
+xclkbuf clk_s clk_stim vdd_stim 0 sg13g2_buf_4
+xenbuf en en_stim vdd_stim 0 sg13g2_buf_4
+
+* RF TONES
+* 945, 915 and 885 MHz at -60 dBm each fall on 30, 60 and 90 MHz IF at 195 MHz.
+Vtone1 tone1 0 sin(0 0.632m 945e6 1u)
+Vtone2 tone2 tone1 sin(0 0.632m 915e6 1u)
+Vtone3 tone3 tone2 sin(0 0.632m 885e6 1u)
+Rsource tone3 in 50
+xmatch in rf_p rf_n rfmatch
+
+* RECEIVE CHAIN
+xbg vdd 0 en vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb ithr bandgap
+xclk vdd 0 en clk_s trk trk_b clk_g clkbuf
+xcore vdd 0 rf_p rf_n trk trk_b vcm ib_if1 ib_if2 if2_p if2_n ifcore
+xif3 vdd 0 if2_p if2_n if3_p if3_n ib_if3 if_stage
+xif4 vdd 0 if3_p if3_n if_p if_n ib_if4 if_stage
+xenv vdd 0 if_p if_n ib_env sig ref envdet
+
+* LOADS
+Cclk_g clk_g 0 40f
+Cif_p if_p 0 50f
+Cif_n if_n 0 50f
+Rvref vref 0 10meg
+Cvref vref 0 1p
+Cready ready 0 5f
+xdbb ib_bb ib_bb 0 0 sg13_lv_nmos w=2u l=1u
+xdthr ithr ithr 0 0 sg13_lv_nmos w=2u l=1u
+Csig sig 0 100f
+Cref ref 0 100f
+
+* LOAD RESISTOR REPLICA
+* A copy of the IF load at 0.4 V gives its value at the corner, so the tail current can be read from the load drop.
+Vreplica replica 0 0.4
+xreplica replica 0 0 rppd w=1u l=38u
+
+.tran 66p 1.3u 0 66p
+.options klu
+.save v(vdd) v(vref) v(rf_p) v(rf_n) v(if_p) v(if_n) v(xcore.if1_p) v(xcore.if1_n) i(Vreplica)
+
+.control
+run
+
+* BIAS
+let input_cm = (v(rf_p) + v(rf_n)) / 2
+let load_drop = 2 * v(vdd) - v(xcore.if1_p) - v(xcore.if1_n)
+meas tran vin_cm avg input_cm from=0.9u to=1u
+meas tran drop avg load_drop from=0.9u to=1u
+meas tran ireplica avg i(Vreplica) from=0.9u to=1u
+meas tran vref_v avg v(vref) from=0.9u to=1u
+
+* SPECTRA
+set nfreqs=64
+set fourgridsize=4096
+let vin = v(rf_p) - v(rf_n)
+let vout = v(if_p) - v(if_n)
+fourier 15e6 vin vout
+let in_mag = fourier11[1]
+let out_mag = fourier12[1]
+
+* FIGURES
+if length(in_mag) = 64 and length(out_mag) = 64 and in_mag[61] > 0 and out_mag[13] > 0
+  let gain_30 = db(out_mag[2] / in_mag[63])
+  let gain_60 = db(out_mag[4] / in_mag[61])
+  let gain_90 = db(out_mag[6] / in_mag[59])
+  let gain_least = min(gain_30, min(gain_60, gain_90))
+  let if_least = min(out_mag[2], min(out_mag[4], out_mag[6]))
+  let fs_below = db(if_least / out_mag[13])
+  let vin_mv = in_mag[61] * 1e3
+  echo "gain_min_db = $&gain_least"
+  echo "gain_30_db = $&gain_30"
+  echo "gain_60_db = $&gain_60"
+  echo "gain_90_db = $&gain_90"
+  echo "fs_below_if_db = $&fs_below"
+  echo "vin_915_mv = $&vin_mv"
+end
+if vin_cm > 0 and ireplica < 0
+  let tail = -drop * ireplica / 0.4 * 1e6
+  echo "vin_cm_v = $&vin_cm"
+  echo "tail_ua = $&tail"
+end
+.endc
+.end

@@ -1,0 +1,29 @@
+* petwake pd_current: en low, clock toggling at 198 MHz
+
+.param fclk=198e6 frf=915e6 rf_peak=0
+
+.include benches/macro.spice
+.include benches/match.spice
+.include benches/stimulus.spice
+.include sg13g2_stdcell.spice
+
+* Stimulus buffers have their own source, so Vdd carries the macro's current alone.
+Vdd vdd 0 {vdd}
+Vstim vdd_stim 0 {vdd}
+
+Ven en_src 0 0
+Venv rf_env 0 0
+
+.tran 1n 0.4u 0 0.2n
+.save i(Vdd) i(Vstim) v(data) v(vref)
+
+* READOUT
+.meas tran idd_avg avg i(Vdd) from=0.2u to=0.4u
+.meas tran idd_na param='-idd_avg * 1e9'
+.meas tran istim_avg avg i(Vstim) from=0.2u to=0.4u
+.meas tran stimulus_ua param='-istim_avg * 1e6'
+.meas tran data_max_v max v(data) from=0.2u to=0.4u
+.meas tran vref_max_v max v(vref) from=0.2u to=0.4u
+* KLU solves the whole macro about 1.7 times faster than the default solver; no .noise runs here.
+.options acct klu
+.end

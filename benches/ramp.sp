@@ -1,0 +1,27 @@
+* petwake ramp: vdd ramps in 2 us with en high; data must stay low
+
+.param fclk=195e6 frf=915e6 rf_peak=0 t_end=4u vhalf={vdd / 2}
+
+.include benches/macro.spice
+.include benches/match.spice
+.include benches/stimulus.spice
+.include sg13g2_stdcell.spice
+
+* Both supplies ramp together, so en follows the rising supply as a chip's enable would.
+Vdd vdd 0 pwl(0 0 2u {vdd})
+Vstim vdd_stim 0 pwl(0 0 2u {vdd})
+Ven en_src 0 pwl(0 0 2u {vdd})
+Venv rf_env 0 0
+
+.tran 1n {t_end} 0 0.2n
+.save v(data) v(vref) v(xdut.ready) v(xdut.vdd_logic)
+
+* READOUT
+.meas tran data_max_v max v(data) from=0 to={t_end}
+.meas tran t_ready when v(xdut.ready)=vhalf rise=1
+.meas tran ready_us param='t_ready * 1e6'
+.meas tran vref_v find v(vref) at={t_end}
+
+* KLU solves the whole macro about 1.7 times faster than the default solver; no .noise runs here.
+.options acct klu
+.end

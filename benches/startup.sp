@@ -1,0 +1,84 @@
+* bandgap startup: vdd ramps in 2 us with en high, from zero state
+.include cells/bandgap.spice
+.include sg13g2_stdcell.spice
+
+* SUPPLIES
+* Both supplies ramp together, so en follows the rising supply as a chip's enable would.
+Vdd vdd 0 pwl(0 0 2u {vdd})
+Vstim vdd_stim 0 pwl(0 0 2u {vdd})
+
+* ENABLE
+Ven en_stim 0 pwl(0 0 2u {vdd})
+xenbuf en en_stim vdd_stim 0 sg13g2_buf_1
+
+* DEVICE UNDER TEST
+xbg vdd 0 en vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb ithr bandgap
+
+* CONSUMER DIODES
+xd1 ib_if1 ib_if1 0 0 sg13_lv_nmos w=2u l=1u
+xd2 ib_if2 ib_if2 0 0 sg13_lv_nmos w=2u l=1u
+xd3 ib_if3 ib_if3 0 0 sg13_lv_nmos w=2u l=1u
+xd4 ib_if4 ib_if4 0 0 sg13_lv_nmos w=2u l=1u
+xd5 ib_env ib_env 0 0 sg13_lv_nmos w=2u l=1u
+xd6 ib_bb ib_bb 0 0 sg13_lv_nmos w=2u l=1u
+xd7 ithr ithr 0 0 sg13_lv_nmos w=2u l=1u
+
+* PIN AND TAP LOADS
+Rvref vref 0 10meg
+Cvref vref 0 1p
+Rcmp vcm rf_p 100k
+Rcmn vcm rf_n 100k
+Crfp rf_p 0 0.5p
+Crfn rf_n 0 0.5p
+Cready ready 0 5f
+
+.tran 2n 6u
+.save v(vref) v(ready) i(Vdd)
+
+.control
+run
+let tedge = 0
+let vfinal = v(vref)[length(v(vref)) - 1]
+let err = abs(v(vref) - vfinal)
+let bad = err gt 0.01 * abs(vfinal)
+let tsettle = -1
+let n = length(time)
+let i = n - 1
+while i ge 0
+  if bad[i] gt 0
+    let tsettle = time[i]
+    break
+  end
+  let i = i - 1
+end
+if vfinal lt 0.3
+  echo "error: vref did not reach its band, final value $&vfinal V"
+else
+  if tsettle le tedge
+    echo "error: no vref excursion found after the ramp start"
+  else
+    let settle_us = (tsettle - tedge) * 1e6
+    echo "settle_us = $&settle_us"
+  end
+  echo "vref_v = $&vfinal"
+end
+
+let tready = -1
+meas tran tready when v(ready)=0.6 rise=1
+if tready gt 0
+  let ready_us = (tready - tedge) * 1e6
+  echo "ready_us = $&ready_us"
+else
+  echo "error: ready never rose"
+end
+
+let iavg = 1
+meas tran iavg avg i(Vdd) from=5u to=6u
+if iavg lt 0
+  let idd_ua = -iavg * 1e6
+  echo "idd_ua = $&idd_ua"
+else
+  echo "error: supply current not measured"
+end
+.endc
+.end

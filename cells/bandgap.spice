@@ -1,0 +1,115 @@
+.subckt bandgap vdd vss en vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb ithr
+* The loop closes at gate_core. benches/bg_loop.sp wires the same two halves to open it there.
+Xcore vdd vss en en_b vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb ithr gate_core core_a core_b bias_tail bandgap_core
+Xamp vdd vss en en_b core_a core_b bias_tail gate_core bandgap_amplifier
+Xw1 gate_core vss cparasitic c=20f
+.ends bandgap
+
+.subckt bandgap_core vdd vss en en_b vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb ithr gate_core core_a core_b bias_tail
+
+* Junction areas and perimeters are left at 0, so the kit model computes them from w and ng.
+
+* ENABLE INVERTER
+XMenp en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMenn en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* CORE MIRROR
+XMpa core_a gate_core vdd vdd sg13_lv_pmos w=6u l=4u ng=1 $ unit, 2.4 uA
+XMpb core_b gate_core vdd vdd sg13_lv_pmos w=6u l=4u ng=1
+
+* BIPOLAR PAIR
+* Self-heating is switched off on every HBT. At a microampere it is below 0.01 K, and its thermal node stalls DC sweeps that start cold.
+* The kit draws one 10 % area spread per HBT instance whatever its Nx or emitter size.
+* The ratio of 10 therefore comes from Nx, and the matching from four instances a side.
+XQ1a core_a core_a vss vss npn13G2 Nx=1 selft=0 $ 4 units
+XQ1b core_a core_a vss vss npn13G2 Nx=1 selft=0
+XQ1c core_a core_a vss vss npn13G2 Nx=1 selft=0
+XQ1d core_a core_a vss vss npn13G2 Nx=1 selft=0
+XQ2a core_c core_c vss vss npn13G2 Nx=10 selft=0 $ 40 units
+XQ2b core_c core_c vss vss npn13G2 Nx=10 selft=0
+XQ2c core_c core_c vss vss npn13G2 Nx=10 selft=0
+XQ2d core_c core_c vss vss npn13G2 Nx=10 selft=0
+
+* CORE RESISTORS
+* Every resistor is rppd, so the PTAT currents follow the rppd loads of the IF stages.
+XR1 core_b core_c vss rppd w=0.5u l=115.2u $ 60 kohm
+XR2a core_a vss vss rppd w=0.5u l=822u $ 430 kohm, set for zero slope at 27 C
+XR2b core_b vss vss rppd w=0.5u l=822u
+
+* TAIL BIAS
+XMbp bias_tail gate_core vdd vdd sg13_lv_pmos w=1.1u l=4u ng=1 $ 0.47 uA
+XMbn bias_tail bias_tail vss vss sg13_lv_nmos w=2u l=8u ng=1
+
+* VREF BRANCH
+XMr vref gate_core vdd vdd sg13_lv_pmos w=18u l=4u ng=3 $ 3 units, 7.6 uA
+XR3a vref vcm vss rppd w=0.5u l=78u $ 40 kohm each half
+XR3b vcm vss vss rppd w=0.5u l=78u
+XMth ithr gate_core vdd vdd sg13_lv_pmos w=2.25u l=4u ng=1 $ 1 uA, flat
+
+* PTAT OUTPUTS
+XQ3a gate_ptat core_a vss vss npn13G2 Nx=2 selft=0 $ copies the Q1 current, 1 uA
+XQ3b gate_ptat core_a vss vss npn13G2 Nx=2 selft=0
+XMpd gate_ptat gate_ptat vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 $ small, so ready does not wait on gate_ptat
+XMo1 ib_if1 gate_ptat vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ 2 uA each
+XMo2 ib_if2 gate_ptat vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+XMo3 ib_if3 gate_ptat vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+XMo4 ib_if4 gate_ptat vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+XMo5 ib_env gate_ptat vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+XMo6 ib_bb gate_ptat vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+
+* READY DETECTOR
+* ready rises when 0.3 of the core current passes the keeper current, about 0.8 of the settled core current.
+* The keeper is a strong-inversion NMOS, whose current tracks the core current within 5 % over the three corners.
+XMrs ready_sense gate_core vdd vdd sg13_lv_pmos w=1.8u l=4u ng=1 $ 0.3 of the core current
+XMrh hysteresis gate_core vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 $ hysteresis, 0.05
+XMhy ready_sense ready_b hysteresis vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+* The keeper gate is en, not vdd, so that its thin oxide carries no tunnelling current in power-down.
+XMkeep ready_sense en vss vss sg13_lv_nmos w=0.15u l=40u ng=1 $ 0.5 to 0.7 uA
+* The capacitor holds ready_sense near vss while vdd ramps, before the keeper conducts. Without it the drain and gate capacitance to vdd lifts the node to 0.4 vdd and ready follows the supply.
+XCrs ready_sense vss cap_cmim w=4.5u l=4.5u
+XMi1p ready_b ready_sense vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ high threshold
+XMi1n ready_b ready_sense vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMi2p ready ready_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMi2n ready ready_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* START-UP
+* The short switch on the gate_core side keeps the edge of ready_b from coupling through the long device into gate_core.
+* The long device has its source on en_b, so in power-down all its terminals sit at vdd and its oxide carries no tunnelling current.
+XMss gate_core ready_b startup_mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMsl startup_mid vdd en_b vss sg13_lv_nmos w=0.15u l=60u ng=1 $ weak pull-down, about 0.4 uA
+
+* POWER-DOWN SWITCHES
+* gate_ptat and bias_tail are diode nodes and need no switch.
+XMxc gate_core en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMxr ready_sense en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* WIRE LOADS
+Xw2 gate_ptat vss cparasitic c=20f
+Xw3 core_a vss cparasitic c=5f
+Xw4 core_b vss cparasitic c=5f
+Xw5 core_c vss cparasitic c=3f
+Xw6 vref vss cparasitic c=10f
+Xw7 vcm vss cparasitic c=5f
+Xw9 ready_sense vss cparasitic c=3f
+
+.ends bandgap_core
+
+.subckt bandgap_amplifier vdd vss en en_b inp inn bias_tail out
+
+* INPUT PAIR AND MIRROR
+XMin1 out inp amp_tail vss sg13_lv_nmos w=1u l=8u ng=1 $ small gate, so that core_a follows the core current on start-up
+XMin2 amp_mirror inn amp_tail vss sg13_lv_nmos w=1u l=8u ng=1
+XMld1 out amp_mirror vdd vdd sg13_lv_pmos w=2u l=6u ng=1
+XMld2 amp_mirror amp_mirror vdd vdd sg13_lv_pmos w=2u l=6u ng=1
+
+* TAIL
+XMtl amp_tail bias_tail vss vss sg13_lv_nmos w=4u l=8u ng=1 $ 0.9 uA tail
+
+* POWER-DOWN SWITCH
+XMxt amp_tail en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* WIRE LOADS
+Xw1 amp_mirror vss cparasitic c=3f
+Xw2 amp_tail vss cparasitic c=2f
+
+.ends bandgap_amplifier

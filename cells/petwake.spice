@@ -1,0 +1,53 @@
+.include cells/ifcore.spice
+.include build/petwake_ctrl.spice
+
+.subckt petwake vdd vss rf_p rf_n clk_s en data if_p if_n vref
+
+* BIAS
+Xbias vdd vss en vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb ithr bandgap
+
+* CLOCK
+Xclock vdd vss en clk_s trk trk_b clk_g clkbuf
+
+* RECEIVE PATH
+Xcore vdd vss rf_p rf_n trk trk_b vcm ib_if1 ib_if2 if2_p if2_n ifcore
+Xif3 vdd vss if2_p if2_n if3_p if3_n ib_if3 if_stage
+Xif4 vdd vss if3_p if3_n if_p if_n ib_if4 if_stage
+Xdetector vdd vss if_p if_n ib_env det_sig det_ref envdet
+Xbaseband vdd vss det_sig det_ref ib_bb ithr bb_p bb_n bbamp
+Xdecide vdd vss bb_p bb_n clk_cmp cmp comparator
+
+* LOGIC RAIL
+* The header is thick oxide so the logic leaks nothing in power-down, and the clamp keeps its rail from floating.
+Xen_b en_b en vdd vss sg13g2_inv_1
+Xheader vdd_logic en_b vdd vdd sg13_hv_pmos w=8u l=0.45u ng=4
+Xclamp vdd_logic en_b vss vss sg13_lv_nmos w=1u l=0.13u
+Xdecap vdd_logic vss cap_cmim w=30u l=30u
+Xcontrol clk_g en ready cmp clk_cmp_logic data_logic vdd_logic vss petwake_ctrl
+
+* ALWAYS-ON OUTPUTS
+Xgate_clk clk_cmp clk_cmp_logic en vdd vss sg13g2_and2_1
+Xgate_data data data_logic en vdd vss sg13g2_and2_1
+
+* WIRE LOADS
+Xw_trk trk vss cparasitic c=15f
+Xw_trk_b trk_b vss cparasitic c=15f
+Xw_clk_g clk_g vss cparasitic c=20f
+Xw_if2_p if2_p vss cparasitic c=8f
+Xw_if2_n if2_n vss cparasitic c=8f
+Xw_if3_p if3_p vss cparasitic c=8f
+Xw_if3_n if3_n vss cparasitic c=8f
+Xw_if_p if_p vss cparasitic c=10f
+Xw_if_n if_n vss cparasitic c=10f
+Xw_det_sig det_sig vss cparasitic c=5f
+Xw_det_ref det_ref vss cparasitic c=5f
+Xw_bb_p bb_p vss cparasitic c=5f
+Xw_bb_n bb_n vss cparasitic c=5f
+Xw_clk_cmp clk_cmp vss cparasitic c=15f
+Xw_cmp cmp vss cparasitic c=5f
+Xw_vcm vcm vss cparasitic c=10f
+Xw_ready ready vss cparasitic c=10f
+Xw_ithr ithr vss cparasitic c=10f
+Xw_vref vref vss cparasitic c=10f
+
+.ends petwake

@@ -1,0 +1,31 @@
+.subckt sampler vdd vss rf_p rf_n trk trk_b vcm hold_p hold_n
+* Junction areas and perimeters are left at 0 so that the kit model computes them from w and ng.
+
+* INPUT BIAS
+XRBp rf_p vcm vss rhigh w=0.5u l=34u ; 100 kohm
+XRBn rf_n vcm vss rhigh w=0.5u l=34u ; 100 kohm
+XCvcm vcm vss cap_cmim w=26u l=26u ; RF common mode bypass
+
+* PIN CAPACITANCE
+* Each pin carries a fixed 1 pF, so closing the track switch onto Cs barely moves the pin and the charge injected at the clock edges stays common mode at the pins.
+XCPp rf_p vss cap_cmim w=25.8u l=25.8u
+XCPn rf_n vss cap_cmim w=25.8u l=25.8u
+
+* POSITIVE SIDE
+XMNp rf_p trk hold_p vss sg13_lv_nmos w=8u l=0.13u ng=4 ; tracking at ss_cold
+XMPp rf_p trk_b hold_p vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XDNp hold_p trk_b hold_p vss sg13_lv_nmos w=4u l=0.13u ng=2 ; half-size dummy
+XDPp hold_p trk hold_p vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XCSp hold_p vss cap_cmim w=18.3u l=18.3u ; 0.5 pF
+Xw1 rf_p vss cparasitic c=8f
+Xw2 hold_p vss cparasitic c=4f
+
+* NEGATIVE SIDE
+XMNn rf_n trk hold_n vss sg13_lv_nmos w=8u l=0.13u ng=4
+XMPn rf_n trk_b hold_n vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XDNn hold_n trk_b hold_n vss sg13_lv_nmos w=4u l=0.13u ng=2
+XDPn hold_n trk hold_n vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XCSn hold_n vss cap_cmim w=18.3u l=18.3u
+Xw3 rf_n vss cparasitic c=8f
+Xw4 hold_n vss cparasitic c=4f
+.ends sampler

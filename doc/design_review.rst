@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work by reviewers who had no part in it, working concrete failing cases by hand. A second reading of the plan and the specification added the cases R1 to R5. The table keeps each finding with its severity, the fix as built, and the run that covers it. A run named here is a bench of ``signoff/petwake.toml`` unless stated otherwise. Where the covering part is not built yet, the table says so, and the part is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix as built
+     - Covered by
+   * - 1
+     - serious
+     - IF4 DC-coupled into the detector: 3 sigma offset of IF4's pair times its gain reads above the threshold with no input, so data sticks high.
+     - ``envdet`` is AC-coupled from IF4 (cap_cmim and rhigh into one shared gate bias that also drives the replica pair).
+     - ``detect`` and ``response`` at every corner. The project row "detect with no RF over a mismatch run" is not built yet (pending ``detect_mismatch``).
+   * - 2
+     - serious
+     - The lattice balun gives the pins a DC path to ground, so the 100 kohm pin bias resistors pull the sampler's common mode to about 0 V.
+     - The bench match has series DC blocks of at most 2 pF each, and every RF bench drives the pins through it.
+     - ``if_gain``, ``detect``, ``wake`` and ``response`` print ``vin_cm_v``, the sampler's input common mode through the match, just before RF starts.
+   * - 3
+     - serious
+     - An ``if_gain`` bench with ideal bias loses the PTAT and rppd tracking and reads about 31.5 dB at ff_hot.
+     - ``if_gain`` biases the chain from the real ``bandgap``, loaded by every consumer.
+     - ``if_gain`` at every corner prints IF1's tail current from the bandgap.
+   * - 4
+     - serious
+     - The model counted the first bit once per (f_RF, fs) pair, so a first bit that is always wrong passes.
+     - The model bench takes the worse of the steady and first-bit rates over at least 3,000 wake-ups each.
+     - Not built yet: the model bench (pending ``model``).
+   * - 5
+     - serious
+     - A fixed tap threshold against a bbamp common mode that follows vdd and the PTAT current spreads the threshold five times across corners.
+     - ``ithr`` (a mirror of the vref branch, so vref / R_T) flows into one rppd load of bbamp's second stage, so the threshold is vref R_L / R_T on the signal's own common mode.
+     - ``detect`` and ``response`` at every corner. The crossings (ss at 1.32 V, ff hot at 1.08 V) have not been run yet.
+   * - 6
+     - serious
+     - With en held high through a supply ramp the reset synchroniser may power up released, so data can rise while vref is still 0.
+     - The logic's asynchronous reset is NOT(en AND ready), and ``ready`` is a current-good flag of the bandgap that stays low until the core current passes about 80%.
+     - ``startup`` prints ``data_max_v`` through the ramp. The Icarus reset test is not built yet (pending ``logic``).
+   * - 7
+     - serious
+     - Leakage of the logic at ff, 1.32 V, 85 C alone reaches the 200 nA power-down limit.
+     - The logic sits on a rail switched by an sg13_hv_pmos header and clamped to vss while en is low; data and clk_cmp leave through always-on AND gates held low by en.
+     - ``pd_current`` at ff_hot, with the clock toggling at 198 MHz.
+   * - 8
+     - serious
+     - A 50% track window and 250 MHz stage poles leave under 1 dB of margin on the 34 dB gain row at 90 MHz, ss_cold, extracted.
+     - 25% track pulse, four stages of about 12.5 dB with poles above 300 MHz on their real loads, 40 dB schematic target.
+     - ``if_gain`` at every corner (schematic). The extracted core is not drawn yet (pending ``ifcore_layout``).
+   * - 9
+     - serious
+     - With the old gain the -60 dBm detector level at ff_hot left only 4.4 mV for noise and offset.
+     - The gain of finding 8, envdet devices of at least 16 um2 and bbamp input devices of at least 32 um2.
+     - ``detect`` at every corner. The model's threshold and offset from transistor runs come with the model bench.
+   * - 10
+     - serious
+     - Whole-macro transients cost far more CPU than the plan allowed for the longest bench.
+     - wake reads bits 1 then 0, RF runs only while a bit needs it, KLU is used in the whole-macro decks, and the cost of 0.5 us at ss_cold was measured before the benches were settled (doc/design_notes.rst).
+     - CI prints the ngspice CPU time of every bench run.
+   * - 11
+     - minor
+     - The comparator was registered on the clk_cmp edge that starts its decision.
+     - data is registered when clk_cmp falls, half a period after the decision.
+     - ``response``. The logic bench is not built yet (pending ``logic``).
+   * - 12
+     - minor
+     - Clock feedthrough at fs just under the -60 dBm IF level detects above the threshold.
+     - Symmetric sampler with half-size dummy switches; feedthrough counted in the no-signal level.
+     - ``if_gain`` prints ``fs_below_if_db``; ``detect`` reads data low one bit after the burst.
+   * - 13
+     - minor
+     - A 48-cycle hold-off is shorter than the stated 4 us.
+     - Hold-off of 13 clk_cmp cycles from reset release (1.05 to 1.08 us), data low until then.
+     - ``wake``. The logic bench is not built yet (pending ``logic``).
+   * - 14
+     - minor
+     - A bench clock buffer on the measured vdd draws 10 to 20 times the power-down limit.
+     - Clock and enable buffers are kit cells on their own source ``vdd_stim``.
+     - ``pd_current`` and ``power`` print the stimulus supply separately (``stimulus_ua``, ``stimulus_uw``).
+   * - 15
+     - minor
+     - Ten 2 uA consumers left nothing of a 20 uA bandgap, and a 2 uA vref branch is slow into 1 pF.
+     - Bandgap budget 32 uA with a vref branch of at least 6 uA.
+     - ``enable`` at ss_cold.
