@@ -14,16 +14,17 @@ Vstim vdd_stim 0 {vdd}
 Ven en_src 0 0
 Venv rf_env 0 0
 
-.tran 1n 0.4u 0 0.2n
+.tran 1n {0.2u + 40 / fclk} 0 10p
 .save i(Vdd) i(Vstim) v(data) v(vref)
 
 * READOUT
-.meas tran idd_avg avg i(Vdd) from=0.2u to=0.4u
+* The clock's charging currents reach microamperes, so the window is a whole number of periods at a fine step.
+.meas tran idd_avg avg i(Vdd) from=0.2u to={0.2u + 40 / fclk}
 .meas tran idd_na param='-idd_avg * 1e9'
-.meas tran istim_avg avg i(Vstim) from=0.2u to=0.4u
+.meas tran istim_avg avg i(Vstim) from=0.2u to={0.2u + 40 / fclk}
 .meas tran stimulus_ua param='-istim_avg * 1e6'
-.meas tran data_max_v max v(data) from=0.2u to=0.4u
-.meas tran vref_max_v max v(vref) from=0.2u to=0.4u
+.meas tran data_max_v max v(data) from=0.2u to={0.2u + 40 / fclk}
+.meas tran vref_max_v max v(vref) from=0.2u to={0.2u + 40 / fclk}
 * KLU solves the whole macro about 1.7 times faster than the default solver; no .noise runs here.
 .options acct klu
 .end

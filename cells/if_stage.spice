@@ -10,9 +10,25 @@ Xw1 tail vss cparasitic c=4f
 XM1 outn gp tail vss sg13_lv_nmos w=12u l=0.25u ng=6
 XM2 outp gn tail vss sg13_lv_nmos w=12u l=0.25u ng=6
 
+* POWER-DOWN HEADER
+* Wide thin-oxide NMOS leak about a microamp here at ff_hot with ib off, so a thick-oxide header opens the loads from vdd until ib appears.
+XMS1 sense ib sense1 vss sg13_lv_nmos w=1u l=1u ng=1 ; stacked sense, about 0.3 uA
+XMS2 sense1 ib sense2 vss sg13_lv_nmos w=1u l=1u ng=1
+XMS3 sense2 ib vss vss sg13_lv_nmos w=1u l=1u ng=1
+XMU sense vss vdd vdd sg13_hv_pmos w=0.15u l=10u ng=1 ; weak pull-up, thick oxide for no gate leakage
+XMI1 active sense vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+XMI2 active sense vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMI3 idle active vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+XMI4 idle active vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ; turns the header on fast
+XMH top idle vdd vdd sg13_hv_pmos w=120u l=0.4u ng=24 ; about 15 mV at 90 uA, ss_cold
+XMD top idle vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ; holds the loads at vss when idle
+Xw6 sense vss cparasitic c=2f
+Xw7 idle vss cparasitic c=8f
+Xw8 top vss cparasitic c=8f
+
 * LOADS
-XRL1 vdd outn vss rppd w=1u l=38u
-XRL2 vdd outp vss rppd w=1u l=38u
+XRL1 top outn vss rppd w=1u l=38u
+XRL2 top outp vss rppd w=1u l=38u
 Xw2 outp vss cparasitic c=6f
 Xw3 outn vss cparasitic c=6f
 

@@ -32,3 +32,45 @@ Two facts set the cost, and neither is the RF:
 At about 660 s of CPU per simulated microsecond, the 12.6 us of the wake bench cost about 2.3 hours of CPU, far above the 15 minutes that the plan allowed, and a single such run cannot finish within CI's hard limit of 120 minutes. The benches that need the whole macro for more than a few microseconds (wake, detect, response, ramp) are therefore run outside CI by ``make long``, which records their figures in ``sims/long.csv``. Their rows stand in ``signoff/pending`` with the recorded figure. CI runs the whole-macro power and power-down benches, the receive path without the logic (if_gain) and the reference benches.
 
 The benches that contain no logic (if_gain and the bandgap benches) start from the operating point with en high. The five microseconds before RF in the whole-macro benches exist because an operating point with en high leaves the logic's flip-flops undefined, which does not apply without logic. The if_gain bench gave the same gains from the operating point as from a 5 us start (37.04 dB at 90 MHz, tt) at 139 s of CPU instead of 1,056 s.
+
+Bandgap
+-------
+
+- Overshoot to about 50 times the settled current, vref near 1.1 V. ready was first sensed on the PTAT gate line, about 0.8 pF charged by 1 uA, so the start-up kept pulling for 0.3 us. ready is now sensed from its own HBT and mirror branch.
+- Drift up to 141 ppm/C over mismatch seeds. The kit's mismatch model gives every HBT instance one area factor of 10% sigma, whatever its Nx or emitter size, and a single Q1 unit dominated. The core now uses four instances a side with the ratio set by Nx (Q1 four of Nx=1, Q2 four of Nx=10); the worst drift over seeds 1 to 5 is 65 ppm/C. R2 is one long rppd a side, since rppd mismatch scales with area.
+- Dead state on a supply ramp. gate_core followed vdd up, the ready sense floated low, ready read high and the start-up stayed off. ready is now a buffered current comparison: a mirror of 0.3 of the core current pulls the sense node up against a strong-inversion keeper that tracks the core current, so ready trips near 80% of the settled current on enable and on a ramp.
+- ready glitched to 0.42 V at vdd = 0.42 V during the ramp, through drain and gate capacitance to vdd. A 30 fF cap_cmim on the sense node and a high-threshold first inverter hold it under 33 mV.
+- Relaxation oscillation during the ss_cold ramp. Ringing after the start-up released dropped the current under the ready threshold and re-engaged the start-up. Switching off half of the sense pull-up once ready is high (hysteresis) stopped it.
+- DC sweeps failed at -40 C with "timestep too small" in an HBT. Self-heating is off on every HBT (under 0.01 K at a microampere) and the drift sweep runs from 85 C down to -40 C.
+- 87 nA in power-down at ff_hot. 64 nA was gate tunnelling in a 12 um2 start-up device with its gate at vdd over a grounded channel. Its gate now sits on vdd with its source on en_b, so it sees no bias in power-down; the bandgap draws 13 nA there.
+- The first core had 155 device instances (82 HBT). It now has 49, which halved the cost of a transient with a 0.1 ns step.
+
+Clock buffer, sampler and IF stages
+-----------------------------------
+
+- Low stage gain (7.6 dB). The 0.13 um pair's output resistance (about 14 kohm) shunted the 4.4 kohm load. The pair is now 12/0.25 um in 6 fingers with a 9.9 kohm rppd load and 0.7 pF coupling capacitors; each stage pole stays above 300 MHz (305 MHz at ss_cold).
+- Wider pairs lowered the gain, because their Miller capacitance divided the signal against the coupling capacitor.
+- The sampler lost 5.5 dB through the match. Closing the switch put 0.5 pF onto a pin of about 0.14 pF, and the tank could not recover within the 1.28 ns track window, so every sample kept part of the previous one. Each pin now carries 1 pF of cap_cmim and the match was redesigned for 1.14 pF a side. The transfer at 90 MHz IF only rose from 0.34 to 0.39, and this is the largest open loss (see the if_gain figures).
+- fs feedthrough only 7 to 10 dB below the IF. The single-ended lattice balun loads the two pins unequally for common mode, so charge injection became differential. The pin capacitors make the common-mode load symmetric, and the fs component at IF4 now lies 23 to 45 dB below the -60 dBm IF level.
+- trk / trk_b skew of 14 to 21 ps from unequal branch delays, now under 4 ps at every corner after resizing the pass gate and the trk_b driver.
+- The pin bias time constant is about 0.4 us, not the 0.2 us that a 2 pF DC block alone gives, because the pin capacitors, Cs and IF1's coupling capacitors all charge through the 100 kohm resistors. The pins have settled long before RF arrives at 5 us (vin_cm_v 0.293 to 0.301 V).
+
+Baseband
+--------
+
+- Power-down leakage of 157 nA in envdet, bbamp and the comparator at ff_hot. Long and wide thin-oxide NMOS with their gates at vss leak heavily at ff_hot (324 nA for W = 16 um, L = 1 um). envdet and bbamp now have a thick-oxide PMOS header that opens every path from vdd, switched by a local node that a small NMOS mirrored from ib holds low while biased. The three blocks draw 24 nA in power-down.
+- The comparator's SR latch settled on its metastable point when the operating point was solved with the clock stopped, and drew 12 to 44 uA in power-down. bbamp clamps its outputs to vss in power-down, and those low inputs turn on a thick-oxide PMOS that forces q low; that device stays off in operation.
+- Chain offset of several millivolts from the comparator's 0.13 um regeneration devices (about 11 mV sigma each). The latch is now 2/0.5 um and the input pair 8 um2, and the chain offset referred to the detector fell to 1.46 mV sigma over ten seeds at tt.
+- Load resistors of 0.5 um width carry about 2% mismatch each from the kit's 0.01 um width sigma. The bbamp loads are now 2 um and 1 um wide.
+- A 0.3 pF envdet coupling capacitor lost 14% of the signal to the gate capacitance. At 0.5 pF the transfer is 0.91, with under 60 fF of load a side on IF4.
+
+Power-down leakage of the whole macro
+-------------------------------------
+
+The first whole-macro ``pd_current`` run at ff_hot read 4.4 uA against the 200 nA limit. Splitting vdd by block (scratch) gave 1.07 uA for each IF stage, 70 nA for the clock buffer and under 20 nA for every other block.
+
+- In an IF stage with ib at zero, the outputs sat at vdd through the loads, the input gates followed through rhigh to the output common mode, and the pair was on above a 90/1 um tail mirror with its gate at vss. In this kit a thin-oxide NMOS at Vgs = 0 leaks 1.9 nA/um at L = 0.13 um but 12 nA/um at L = 1 um (ff_hot), so the wide, long tail leaked about a microampere. A thick-oxide header (120/0.4 um) now sits between vdd and the loads, switched by a sense node that a stack of three 1/1 um NMOS mirrored from ib pulls low against a weak thick-oxide pull-up. A stage draws 3.8 nA in power-down; the header drops about 15 mV at 90 uA and costs 0.03 dB.
+- The stage now takes 0.3 us (tt) to 0.5 us (ss_cold) after ib appears to reach full gain, because the input gates start at vss and charge through the bias resistors. That is well inside the 5 us before data is valid.
+- A first pull-up of three thin-oxide PMOS with gates at vss leaked 2.5 nA from channel to gate. One thick-oxide PMOS replaced them.
+- In the clock gate, the clock NMOS at the bottom of the stack pumped the stack node to -0.23 V on each clk_s edge, which turned the enable device on and drew 35 nA with en low. The clock device is now on top. The delay line and window logic run from a supply gated by a thick-oxide header while en is low; the trk driver's PMOS stays on vdd so that trk holds the sampler in track. The clock buffer draws 9.8 nA in power-down with the clock toggling.
+- Averaging the supply current over a window that is not a whole number of clock periods, or at a 0.1 ns step, misreads the power-down current by tens of nanoamperes, because the clock's charging currents reach microamperes. ``pd_current`` averages over exactly 40 periods at a 10 ps maximum step.

@@ -87,3 +87,28 @@ The plan was reviewed before any circuit work by reviewers who had no part in it
      - Ten 2 uA consumers left nothing of a 20 uA bandgap, and a 2 uA vref branch is slow into 1 pF.
      - Bandgap budget 32 uA with a vref branch of at least 6 uA.
      - ``enable`` at ss_cold.
+   * - R1
+     - serious
+     - The RF pins charge their off-chip DC blocks through 100 kohm; with a 100 pF block they are still unsettled when detection starts, and near mid-rail vcm the switches hardly conduct at 1.08 V, -40 C.
+     - Each DC block is at most 2 pF (port table; the bench match uses 1.57 pF), so the pins settle with a time constant of about 0.4 us including the on-chip pin capacitors. vcm is about vref/2 (0.3 V), which gives the sampler's NMOS about 0.78 V of gate drive at ss_cold. No precharge switch was needed.
+     - ``if_gain``, ``wake``, ``detect`` and ``response`` print ``vin_cm_v`` just before RF starts.
+   * - R2
+     - serious
+     - The model's error rate ignores the voltage that the match really delivers to the sampler.
+     - ``if_gain`` measures the sampler input amplitude at 915 MHz through the match at every corner (``vin_915_mv``). Passing it to the model as a parameter, with 902 and 928 MHz, comes with the model.
+     - Not built yet (pending ``model``).
+   * - R3
+     - serious
+     - No mismatch run covers the receive path, where offset and clock feedthrough set the threshold margin.
+     - A scratch run of envdet, bbamp and the comparator over ten seeds at tt gave 1.46 mV sigma referred to the detector output, against a threshold of about 12.5 mV. The whole path from sampler to comparator over mismatch, in both signs into the model, is still open.
+     - Still open (pending ``detect_mismatch``).
+   * - R4
+     - serious
+     - Three errors in 3,000 bits pass a 1e-3 limit without showing it.
+     - The model bench will report the 95% upper confidence bound, for steady bits and first bits separately.
+     - Not built yet (pending ``model``).
+   * - R5
+     - serious
+     - Bandgap start-up shown only without mismatch, although offset decides whether a Banba core starts.
+     - The start-up releases only once ready has risen, and ready trips near 80% of the settled core current.
+     - Project rows ``vref_settle_mismatch`` and ``startup_mismatch``: ten samples at every corner in CI.

@@ -1,0 +1,53 @@
+# petwake
+
+petwake is a hard macro for IHP SG13G2: a 915 MHz subsampling wake-up receiver front end that turns 200 kbps OOK in the 902 to 928 MHz band into a data bit. Its main figure is a bit error rate of 1e-3 at -60 dBm from -40 to 85 C and from 1.08 to 1.32 V. A track-and-hold clocked at fs = 192 to 198 MHz aliases the RF with n = 5 to an IF of 5 fs - f_RF (32 to 88 MHz). Four AC-coupled differential stages amplify the IF, a square-law detector recovers the envelope, and a two-stage baseband amplifier with a current-set threshold feeds a StrongARM comparator. A current-mode bandgap biases every block, and a small synthesised control block divides the clock for the comparator, retimes the bit and holds it low while the chain starts.
+
+```
+          off-chip match (DC-blocked)    petwake
+ 50 ohm --[lattice L-C, Q=150]--||--> rf_p/n -> sampler -> IF1 -> IF2 -> IF3 -> IF4 -||-> envdet -> bbamp -> comparator -> ctrl -> data
+                                         ^   (ifcore: sampler, IF1, IF2)          |                ^ ithr        ^ clk_cmp   |
+ clk_s --> clkbuf (gate, track pulse) ---+                                if_p/if_n (test)           |             +-----------+
+ en -----> clkbuf, bandgap, ctrl         bandgap -> PTAT currents, vcm, ithr = vref/R_T, vref (pin), ready -> ctrl
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| rf_p, rf_n | analog in | Differential RF from a DC-blocked match; biased inside to vcm (about 0.3 V) through 100 kohm rhigh. Each DC block may be at most 2 pF. |
+| clk_s | in | Sampling clock, 192 to 198 MHz, CMOS levels |
+| en | in | High to receive, low for power-down |
+| data | out | Received bit, CMOS; low in power-down and until about 1.07 us after the bias is ready |
+| if_p, if_n | analog out | IF4 output for probing, at most 50 fF each |
+| vref | analog out | Bandgap voltage, about 0.60 V, for at least 10 Mohm and at most 1 pF; 0 V in power-down |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one hand-written SPICE subcircuit a block, and the top level `petwake` |
+| rtl/ | `petwake_ctrl.sv`, the control logic |
+| benches/ | ngspice testbenches, the bench match and the shared stimulus |
+| scripts/ | the netlister from Yosys JSON to SPICE on the kit's cells |
+| signoff/ | the configuration, the locked limits and the list of open items |
+| sims/ | the configuration of the benches too long for CI and their recorded figures |
+| doc/ | design notes and the design review table |
+| tests/ | pytest tests of the project's scripts, with their inputs in tests/cases/ |
+
+## Running
+
+The project needs the tools of the machine image: ngspice, Yosys (with read_slang), Python 3 with pytest, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+
+On a fresh machine these two commands do all the set-up:
+
+```
+make sim     # main job: the wake bench at tt, printing the received bits (about 2 CPU-hours)
+make test    # builds the logic netlist, runs the pytest tests and signoff run on every configuration in signoff/
+```
+
+`make long` runs every whole-macro bench that is too long for CI (wake, ramp, response and detect at their corners) and records the figures in `sims/long.csv`. CI runs `bash .ci/run`, which installs what it uses, runs `make test`, and prints `signoff/pending` and the CPU time of each bench run.
