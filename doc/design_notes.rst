@@ -74,3 +74,10 @@ The first whole-macro ``pd_current`` run at ff_hot read 4.4 uA against the 200 n
 - A first pull-up of three thin-oxide PMOS with gates at vss leaked 2.5 nA from channel to gate. One thick-oxide PMOS replaced them.
 - In the clock gate, the clock NMOS at the bottom of the stack pumped the stack node to -0.23 V on each clk_s edge, which turned the enable device on and drew 35 nA with en low. The clock device is now on top. The delay line and window logic run from a supply gated by a thick-oxide header while en is low; the trk driver's PMOS stays on vdd so that trk holds the sampler in track. The clock buffer draws 9.8 nA in power-down with the clock toggling.
 - Averaging the supply current over a window that is not a whole number of clock periods, or at a 0.1 ns step, misreads the power-down current by tens of nanoamperes, because the clock's charging currents reach microamperes. ``pd_current`` averages over exactly 40 periods at a 10 ps maximum step.
+
+Open margins
+------------
+
+- IF gain. The plan asks for 40 dB from the sampler input to IF4 at 30 and 90 MHz on the schematic, so that the extracted core keeps 3 dB above the 34 dB row. ``if_gain`` gives 36.98 / 36.06 / 36.06 dB at tt / ss_cold / ff_hot, all at 90 MHz (30 MHz gives 41.9 / 40.0 / 40.8 dB). The largest loss is the sampler's memory through the match at 90 MHz (transfer 0.39 where the hold alone gives about 0.6). The schematic meets the 34 dB row with 2 dB to spare, which may not survive extraction.
+- Drift. The worst of 20 mismatch samples at each corner is 144.6 ppm/C (ff_hot, sample 19) against 150 ppm/C. The plan's budget was 55 ppm/C; the HBT area spread of 10% per instance with four instances a side leaves little room. More HBT instances would help at the cost of transient time in every whole-macro bench.
+- Power-down current. 64.6 nA at ff_hot with the clock toggling, against 200 nA; the 50 nA stretch row is missed.
