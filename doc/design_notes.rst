@@ -29,7 +29,7 @@ Two facts set the cost, and neither is the RF:
 - The time step is set by the clock edges. Every clock period holds about 200 accepted time points (27% more are rejected), clustered at the clock edges and at the delayed edge of the track pulse. That is about 40,000 points per microsecond with or without RF. A deck of the clock buffer and the sampler alone shows the same density, and the kit's logic alone shows about 77 points per period.
 - The per-iteration cost is set by the PSP evaluations. About 690 MOS instances are evaluated at every Newton iteration (no bypass for OSDI models), 512 of them in the standard-cell logic, at about 4 us each. An 80-instance test gave 4 us per PSP MOS, 2.3 us per HBT and 0.9 us per rppd. KLU cut the time of a whole-macro run by 1.7 times, because the default sparse solver took about 40% of it. Every whole-macro deck therefore sets ``.options klu``. KLU is known to break ``.noise``, which no such deck runs.
 
-At about 660 s of CPU per simulated microsecond, the 12.6 us of the wake bench cost about 2.3 hours of CPU, far above the 15 minutes that the plan allowed, and a single such run cannot finish within CI's hard limit of 120 minutes. The benches that need the whole macro for more than a few microseconds (wake, detect, response, ramp) are therefore run outside CI by ``make long``, which records their figures in ``sims/long.csv``. Their rows stand in ``signoff/pending`` with the recorded figure. CI runs the whole-macro power and power-down benches, the receive path without the logic (if_gain) and the reference benches.
+Whole runs confirm the rate. The response bench (7.2 us, 1 us of -50 dBm RF) took 5,071 / 4,962 / 5,351 s at tt / ss_cold / ff_hot, and the power bench (2.7 us, no RF) took 1,980 s at tt, all with about 54,000 time points per microsecond. At about 700 s of CPU per simulated microsecond, the 12.6 us of the wake bench costs about 2.5 CPU-hours, far above the 15 minutes of our budget, and a single such run cannot finish within CI's hard limit of 120 minutes. The benches that need the whole macro for more than a few microseconds (wake, detect, response, ramp) therefore run outside CI, from ``sims/long.toml`` by ``make long`` (and ``make sim`` for wake alone), which records their figures in ``sims/long.csv``. Their rows stand in ``signoff/pending``. CI runs the whole-macro power and power-down benches, the receive path without the logic (if_gain) and the reference benches; it took 33 minutes on 8 cores.
 
 The benches that contain no logic (if_gain and the bandgap benches) start from the operating point with en high. The five microseconds before RF in the whole-macro benches exist because an operating point with en high leaves the logic's flip-flops undefined, which does not apply without logic. The if_gain bench gave the same gains from the operating point as from a 5 us start (37.04 dB at 90 MHz, tt) at 139 s of CPU instead of 1,056 s.
 
@@ -78,6 +78,6 @@ The first whole-macro ``pd_current`` run at ff_hot read 4.4 uA against the 200 n
 Open margins
 ------------
 
-- IF gain. The plan asks for 40 dB from the sampler input to IF4 at 30 and 90 MHz on the schematic, so that the extracted core keeps 3 dB above the 34 dB row. ``if_gain`` gives 36.98 / 36.06 / 36.06 dB at tt / ss_cold / ff_hot, all at 90 MHz (30 MHz gives 41.9 / 40.0 / 40.8 dB). The largest loss is the sampler's memory through the match at 90 MHz (transfer 0.39 where the hold alone gives about 0.6). The schematic meets the 34 dB row with 2 dB to spare, which may not survive extraction.
-- Drift. The worst of 20 mismatch samples at each corner is 144.6 ppm/C (ff_hot, sample 19) against 150 ppm/C. The plan's budget was 55 ppm/C; the HBT area spread of 10% per instance with four instances a side leaves little room. More HBT instances would help at the cost of transient time in every whole-macro bench.
+- IF gain. The architecture asks for 40 dB from the sampler input to IF4 at 30 and 90 MHz on the schematic, so that the extracted core keeps 3 dB above the 34 dB row. ``if_gain`` gives 36.98 / 36.06 / 36.06 dB at tt / ss_cold / ff_hot, all at 90 MHz (30 MHz gives 41.9 / 40.0 / 40.8 dB). The largest loss is the sampler's memory through the match at 90 MHz (transfer 0.39 where the hold alone gives about 0.6). The schematic meets the 34 dB row with 2 dB to spare, which may not survive extraction.
+- Drift. The worst of 20 mismatch samples at each corner is 144.6 ppm/C (ff_hot, sample 19) against 150 ppm/C. The architecture's budget was 55 ppm/C; the HBT area spread of 10% per instance with four instances a side leaves little room. More HBT instances would help at the cost of transient time in every whole-macro bench.
 - Power-down current. 64.6 nA at ff_hot with the clock toggling, against 200 nA; the 50 nA stretch row is missed.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work by reviewers who had no part in it, working concrete failing cases by hand. A second reading of the plan and the specification added the cases R1 to R5. The table keeps each finding with its severity, the fix as built, and the run that covers it. A run named here is a bench of ``signoff/petwake.toml`` unless stated otherwise. Where the covering part is not built yet, the table says so, and the part is listed in ``signoff/pending``.
+The architecture was reviewed before any circuit work by reviewers who had no part in it, working concrete failing cases by hand. A second reading of the architecture and the specification added the cases R1 to R5. The table keeps each finding with its severity, the fix as built, and the run that covers it. A run named here is a bench of ``signoff/petwake.toml`` unless stated otherwise. Where the covering part is not built yet, the table says so, and the part is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +59,7 @@ The plan was reviewed before any circuit work by reviewers who had no part in it
      - ``detect`` at every corner. The model's threshold and offset from transistor runs come with the model bench.
    * - 10
      - serious
-     - Whole-macro transients cost far more CPU than the plan allowed for the longest bench.
+     - Whole-macro transients cost far more CPU than the architecture allowed for the longest bench.
      - wake reads bits 1 then 0, RF runs only while a bit needs it, KLU is used in the whole-macro decks, and the cost of 0.5 us at ss_cold was measured before the benches were settled (doc/design_notes.rst).
      - CI prints the ngspice CPU time of every bench run.
    * - 11

@@ -12,7 +12,31 @@ petwake is a hard macro for IHP SG13G2: a 915 MHz subsampling wake-up receiver f
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is extracted yet). "CI" is `signoff run signoff/petwake.toml` at commit 8c11ded. The rows marked d4f8537 ran on that earlier commit, before the power-down headers of the IF stages and the clock buffer were added; they were run by `signoff sim sims/long.toml` except where a plain ngspice run is named.
+
+| Row | Limit | Figure | Corner | Run |
+|---|---|---|---|---|
+| ber | at most 1e-3 | not measured | | the model is not built yet |
+| ber_66 (stretch) | at most 1e-3 | not measured | | the model is not built yet |
+| model_gain | at most 1.5 dB | not measured | | the model is not built yet |
+| rise | at most 0.8 us | 0.162 / 0.158 / 0.147 us | tt / ss_cold / ff_hot | `response`, d4f8537 (tt: plain ngspice run of the same deck) |
+| fall | at most 0.8 us | 0.393 / 0.388 / 0.295 us | tt / ss_cold / ff_hot | `response`, d4f8537 (tt: plain ngspice run of the same deck) |
+| if_gain | at least 34 dB | 36.06 dB | ff_hot (90 MHz) | CI |
+| receive | 0 errors | not run | | `detect` runs outside CI and was not run yet |
+| wake_receive | 0 errors | WAKE_FIGURE | tt | WAKE_RUN |
+| active_power | at most 750 uW | 608.6 uW | tt | CI |
+| pd_current | at most 200 nA | 64.6 nA | ff_hot | CI |
+| pd_current_stretch (stretch) | at most 50 nA | 64.6 nA, missed | ff_hot | CI |
+| vref_settle | at most 3 us | 1.41 us | ss_cold | CI |
+| drift | at most 150 ppm/C | 144.6 ppm/C | ff_hot, sample 19 of 20 | CI |
+| bandgap_loop | at least 45 deg | 72.0 deg | ss_cold | CI |
+| bandgap_startup | at most 5 us | 2.89 us | ss_cold | CI |
+| logic_bench | 0 failures | not measured | | the logic bench is not built yet |
+| logic_reset | 0 unknowns | not measured | | the reset test is not built yet |
+| flow_setup, flow_hold | at least 0 ns | not measured | | the flow script is not built yet |
+| flow_violations | 0 | not measured | | the flow script is not built yet |
+
+The project adds two rows of its own, both met in CI: vref settles within 1.46 us and starts from a supply ramp within 2.94 us over ten mismatch samples at every corner. Open items, with their reasons, are in `signoff/pending`.
 
 ## Ports
 
@@ -46,7 +70,7 @@ The project needs the tools of the machine image: ngspice, Yosys (with read_slan
 On a fresh machine these two commands do all the set-up:
 
 ```
-make sim     # main job: the wake bench at tt, printing the received bits (about 2 CPU-hours)
+make sim     # main job: the wake bench at tt, printing the received bits (about 2.5 CPU-hours)
 make test    # builds the logic netlist, runs the pytest tests and signoff run on every configuration in signoff/
 ```
 
