@@ -29,7 +29,7 @@ Two facts set the cost, and neither is the RF:
 - The time step is set by the clock edges. Every clock period holds about 200 accepted time points (27% more are rejected), clustered at the clock edges and at the delayed edge of the track pulse. That is about 40,000 points per microsecond with or without RF. A deck of the clock buffer and the sampler alone shows the same density, and the kit's logic alone shows about 77 points per period.
 - The per-iteration cost is set by the PSP evaluations. About 690 MOS instances are evaluated at every Newton iteration (no bypass for OSDI models), 512 of them in the standard-cell logic, at about 4 us each. An 80-instance test gave 4 us per PSP MOS, 2.3 us per HBT and 0.9 us per rppd. KLU cut the time of a whole-macro run by 1.7 times, because the default sparse solver took about 40% of it. Every whole-macro deck therefore sets ``.options klu``. KLU is known to break ``.noise``, which no such deck runs.
 
-Whole runs confirm the rate. The response bench (7.2 us, 1 us of -50 dBm RF) took 5,071 / 4,962 / 5,351 s at tt / ss_cold / ff_hot, and the power bench (2.7 us, no RF) took 1,980 s at tt, all with about 54,000 time points per microsecond. At about 700 s of CPU per simulated microsecond, the 12.6 us of the wake bench costs about 2.5 CPU-hours, far above the 15 minutes of our budget, and a single such run cannot finish within CI's hard limit of 120 minutes. The benches that need the whole macro for more than a few microseconds (wake, detect, response, ramp) therefore run outside CI, from ``sims/long.toml`` by ``make long`` (and ``make sim`` for wake alone), which records their figures in ``sims/long.csv``. Their rows stand in ``signoff/pending``. CI runs the whole-macro power and power-down benches, the receive path without the logic (if_gain) and the reference benches; it took 33 minutes on 8 cores.
+Whole runs confirm the rate. The response bench (7.2 us, 1 us of -50 dBm RF) took 5,071 / 4,962 / 5,351 s at tt / ss_cold / ff_hot, and the power bench (2.7 us, no RF) took 1,980 s at tt, all with about 54,000 time points per microsecond. At about 700 s of CPU per simulated microsecond, the 12.6 us of the wake bench cost 9,390 s of CPU at tt (745,774 time points), far above the 15 minutes of our budget, and a single such run cannot finish within CI's hard limit of 120 minutes. The benches that need the whole macro for more than a few microseconds (wake, detect, response, ramp) therefore run outside CI, from ``sims/long.toml`` by ``make long`` (and ``make sim`` for wake alone), which records their figures in ``sims/long.csv``. Their rows stand in ``signoff/pending``. CI runs the whole-macro power and power-down benches, the receive path without the logic (if_gain) and the reference benches; it took 33 minutes on 8 cores.
 
 The benches that contain no logic (if_gain and the bandgap benches) start from the operating point with en high. The five microseconds before RF in the whole-macro benches exist because an operating point with en high leaves the logic's flip-flops undefined, which does not apply without logic. The if_gain bench gave the same gains from the operating point as from a 5 us start (37.04 dB at 90 MHz, tt) at 139 s of CPU instead of 1,056 s.
 
@@ -81,3 +81,10 @@ Open margins
 - IF gain. The architecture asks for 40 dB from the sampler input to IF4 at 30 and 90 MHz on the schematic, so that the extracted core keeps 3 dB above the 34 dB row. ``if_gain`` gives 36.98 / 36.06 / 36.06 dB at tt / ss_cold / ff_hot, all at 90 MHz (30 MHz gives 41.9 / 40.0 / 40.8 dB). The largest loss is the sampler's memory through the match at 90 MHz (transfer 0.39 where the hold alone gives about 0.6). The schematic meets the 34 dB row with 2 dB to spare, which may not survive extraction.
 - Drift. The worst of 20 mismatch samples at each corner is 144.6 ppm/C (ff_hot, sample 19) against 150 ppm/C. The architecture's budget was 55 ppm/C; the HBT area spread of 10% per instance with four instances a side leaves little room. More HBT instances would help at the cost of transient time in every whole-macro bench.
 - Power-down current. 64.6 nA at ff_hot with the clock toggling, against 200 nA; the 50 nA stretch row is missed.
+
+Receiving on transistors
+------------------------
+
+The wake bench itself (``signoff sim sims/long.toml wake --corner tt`` on commit d4f8537) received 1 then 0 with no error: data read 1.2 V at 7.6 us and 0 V at 12.6 us, with the sampler's input common mode at 0.299 V before the burst. A shortened scratch copy of ``benches/wake.sp`` also ran at tt on the cells of commit d4f8537: en at 0.1 us, -60 dBm at 915 MHz from 3.1 to 5.1 us, clock 195 MHz, the logic on its switched rail. ready rose at 0.91 us, data stayed under 25 uV before the burst, rose at 3.29 us (0.19 us into the burst) and fell at 5.43 us (0.33 us after it). At 4.5 us the detector read 108.7 mV above its replica and bbamp gave +173 mV against -226 mV with no RF. Data read 1 at 4.6 us and 0 at 6.1 us. The sampler's input common mode was still 0.275 V at 3 us (0.299 V settled), which is why the benches apply RF only after 5 us.
+
+A deck with both ``.meas`` lines and a ``.control`` section that calls ``run`` was simulated twice by ngspice in batch mode (the scratch check above took 8,767 s of CPU for two passes). No bench in the repository mixes the two.

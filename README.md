@@ -23,7 +23,7 @@ Every figure below comes from the schematic (no layout is extracted yet). "CI" i
 | fall | at most 0.8 us | 0.393 / 0.388 / 0.295 us | tt / ss_cold / ff_hot | `response`, d4f8537 (tt: plain ngspice run of the same deck) |
 | if_gain | at least 34 dB | 36.06 dB | ff_hot (90 MHz) | CI |
 | receive | 0 errors | not run | | `detect` runs outside CI and was not run yet |
-| wake_receive | 0 errors | not measured | tt | `wake` runs outside CI (about 2.5 CPU-hours or more); a run on d4f8537 did not finish within this work period |
+| wake_receive | 0 errors | 0 errors (received 1 then 0) | tt | `wake`, d4f8537, outside CI (9,390 s of CPU) |
 | active_power | at most 750 uW | 608.6 uW | tt | CI |
 | pd_current | at most 200 nA | 64.6 nA | ff_hot | CI |
 | pd_current_stretch (stretch) | at most 50 nA | 64.6 nA, missed | ff_hot | CI |
@@ -70,7 +70,7 @@ The project needs the tools of the machine image: ngspice, Yosys (with read_slan
 On a fresh machine these two commands do all the set-up:
 
 ```
-make sim     # main job: the wake bench at tt, printing the received bits (about 2.5 CPU-hours)
+make sim     # main job: the wake bench at tt, printing the received bits (about 2.6 CPU-hours)
 make test    # builds the logic netlist, runs the pytest tests and signoff run on every configuration in signoff/
 ```
 
