@@ -88,3 +88,8 @@ Receiving on transistors
 The wake bench itself (``signoff sim sims/long.toml wake --corner tt`` on commit d4f8537) received 1 then 0 with no error: data read 1.2 V at 7.6 us and 0 V at 12.6 us, with the sampler's input common mode at 0.299 V before the burst. A shortened scratch copy of ``benches/wake.sp`` also ran at tt on the cells of commit d4f8537: en at 0.1 us, -60 dBm at 915 MHz from 3.1 to 5.1 us, clock 195 MHz, the logic on its switched rail. ready rose at 0.91 us, data stayed under 25 uV before the burst, rose at 3.29 us (0.19 us into the burst) and fell at 5.43 us (0.33 us after it). At 4.5 us the detector read 108.7 mV above its replica and bbamp gave +173 mV against -226 mV with no RF. Data read 1 at 4.6 us and 0 at 6.1 us. The sampler's input common mode was still 0.275 V at 3 us (0.299 V settled), which is why the benches apply RF only after 5 us.
 
 A deck with both ``.meas`` lines and a ``.control`` section that calls ``run`` was simulated twice by ngspice in batch mode (the scratch check above took 8,767 s of CPU for two passes). No bench in the repository mixes the two.
+
+Open: the drift sweep with capacitive loads
+-------------------------------------------
+
+When the drift deck was given the same pin loads as the other bandgap benches (1 pF on vref and 5 fF on ready, which carry no DC current), mismatch sample 19 at ss_cold read 4,714 ppm/C instead of a value under 150 (``signoff sim signoff/petwake.toml drift``, scratch edit, not committed). A capacitor cannot change a DC solution, so the sweep must have converged on another state of the core in that sample. The committed drift deck keeps its original loads, and the case is still open: it needs a look at that sample's sweep and at whether the core has a second operating point near -40 C.
