@@ -53,11 +53,12 @@ Vreplica replica 0 0.4
 xreplica replica 0 0 rppd w=1u l=38u
 
 .tran 66p 1.3u 0 66p
-.options klu
+.options klu method=trap reltol=1e-4
 .save v(vdd) v(vref) v(rf_p) v(rf_n) v(if_p) v(if_n) v(xcore.if1_p) v(xcore.if1_n) i(Vreplica)
 
 .control
 run
+rusage time
 
 * BIAS
 let input_cm = (v(rf_p) + v(rf_n)) / 2

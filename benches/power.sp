@@ -3,6 +3,7 @@
 .param fclk=195e6 frf=915e6 rf_peak=0
 
 .include benches/macro.spice
+.include build/petwake_ctrl.spice
 .include benches/match.spice
 .include benches/stimulus.spice
 .include sg13g2_stdcell.spice

@@ -1,5 +1,4 @@
 .include cells/ifcore.spice
-.include build/petwake_ctrl.spice
 
 .subckt petwake vdd vss rf_p rf_n clk_s en data if_p if_n vref
 
