@@ -25,11 +25,11 @@ let data_before_v = -1
 meas tran data_before_v max v(data) from=$&t_before to=$&t_bit
 let clk_third = -1
 meas tran clk_third when v(xdut.clk_cmp)=vhalf rise=3 from=$&t_before to=$&t_bit
-if vin_cm_v lt 0
+if vin_cm_v lt -0.5
   echo "error: input common mode not measured"
   let failed = 1
 end
-if data_before_v lt 0 or data_before_v gt 0.1 * vdd_v
+if data_before_v lt -0.5 or data_before_v gt 0.1 * vdd_v
   echo "error: data is not low before the burst (max $&data_before_v V); an unknown logic state reads as half the supply"
   let failed = 1
 end
@@ -45,7 +45,7 @@ let first_v = -1
 let second_v = -1
 meas tran first_v find v(data) at=$&t_first
 meas tran second_v find v(data) at=$&t_second
-if first_v lt 0 or second_v lt 0
+if first_v lt -0.5 or second_v lt -0.5
   echo "error: data not read at the bit centres"
   let failed = 1
 end

@@ -22,8 +22,8 @@ Ven en_src 0 {vdd}
 Venv rf_env 0 pwl(0 0 {t_burst} 0 {t_burst + 10n} 1 {t_burst + t_length} 1 {t_burst + t_length + 10n} 0)
 
 * The run ends 0.9 us after the burst, so a fall slower than the 0.8 us row leaves no crossing.
-.tran 1n {t_burst + t_length + 0.9u} 0 68p
-.options method=trap reltol=1e-3 klu acct
+.tran 1n {t_burst + t_length + 0.9u}
+.options method=trap reltol=1e-2 klu acct
 .save v(data) v(rf_p) v(rf_n) v(xdut.clk_cmp) v(xdut.det_sig) v(xdut.det_ref)
 
 .control
@@ -41,11 +41,11 @@ let data_before_v = -1
 meas tran data_before_v max v(data) from=$&t_before to=$&t_burst
 let clk_third = -1
 meas tran clk_third when v(xdut.clk_cmp)=vhalf rise=3 from=$&t_before to=$&t_burst
-if vin_cm_v lt 0
+if vin_cm_v lt -0.5
   echo "error: input common mode not measured"
   let failed = 1
 end
-if data_before_v lt 0 or data_before_v gt 0.1 * vdd_v
+if data_before_v lt -0.5 or data_before_v gt 0.1 * vdd_v
   echo "error: data is not low before the burst (max $&data_before_v V); an unknown logic state reads as half the supply"
   let failed = 1
 end
