@@ -93,3 +93,138 @@ Open: the drift sweep with capacitive loads
 -------------------------------------------
 
 When the drift deck was given the same pin loads as the other bandgap benches (1 pF on vref and 5 fF on ready, which carry no DC current), mismatch sample 19 at ss_cold read 4,714 ppm/C instead of a value under 150 (``signoff sim signoff/petwake.toml drift``, scratch edit, not committed). A capacitor cannot change a DC solution, so the sweep must have converged on another state of the core in that sample. The committed drift deck keeps its original loads, and the case is still open: it needs a look at that sample's sweep and at whether the core has a second operating point near -40 C.
+
+No-signal margin over mismatch
+------------------------------
+
+The threshold must sit above the no-signal level at the comparator input, which is the bbamp output difference with detected clock feedthrough and the offsets of envdet, bbamp and the comparator. ``benches/quiet.sp`` checks that margin on transistors over mismatch. It holds the receive path from the sampler to the comparator: the bandgap loaded by every consumer, clkbuf, ifcore, IF3, IF4, envdet, bbamp and the comparator, with the wire loads of ``cells/petwake.spice`` and the bench match on a 50 ohm source at rest. The clock runs at 195 MHz through a kit buffer on ``vdd_stim``. There is no logic, so clk_cmp comes from a kit buffer on ``vdd_stim`` (standing in for the divider's flip-flop, 0.2 ns after the clock edge) through the same always-on AND gate as in the macro, at fs/16.
+
+The run starts from the operating point with en high and lasts 0.4 us. The window is 0.2 to 0.4 us and holds three decisions. The bench prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``no_signal_mv``
+     - highest bb_p - bb_n over the window
+   * - ``decision_mv``
+     - highest bb_p - bb_n just before a rising edge of clk_cmp
+   * - ``comparator_offset_mv``
+     - input difference at which the comparator first decides high
+   * - ``margin_mv``
+     - ``comparator_offset_mv`` less ``no_signal_mv`` (row ``quiet``, at least 0 at mean less 3 sigma)
+   * - ``decision_margin_mv``
+     - the same at the decision instants only
+   * - ``detected_mv``
+     - mean det_sig - det_ref over the window
+   * - ``high_decisions``
+     - comparator decisions read high in the window
+
+Notes on the method:
+
+- The chain's comparator cannot be swept without a source between bbamp and its inputs. Its offset is therefore read on a twin instance in the same run, with its own mismatch draw, clocked at fs/2 and fed through bbamp's output impedance (100 kohm rppd and 0.6 pF cap_cmim) with a differential ramp of plus and minus 25 mV about the chain's common mode. The trip point lies midway between the last low and the first high decision, about 1.5 mV apart. The twin has the same offset distribution as the chain's comparator, so the spread of ``margin_mv`` over samples is right, but a sample's figure does not describe the comparator of that sample's chain.
+- The worst instant of the window comes just after each decision. The latched comparator loads its two inputs unequally, and bb_p - bb_n steps up by 13 to 16 mV and recovers over the next 80 ns. ``margin_mv`` includes that step, so it lies 13 to 16 mV below ``decision_margin_mv``.
+- In five of ten mismatch samples at ss_cold, Newton's method from a zero guess converged on a second DC state of the bandgap with vref at 0.33 to 0.35 V and ready high, and the chain sat unbiased. In samples 3 and 5, core_b equalled core_c (no current in R1) and gate_ptat sat near 0.76 V. Nodesets on vref and on the core nodes did not move it. An enable transient of sample 3 (scratch deck, clock stopped) settled at vref = 0.577 V instead. The bench now checks vref after ``op`` and, below 0.5 V, takes the operating point from a 10 us ngspice ``optran`` with every source on, like a power-up with en high. A 100 ns optran step stalled in an HBT at -40 C in sample 9, so the step is 5 ns. Any run whose vref is outside 0.5 to 0.7 V in the window prints no figure. The state belongs to the bandgap, and ready does not flag it. It may be the state behind the open drift case above.
+
+Integration was chosen at tt without mismatch on the final deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method
+     - CPU
+     - ``margin_mv``
+     - ``decision_mv``
+     - ``comparator_offset_mv``
+     - ``detected_mv``
+   * - trap, reltol 1e-3 (chosen)
+     - 91 s
+     - 96.37
+     - -106.56
+     - 3.19
+     - 0.169
+   * - trap, reltol 1e-4
+     - 156 s
+     - 95.49
+     - -106.45
+     - 3.18
+     - 0.176
+   * - gear, reltol 1e-4 (the ``[spice]`` default)
+     - 230 s
+     - 95.54
+     - -106.56
+     - 3.18
+     - 0.175
+
+Trap at reltol 1e-3 agrees with the run at a tenth of the tolerance within 0.9% on ``margin_mv`` and within 0.11 mV on every other figure (``detected_mv`` differs by 4% of a level of 0.17 mV), at 58% of its cost.
+
+All runs keep the 66 ps maximum step of the RF benches. Without it, trap at reltol 1e-4 took 216 s instead of 192 s on an earlier 0.7 us version of the deck.
+
+Results over ten mismatch samples (``signoff sim signoff/petwake.toml quiet --corner X``, schematic, commit 471e895 with the optran step at 5 ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1
+     - 100.44
+     - 101.36
+     - 101.77
+   * - 2
+     - 98.42
+     - 98.71
+     - 95.50
+   * - 3
+     - 107.64
+     - 108.99
+     - 103.53
+   * - 4
+     - 91.24
+     - 89.77
+     - 88.74
+   * - 5
+     - 95.99
+     - 105.92
+     - 90.15
+   * - 6
+     - 97.32
+     - 99.14
+     - 94.42
+   * - 7
+     - 64.40
+     - 73.30
+     - 58.29
+   * - 8
+     - 101.30
+     - 101.87
+     - 97.86
+   * - 9
+     - 91.54
+     - 88.77
+     - 89.33
+   * - 10
+     - 89.63
+     - 95.92
+     - 84.67
+   * - mean
+     - 93.79
+     - 96.38
+     - 90.43
+   * - sigma
+     - 11.66
+     - 10.29
+     - 12.77
+   * - mean - 3 sigma
+     - 58.81
+     - 65.51
+     - 52.11
+
+The figures are ``margin_mv`` in mV, and sigma is the sample deviation over ten. The row is met at every corner. The comparator decided low in all 90 decisions. One run costs 86 to 89 s of CPU (tt 856 s, ss_cold 887 s, ff_hot 870 s for ten samples, including the optran of five ss_cold samples), so the row adds about 44 CPU-minutes to CI.
+
+Sample 7 is the lowest at every corner. At tt and ff_hot its detected level is 3.0 and 5.3 mV, where the other samples read -0.6 to 1.1 mV, and the cause there is clock feedthrough. With the clock stopped (scratch copy of ff_hot sample 7) the detected level is -0.07 mV and ``no_signal_mv`` is -89.9 mV instead of -50.5 mV. With the clock running, IF4 carries 72 mV at fs in that sample, against the -60 dBm IF level of about 170 mV at ff_hot (if_gain), so mismatch in the sampler and clock path brings the feedthrough to 7 to 10 dB below the IF where the nominal schematic gives 22.4 dB. At ss_cold sample 7 detects only 0.99 mV, and the rest of its shortfall (``no_signal_mv`` of -67.6 mV) was not traced. The twin comparator spreads by 3.7 to 6.0 mV sigma, which is small against the 11.6 to 13.9 mV sigma of ``no_signal_mv``.
+
+Clock feedthrough without mismatch is held by the project row ``fs_feedthrough`` (``if_gain.fs_below_if_db`` at least 22 dB). It read 29.97 / 36.19 / 22.38 dB at tt / ss_cold / ff_hot (``signoff sim signoff/petwake.toml if_gain --corner X``, gear at reltol 1e-4 from ``[spice]``), so ff_hot is met with 0.4 dB to spare.
