@@ -124,7 +124,7 @@ The run starts from the operating point with en high and lasts 0.4 us. The windo
 Notes on the method:
 
 - The chain's comparator cannot be swept without a source between bbamp and its inputs. Its offset is therefore read on a twin instance in the same run, with its own mismatch draw, clocked at fs/2 and fed through bbamp's output impedance (100 kohm rppd and 0.6 pF cap_cmim) with a differential ramp of plus and minus 25 mV about the chain's common mode. The trip point lies midway between the last low and the first high decision, about 1.5 mV apart. The twin has the same offset distribution as the chain's comparator, so the spread of ``margin_mv`` over samples is right, but a sample's figure does not describe the comparator of that sample's chain.
-- The worst instant of the window comes just after each decision. The latched comparator loads its two inputs unequally, and bb_p - bb_n steps up by 13 to 16 mV and recovers over the next 80 ns. ``margin_mv`` includes that step, so it lies 13 to 16 mV below ``decision_margin_mv``.
+- The worst instant of the window comes just after each decision. The latched comparator loads its two inputs unequally, and bb_p - bb_n steps up by 8 to 16 mV and recovers over the next 80 ns. ``margin_mv`` includes that step, so it lies 8 to 16 mV below ``decision_margin_mv``.
 - In five of ten mismatch samples at ss_cold, Newton's method from a zero guess converged on a second DC state of the bandgap with vref at 0.33 to 0.35 V and ready high, and the chain sat unbiased. In samples 3 and 5, core_b equalled core_c (no current in R1) and gate_ptat sat near 0.76 V. Nodesets on vref and on the core nodes did not move it. An enable transient of sample 3 (scratch deck, clock stopped) settled at vref = 0.577 V instead. The bench now checks vref after ``op`` and, below 0.5 V, takes the operating point from a 10 us ngspice ``optran`` with every source on, like a power-up with en high. A 100 ns optran step stalled in an HBT at -40 C in sample 9, so the step is 5 ns. Any run whose vref is outside 0.5 to 0.7 V in the window prints no figure. The state belongs to the bandgap, and ready does not flag it. It may be the state behind the open drift case above.
 
 Integration was chosen at tt without mismatch on the final deck:
@@ -225,6 +225,6 @@ Results over ten mismatch samples (``signoff sim signoff/petwake.toml quiet --co
 
 The figures are ``margin_mv`` in mV, and sigma is the sample deviation over ten. The row is met at every corner. The comparator decided low in all 90 decisions. One run costs 86 to 89 s of CPU (tt 856 s, ss_cold 887 s, ff_hot 870 s for ten samples, including the optran of five ss_cold samples), so the row adds about 44 CPU-minutes to CI.
 
-Sample 7 is the lowest at every corner. At tt and ff_hot its detected level is 3.0 and 5.3 mV, where the other samples read -0.6 to 1.1 mV, and the cause there is clock feedthrough. With the clock stopped (scratch copy of ff_hot sample 7) the detected level is -0.07 mV and ``no_signal_mv`` is -89.9 mV instead of -50.5 mV. With the clock running, IF4 carries 72 mV at fs in that sample, against the -60 dBm IF level of about 170 mV at ff_hot (if_gain), so mismatch in the sampler and clock path brings the feedthrough to 7 to 10 dB below the IF where the nominal schematic gives 22.4 dB. At ss_cold sample 7 detects only 0.99 mV, and the rest of its shortfall (``no_signal_mv`` of -67.6 mV) was not traced. The twin comparator spreads by 3.7 to 6.0 mV sigma, which is small against the 11.6 to 13.9 mV sigma of ``no_signal_mv``.
+Sample 7 is the lowest at every corner. At tt and ff_hot its detected level is 3.0 and 5.3 mV, where the other samples read -0.3 to 1.1 mV, and the cause there is clock feedthrough. With the clock stopped (scratch copy of ff_hot sample 7) the detected level is -0.07 mV and ``no_signal_mv`` is -89.9 mV instead of -50.5 mV. With the clock running, IF4 carries 72 mV peak at fs in that sample (fourier over the last clock period), against 166 to 225 mV for the -60 dBm IF at 90 and 60 MHz IF at ff_hot (if_gain), so mismatch in the sampler and clock path brings the feedthrough to 7 to 10 dB below the IF where the nominal schematic gives 22.4 dB. At ss_cold sample 7 detects only 0.99 mV, and the rest of its shortfall (``no_signal_mv`` of -67.6 mV) was not traced. The twin comparator spreads by 3.7 to 6.0 mV sigma, which is small against the 11.6 to 13.9 mV sigma of ``no_signal_mv``.
 
 Clock feedthrough without mismatch is held by the project row ``fs_feedthrough`` (``if_gain.fs_below_if_db`` at least 22 dB). It read 29.97 / 36.19 / 22.38 dB at tt / ss_cold / ff_hot (``signoff sim signoff/petwake.toml if_gain --corner X``, gear at reltol 1e-4 from ``[spice]``), so ff_hot is met with 0.4 dB to spare.
