@@ -225,6 +225,6 @@ Results over ten mismatch samples (``signoff sim signoff/petwake.toml quiet --co
 
 The figures are ``margin_mv`` in mV, and sigma is the sample deviation over ten. The row is met at every corner. The comparator decided low in all 90 decisions. One run costs 86 to 89 s of CPU (tt 856 s, ss_cold 887 s, ff_hot 870 s for ten samples, including the optran of five ss_cold samples), so the row adds about 44 CPU-minutes to CI.
 
-Sample 7 is the lowest at every corner. At tt and ff_hot its detected level is 3.0 and 5.3 mV, where the other samples read -0.3 to 1.1 mV, and the cause there is clock feedthrough. With the clock stopped (scratch copy of ff_hot sample 7) the detected level is -0.07 mV and ``no_signal_mv`` is -89.9 mV instead of -50.5 mV. With the clock running, IF4 carries 72 mV peak at fs in that sample (fourier over the last clock period), against 166 to 225 mV for the -60 dBm IF at 90 and 60 MHz IF at ff_hot (if_gain), so mismatch in the sampler and clock path brings the feedthrough to 7 to 10 dB below the IF where the nominal schematic gives 22.4 dB. At ss_cold sample 7 detects only 0.99 mV, and the rest of its shortfall (``no_signal_mv`` of -67.6 mV) was not traced. The twin comparator spreads by 3.7 to 6.0 mV sigma, which is small against the 11.6 to 13.9 mV sigma of ``no_signal_mv``.
+Sample 7 is the lowest at every corner, and the cause is clock feedthrough. At tt and ff_hot its detected level is 3.0 and 5.3 mV, where the other samples read -0.3 to 1.1 mV. With the clock stopped (scratch copy of ff_hot sample 7) the detected level is -0.07 mV and ``no_signal_mv`` is -89.9 mV instead of -50.5 mV. With the clock running, IF4 carries 72 mV peak at fs in that sample (fourier over the last clock period), against 166 to 225 mV for the -60 dBm IF at 90 and 60 MHz IF at ff_hot (if_gain), so mismatch brings the feedthrough to 7 to 10 dB below the IF where the nominal schematic gives 22.4 dB. The hold nodes already differ by 0.54 mV at fs there, so the sampler and its clock drive are the first suspects. At ss_cold sample 7 detects 0.99 mV with 22 mV peak at fs on IF4. With the clock stopped it detects -0.04 mV and ``no_signal_mv`` reads -91.3 mV instead of -67.6 mV, so there too the shortfall is feedthrough (scratch copy of ss_cold sample 7). The detected level mixes envdet offset and feedthrough, and only such a clock-stopped run separates them. The twin comparator spreads by 3.7 to 6.0 mV sigma, which is small against the 11.6 to 13.9 mV sigma of ``no_signal_mv``.
 
 Clock feedthrough without mismatch is held by the project row ``fs_feedthrough`` (``if_gain.fs_below_if_db`` at least 22 dB). It read 29.97 / 36.19 / 22.38 dB at tt / ss_cold / ff_hot (``signoff sim signoff/petwake.toml if_gain --corner X``, gear at reltol 1e-4 from ``[spice]``), so ff_hot is met with 0.4 dB to spare.
