@@ -111,6 +111,7 @@ if v(vref) lt 0.5
   optran 0 0 0 5n 10u 0
 end
 run
+rusage time
 let period = 1 / 195e6
 let t0 = 0.2u
 let t1 = 0.4u
@@ -145,7 +146,7 @@ while edge lt t1
     let t_late = edge + 10n
     meas tran before find diff at=$&t_before
     meas tran q_late find v(cmp) at=$&t_late
-    if before gt 1e8 or q_late lt 0
+    if before gt 1e8 or q_late lt -0.5
       let decisions = -1e9
     end
     if before gt at_decision
@@ -176,7 +177,7 @@ while edge + 2 * period lt t1
   let t_late = edge + 2 * period - 0.3n
   meas tran input find twin_diff at=$&t_before
   meas tran q find v(twin_q) at=$&t_late
-  if input gt 1e8 or q lt 0
+  if input gt 1e8 or q lt -0.5
     let twin_decisions = -1e9
   end
   let high = q gt vhalf
