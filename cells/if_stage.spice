@@ -3,12 +3,11 @@
 
 * TAIL MIRROR
 XMB ib ib vss vss sg13_lv_nmos w=2u l=1u ng=1
-XMT tail ib vss vss sg13_lv_nmos w=90u l=1u ng=45 ; 1 : 45 for 90 uA
-Xw1 tail vss cparasitic c=4f
+XMT tail ib vss vss sg13_lv_nmos w=90u l=1u ng=4 ; 1 : 45 for 90 uA, 4 fingers to keep the extracted netlist small
 
 * INPUT PAIR
-XM1 outn gp tail vss sg13_lv_nmos w=12u l=0.25u ng=6
-XM2 outp gn tail vss sg13_lv_nmos w=12u l=0.25u ng=6
+XM1 outn gp tail vss sg13_lv_nmos w=12u l=0.25u ng=2 ; 2 fingers a side, ABBA with a dummy at each end
+XM2 outp gn tail vss sg13_lv_nmos w=12u l=0.25u ng=2
 
 * POWER-DOWN HEADER
 * Wide thin-oxide NMOS leak about a microamp here at ff_hot with ib off, so a thick-oxide header opens the loads from vdd until ib appears.
@@ -20,25 +19,22 @@ XMI1 active sense vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 XMI2 active sense vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMI3 idle active vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 XMI4 idle active vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ; turns the header on fast
-XMH top idle vdd vdd sg13_hv_pmos w=120u l=0.4u ng=24 ; about 15 mV at 90 uA, ss_cold
+XMH top idle vdd vdd sg13_hv_pmos w=120u l=0.4u ng=4 ; about 15 mV at 90 uA, ss_cold
 XMD top idle vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ; holds the loads at vss when idle
-Xw6 sense vss cparasitic c=2f
-Xw7 idle vss cparasitic c=8f
-Xw8 top vss cparasitic c=8f
 
 * LOADS
-XRL1 top outn vss rppd w=1u l=38u
-XRL2 top outp vss rppd w=1u l=38u
-Xw2 outp vss cparasitic c=6f
-Xw3 outn vss cparasitic c=6f
+XRL1a top mid_a vss rppd w=1u l=19u ; each load in two halves, interleaved ABBA
+XRL1b mid_a outn vss rppd w=1u l=19u
+XRL2a top mid_b vss rppd w=1u l=19u
+XRL2b mid_b outp vss rppd w=1u l=19u
 
 * INPUT COUPLING
-XC1 inp gp cap_cmim w=21.6u l=21.6u
-XC2 inn gn cap_cmim w=21.6u l=21.6u
+XC1a inp gp cap_cmim w=15.27u l=15.27u ; 0.7 pF in two units, common centroid with the other side
+XC1b inp gp cap_cmim w=15.27u l=15.27u
+XC2a inn gn cap_cmim w=15.27u l=15.27u
+XC2b inn gn cap_cmim w=15.27u l=15.27u
 XRB1 gp cm vss rhigh w=0.5u l=38u
 XRB2 gn cm vss rhigh w=0.5u l=38u
-Xw4 gp vss cparasitic c=5f
-Xw5 gn vss cparasitic c=5f
 
 * OUTPUT COMMON MODE
 XRS1 outp cm vss rhigh w=0.5u l=100u

@@ -12,20 +12,18 @@ XCPp rf_p vss cap_cmim w=25.8u l=25.8u
 XCPn rf_n vss cap_cmim w=25.8u l=25.8u
 
 * POSITIVE SIDE
-XMNp rf_p trk hold_p vss sg13_lv_nmos w=8u l=0.13u ng=4 ; tracking at ss_cold
+XMNp rf_p trk hold_p vss sg13_lv_nmos w=8u l=0.13u ng=2 ; tracking at ss_cold, 2 fingers
 XMPp rf_p trk_b hold_p vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XDNp hold_p trk_b hold_p vss sg13_lv_nmos w=4u l=0.13u ng=2 ; half-size dummy
+XDNp hold_p trk_b hold_p vss sg13_lv_nmos w=4u l=0.13u ng=1 ; half-size dummy, one switch finger
 XDPp hold_p trk hold_p vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XCSp hold_p vss cap_cmim w=18.3u l=18.3u ; 0.5 pF
-Xw1 rf_p vss cparasitic c=8f
-Xw2 hold_p vss cparasitic c=4f
+XCSp1 hold_p vss cap_cmim w=12.94u l=12.94u ; 0.5 pF in two units, common centroid with the other side
+XCSp2 hold_p vss cap_cmim w=12.94u l=12.94u
 
 * NEGATIVE SIDE
-XMNn rf_n trk hold_n vss sg13_lv_nmos w=8u l=0.13u ng=4
+XMNn rf_n trk hold_n vss sg13_lv_nmos w=8u l=0.13u ng=2
 XMPn rf_n trk_b hold_n vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XDNn hold_n trk_b hold_n vss sg13_lv_nmos w=4u l=0.13u ng=2
+XDNn hold_n trk_b hold_n vss sg13_lv_nmos w=4u l=0.13u ng=1
 XDPn hold_n trk hold_n vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XCSn hold_n vss cap_cmim w=18.3u l=18.3u
-Xw3 rf_n vss cparasitic c=8f
-Xw4 hold_n vss cparasitic c=4f
+XCSn1 hold_n vss cap_cmim w=12.94u l=12.94u
+XCSn2 hold_n vss cap_cmim w=12.94u l=12.94u
 .ends sampler
