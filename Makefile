@@ -3,14 +3,15 @@ STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS    := $(STDCELL)/spice/sg13g2_stdcell.spice
 PYTHON   ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 export TMPDIR := /tmp
 
-.PHONY: all sim long test pytest signoff deps clean
+.PHONY: all layout layout-image sim long test pytest signoff deps clean
 
-all: build/petwake_ctrl.spice
+all: build/petwake_ctrl.spice build/gds/ifcore.gds
 
 # LOGIC
 build/petwake_ctrl.json: rtl/petwake_ctrl.sv
@@ -27,6 +28,17 @@ build/petwake_ctrl.json: rtl/petwake_ctrl.sv
 
 build/petwake_ctrl.spice: build/petwake_ctrl.json scripts/netlist.py
 	$(PYTHON) scripts/netlist.py $< $(CELLS) --top petwake_ctrl -o $@
+
+# DRAWN CORE
+# The PCells need the klayout module, which the machine's $PYTHON_EXE carries.
+build/gds/ifcore.gds: layout/ifcore.py
+	$(KLAYOUT_PYTHON) layout/ifcore.py $@
+
+layout:
+	$(KLAYOUT_PYTHON) layout/ifcore.py build/gds/ifcore.gds
+
+layout-image: build/gds/ifcore.gds
+	klayout -zz -r layout/render.py -rd gds=$< -rd png=doc/ifcore_layout.png
 
 # MAIN JOB
 # The whole receive from enable takes hours of CPU on transistors, so it runs outside CI.

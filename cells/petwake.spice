@@ -50,4 +50,23 @@ Xw_ready ready vss cparasitic c=10f
 Xw_ithr ithr vss cparasitic c=10f
 Xw_vref vref vss cparasitic c=10f
 
+* IF3 AND IF4 WIRE LOADS
+* The stages' own estimated loads sit here, on their inner nets, because the drawn ifcore uses the same cell without them.
+Xw_if3_tail xif3.tail vss cparasitic c=4f
+Xw_if3_sense xif3.sense vss cparasitic c=2f
+Xw_if3_idle xif3.idle vss cparasitic c=8f
+Xw_if3_top xif3.top vss cparasitic c=8f
+Xw_if3_gp xif3.gp vss cparasitic c=5f
+Xw_if3_gn xif3.gn vss cparasitic c=5f
+Xw_if3_outp if3_p vss cparasitic c=6f
+Xw_if3_outn if3_n vss cparasitic c=6f
+Xw_if4_tail xif4.tail vss cparasitic c=4f
+Xw_if4_sense xif4.sense vss cparasitic c=2f
+Xw_if4_idle xif4.idle vss cparasitic c=8f
+Xw_if4_top xif4.top vss cparasitic c=8f
+Xw_if4_gp xif4.gp vss cparasitic c=5f
+Xw_if4_gn xif4.gn vss cparasitic c=5f
+Xw_if4_outp if_p vss cparasitic c=6f
+Xw_if4_outn if_n vss cparasitic c=6f
+
 .ends petwake
