@@ -3,7 +3,7 @@
 
 * TAIL MIRROR
 XMB ib ib vss vss sg13_lv_nmos w=2u l=1u ng=1
-XMT tail ib vss vss sg13_lv_nmos w=90u l=1u ng=4 ; 1 : 45 for 90 uA, 4 fingers to keep the extracted netlist small
+XMT tail ib vss vss sg13_lv_nmos w=90u l=1u ng=45 ; 1 : 45 for 90 uA, fingers as wide as XMB because the ratio moves with finger width
 
 * INPUT PAIR
 XM1 outn gp tail vss sg13_lv_nmos w=12u l=0.25u ng=2 ; 2 fingers a side, ABBA with a dummy at each end

@@ -20,7 +20,7 @@ VCM_CAP = 26.0
 HOLD_CAP_UNIT = 12.94             # two units a side
 INPUT_BIAS = dict(w=0.5, l=34.0)
 PAIR_FINGER = dict(w=6.0, l=0.25)  # two fingers a side
-TAIL = dict(w=90.0, l=1.0, ng=4)
+TAIL = dict(w=90.0, l=1.0, ng=45)  # fingers as wide as the reference, in two rows of 23 and 22
 TAIL_REF = dict(w=2.0, l=1.0, ng=1)
 SENSE = dict(w=1.0, l=1.0, ng=1)
 PULLUP = dict(w=0.15, l=10.0, ng=1)
@@ -67,7 +67,7 @@ def pcell(name, **params):
 # MIRROR NETS
 PAIRS = [("rf_p", "rf_n"), ("hold_p", "hold_n"), ("outp", "outn")]
 for stage in ("if1", "if2"):
-    PAIRS += [(f"{stage}_gp", f"{stage}_gn"), (f"{stage}_rl1", f"{stage}_rl2")]
+    PAIRS += [(f"{stage}_gp", f"{stage}_gn"), (f"{stage}_mid_b", f"{stage}_mid_a")]
 PAIRS += [("if1_p", "if1_n")]
 MIRROR = {}
 for a, b in PAIRS:
@@ -308,9 +308,8 @@ def cap_array(x, unit, plates):
 
 
 def sampler(x_half, x_center):
-    # pin capacitor, input bias and switches of the positive half
+    # pin capacitor, switches and input bias of the positive half
     x = mim(half, x_half, 3.5, PIN_CAP, "rf_p", "vss", "down") + 3.0
-    x = resistor_flat(half, "rhigh", x + 0.7, 1.0, INPUT_BIAS, ("rf_p", "vcm"), outer_sides("rf_p", "vcm")) + 2.0
     x = ptap(half, x, 1.0, "up") + 2.0
     x = mos(half, "nmos", x, SWITCH_N, ["rf_p", "hold_p", "rf_p"], ["trk", "trk"],
             outer_sides("rf_p", "hold_p", "trk"), y=1.0) + 2.0
@@ -320,6 +319,7 @@ def sampler(x_half, x_center):
             outer_sides("hold_p", "trk_b"), y=1.0) + 2.0
     x = mos(half, "pmos", x, DUMMY_P, ["hold_p", "hold_p"], ["trk"],
             outer_sides("hold_p", "trk", "vdd"), y=1.0, tap=("vdd", "up")) + 2.0
+    x = resistor_flat(half, "rhigh", x + 0.7, 1.0, INPUT_BIAS, ("vcm", "rf_p"), outer_sides("rf_p", "vcm")) + 2.0
 
     # common-mode bypass and the hold capacitor array on the axis
     xc = mim(center, x_center, -VCM_CAP / 2, VCM_CAP, "vcm", "vss", "up") + 3.0
@@ -335,9 +335,10 @@ def if_stage(name, inp, inn, outp, outn, ib, x_half, x_center):
     active, idle = f"{name}_active", f"{name}_idle"
 
     # gate and output bias resistors of the positive half
-    x = resistor_flat(half, "rhigh", x_half + 0.7, 1.0, GATE_BIAS, (gp, cm), outer_sides(gp, cm)) + 2.5
-    x = resistor_flat(half, "rhigh", x + 0.7, 1.0, OUTPUT_CM, (outp, cm), outer_sides(outp, cm)) + 2.5
+    # The output resistor lies above the gate resistor, offset so that its stubs pass the lower one.
+    x = resistor_flat(half, "rhigh", x_half + 0.7, 1.0, GATE_BIAS, (cm, gp), outer_sides(gp, cm)) + 2.5
     x = ptap(half, x, 1.0, "up") + 2.0
+    x = max(x, resistor_flat(half, "rhigh", x_half + 2.7, 3.0, OUTPUT_CM, (outp, cm), outer_sides(outp, cm)) + 2.5)
 
     # coupling capacitors
     xc = cap_array(x_center, COUPLING_UNIT, [(inp, gp), (inn, gn), (inn, gn), (inp, gp)]) + 3.0
@@ -355,8 +356,14 @@ def if_stage(name, inp, inn, outp, outn, ib, x_half, x_center):
     xc = mos(center, "nmos", xc, TAIL_REF, [ib, "vss"], [ib], center_sides(up=(ib,), down=("vss",)),
              y=-TAIL_REF["w"] / 2) + 1.5
     finger = TAIL["w"] / TAIL["ng"]
-    xc = mos(center, "nmos", xc, TAIL, ["vss", tail, "vss", tail, "vss"], [ib] * 4,
-             center_sides(up=(ib,), down=("vss", tail)), y=-finger / 2) + 1.5
+    rows = ((TAIL["ng"] + 1) // 2, "up", 0.9), (TAIL["ng"] // 2, "down", -0.9 - finger)
+    ends = []
+    for count, side, y in rows:
+        strips = ["vss" if i % 2 == 0 else tail for i in range(count + 1)]
+        size = dict(w=finger * count, l=TAIL["l"], ng=count)
+        ends.append(mos(center, "nmos", xc, size, strips, [ib] * count,
+                        {ib: side, "vss": side, tail: side}, y=y))
+    xc = max(ends) + 1.5
     xc = ptap(center, xc, -TAP / 2, "down") + 2.5
 
     # loads, two halves each in series, interleaved ABBA
@@ -430,7 +437,17 @@ for pin in half.pins:
 for pin in center.pins:
     nets_by_channel[channel_of("center", pin.side)].add(pin.net)
 
-inner = sorted(nets_by_channel["p"] | {mirrored(n) for n in nets_by_channel["n"]}, key=lambda n: (canonical(n), n))
+# Tracks of the positive nets lie next to the axis and those of the negative nets beyond the shared
+# ones, so the two halves of a differential net never run side by side.
+POSITIVE = {a for a, b in PAIRS}
+
+
+def track_order(net):
+    group = 0 if net in POSITIVE else 2 if net in MIRROR else 1
+    return (group, canonical(net))
+
+
+inner = sorted(nets_by_channel["p"] | {mirrored(n) for n in nets_by_channel["n"]}, key=track_order)
 inner_index = {net: k for k, net in enumerate(inner)}
 channel_p_low = snap(max(center_box.top, -center_box.bottom) + margin)
 half_y = snap(channel_p_low + len(inner) * PITCH + margin - half_box.bottom)
