@@ -47,6 +47,7 @@ PAD = 0.29          # via pad and wire width on M1 to M4
 PAD_LONG = 0.52     # keeps an isolated pad above the minimum area
 PITCH = 0.62        # track pitch in the channels
 RISER_GAP = 0.26
+RISER_SPACE = 2.0   # between risers, which run side by side across the whole core
 TAP = 1.0
 
 layout = db.Layout()
@@ -299,7 +300,7 @@ def center_sides(up=(), down=()):
 def cap_array(x, unit, plates):
     """Four cap_cmim units in a common-centroid square; plates lists (top, bottom) nets
     for upper left, upper right, lower left, lower right."""
-    gap = 2.2
+    gap = 4.0
     spots = [(x, gap / 2, "up"), (x + unit + gap, gap / 2, "up"),
              (x, -gap / 2 - unit, "down"), (x + unit + gap, -gap / 2 - unit, "down")]
     for (cx, cy, side), (top_net, bottom_net) in zip(spots, plates):
@@ -512,7 +513,7 @@ for net in sorted({net for (_, net) in track_y}):
         else:
             raise RuntimeError(f"no room for a riser of {net}")
         top.shapes(layer["m4"]).insert(db.DBox(xr - PAD / 2, low - PAD / 2, xr + PAD / 2, high + PAD / 2))
-        m4_shapes.append(db.DBox(xr - PAD / 2, low, xr + PAD / 2, high))
+        m4_shapes.append(db.DBox(xr - RISER_SPACE, low, xr + RISER_SPACE, high))
         for c, ty in ((a, ya), (b, yb)):
             via_stack(xr, ty, "m4", "m3", long_pads=False)
             extend((c, net), xr)
