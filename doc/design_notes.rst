@@ -93,3 +93,120 @@ Open: the drift sweep with capacitive loads
 -------------------------------------------
 
 When the drift deck was given the same pin loads as the other bandgap benches (1 pF on vref and 5 fF on ready, which carry no DC current), mismatch sample 19 at ss_cold read 4,714 ppm/C instead of a value under 150 (``signoff sim signoff/petwake.toml drift``, scratch edit, not committed). A capacitor cannot change a DC solution, so the sweep must have converged on another state of the core in that sample. The committed drift deck keeps its original loads, and the case is still open: it needs a look at that sample's sweep and at whether the core has a second operating point near -40 C.
+
+Drawn core (ifcore)
+-------------------
+
+The sampler and the first two IF stages are drawn by ``layout/ifcore.py`` (``make layout``), which places the kit's PCells and draws its own wires into ``build/gds/ifcore.gds``. ``doc/ifcore_layout.png`` is generated from that GDS by ``layout/render.py`` (``make layout-image``). ``signoff/ifcore.toml`` checks DRC and LVS and runs ``if_gain`` on the extracted core at every corner, and ``signoff/petwake.toml`` lists ifcore with its layout, so every chain bench of that configuration simulates the extracted netlist.
+
+.. image:: ifcore_layout.png
+
+Floorplan
+~~~~~~~~~
+
+The core is mirror-symmetric about a horizontal axis. rf_p and rf_n enter at the left, the signal runs to the right through the sampler, IF1 and IF2, and outp and outn leave at the right edge. vdd and vss run as rails along the top and the bottom edge.
+
+- Devices of one half (pin capacitor, switches and dummies, the rhigh bias resistors) sit in an outer row, drawn once and placed again mirrored for the negative half.
+- Shared and matched devices sit on the axis: the hold capacitors and the coupling capacitors as common-centroid squares of two units a side, each input pair as ABBA fingers with a tied dummy finger at each end, the tail mirror beside the pair in two rows of 2 um fingers, the rppd loads as two halves each interleaved ABBA, then the header and its sense chain.
+- Every pin is brought to a horizontal Metal3 track in the channel between its row and the next (Metal2 stubs from the axis row, Metal4 from the outer rows). A net on both sides of the axis is joined by a vertical Metal4 riser, so trk and trk_b each cross the axis at right angles and map onto themselves in the mirror. The common-centroid squares need one matched pair of such crossings for each differential net.
+- Positive nets take the tracks nearest the axis and negative nets the tracks beyond the shared ones, so the two halves of a differential net never run side by side.
+
+Finger counts
+~~~~~~~~~~~~~
+
+Magic keeps one device per finger, and every PSP instance costs about 4 us per Newton iteration, so the counts below were chosen for matching first and for cost second. Total W and L are unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Before
+     - Now
+     - Reason
+   * - sampler switch XMN
+     - 4 x 2 um
+     - 2 x 4 um
+     - The half-size dummy XDN is then exactly one switch finger.
+   * - sampler dummy XDN
+     - 2 x 2 um
+     - 1 x 4 um
+     - as above
+   * - input pair XM1, XM2
+     - 6 x 2 um
+     - 2 x 6 um
+     - ABBA needs two fingers a side; two dummy fingers are added in the layout.
+   * - tail XMT
+     - 45 x 2 um
+     - 45 x 2 um
+     - The 1 : 45 ratio holds only with fingers as wide as XMB (see below).
+   * - header XMH
+     - 24 x 5 um
+     - 4 x 30 um
+     - a switch, only its total width matters
+   * - loads XRL1, XRL2
+     - 1 x 38 um
+     - 2 x 19 um in series
+     - interleaved ABBA
+   * - Cs, coupling capacitors
+     - one unit
+     - two units a side
+     - common centroid
+
+The extracted ifcore holds 140 MOS devices (116 thin NMOS including the four pair dummies, 4 thin PMOS, 6 thick NMOS, 14 thick PMOS) against 36 MOS instances in its schematic. With the old finger counts it would have held 198.
+
+Extracted figures
+~~~~~~~~~~~~~~~~~
+
+All runs below use ``benches/if_gain.sp`` with ``method=gear reltol=1e-4``. CPU seconds are the ngspice process time of one run on one thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Netlist
+     - Corner
+     - gain_min_db (90 MHz)
+     - tail_ua
+     - CPU
+   * - ``signoff sim signoff/petwake.toml if_gain --corner tt --schematic`` (commit fd1bd8a)
+     - schematic
+     - tt
+     - 37.03
+     - 93.1
+     - 467 s
+   * - ``signoff sim signoff/petwake.toml if_gain --corner tt`` (commit fd1bd8a)
+     - extracted ifcore
+     - tt
+     - 36.08
+     - 93.1
+     - 730 s
+   * - ``signoff sim signoff/petwake.toml if_gain --corner tt`` (commit 53240f9)
+     - extracted ifcore
+     - tt
+     - 36.45
+     - 93.1
+     - 709 s
+   * - ``signoff run signoff/ifcore.toml -j 2`` (commit 53240f9)
+     - extracted ifcore
+     - tt / ss_cold / ff_hot
+     - 36.47 / 35.45 / 35.00
+     - 93.1 / 61.3 / 128.3
+     - 656 / 698 / 789 s
+
+That run ended SIGNOFF PASS (drc, lvs, pex, spec and the layout fault). The CPU figures of the signoff run are wall times of runs that shared the machine two at a time, and ngspice stayed near 100% of one core. The 30 and 60 MHz tones gain 4 to 5 dB more than the 90 MHz tone at every corner.
+
+- Extraction costs about 0.6 dB at tt (37.03 dB on the schematic, 36.45 dB extracted). The schematic of the old finger counts gave 36.06 dB at ss_cold and ff_hot, so the 37 dB aim for the extracted chain is out of reach with finger and wiring changes alone. The worst corner, ff_hot, keeps 1.0 dB over the 34 dB row.
+- The extracted if_gain costs about 1.5 times the CPU of the schematic at tt. The 140 extracted MOS devices of ifcore stand against 36 in the schematic, and the tail mirrors alone account for 90.
+- Clock coupling from the extraction: 3.286 fF from trk to each of hold_p and hold_n, 4.392 and 4.408 fF from trk_b, so the imbalance is under 0.02 fF. The fs tone at IF4 lies 30.6 / 27.2 / 21.5 dB below the IF at tt / ss_cold / ff_hot, so ff_hot misses the architecture's 22 dB by 0.5 dB. Single-ended wiring loads of the two halves still differ by 4 to 7 fF at IF1's outputs and at outp and outn, mostly from the four outn strips of each ABBA pair (the dummy ties) against one outp strip. The vss shields beside the clock risers were not drawn.
+
+Failures met while drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Tail current of 145 uA instead of 90 uA. The first cut drew XMT as 4 fingers of 22.5 um. In the kit's PSP model the current per width depends strongly on finger width, so the mirror ratio moved with it. A scratch deck with 2 uA into XMB and 0.35 V on the tail (tt) gave 93 uA with 45 fingers, 126 uA with 15, 153 uA with 9 and 209 uA with 4. XMT keeps 45 fingers of 2 um, the width of XMB, in two rows.
+- hold_p shorted to hold_n, and the same for each gate pair and IF1's outputs (LVS counted fewer devices than the schematic). Both halves of a pair were given one track position, and the common-centroid squares put both halves into the same channel. Every net now has its own track, and the two channels are ordered as mirror images.
+- 25 fF between hold_p and hold_n and 12 to 19 fF between the halves of each gate and output pair in the extraction, from tracks and risers running side by side. The track order and a 2 um space between risers and between capacitor units bring these to 3 to 6 fF.
+- DRC: shapes off the 5 nm grid from capacitor tabs at fractions of the unit size. Every coordinate is snapped.
+- DRC LU.b: thin NMOS more than 20 um from a substrate tie. A ptap1 now sits between every group of devices on the axis.
+- DRC NW.e1 and TGO.a: the NWell tie of a thick-oxide PMOS needs 0.62 um of NWell and 0.27 um of ThickGateOx around it. The well and oxide boxes now cover the tie.
+- DRC Gat.b: a poly notch at the 0.15 um dogbone pull-up, whose channel the PCell insets from its contact heads. The gate extension now starts from the middle of the finger.
+- DRC M2.b: a gate via beside a strip pad on devices narrower than 0.9 um, where strip pads sit mid-finger. The gate via now keeps clear of every strip on such devices.

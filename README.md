@@ -58,7 +58,8 @@ The project adds two rows of its own, both met in CI: vref settles within 1.46 u
 | rtl/ | `petwake_ctrl.sv`, the control logic |
 | benches/ | ngspice testbenches, the bench match and the shared stimulus |
 | scripts/ | the netlister from Yosys JSON to SPICE on the kit's cells |
-| signoff/ | the configuration, the locked limits and the list of open items |
+| layout/ | the KLayout script that draws ifcore from the kit's PCells, and the script of its picture in doc/ |
+| signoff/ | the configurations, the locked limits and the list of open items |
 | sims/ | the configuration of the benches too long for CI and their recorded figures |
 | doc/ | design notes and the design review table |
 | tests/ | pytest tests of the project's scripts, with their inputs in tests/cases/ |
