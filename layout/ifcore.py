@@ -83,7 +83,6 @@ def canonical(net):
     return min(net, mirrored(net))
 
 
-
 def snap(value):
     return round(value / 0.005) * 0.005
 
@@ -146,7 +145,7 @@ def mos(canvas, kind, x, size, strips, gates, sides, y=0.0, tap=None):
 
     # strip pads
     low_pad = width < 0.9
-    pad_top = {}
+    pads = {}
     for i, net in enumerate(strips):
         side = sides[net]
         if low_pad:
@@ -156,10 +155,10 @@ def mos(canvas, kind, x, size, strips, gates, sides, y=0.0, tap=None):
         else:
             ya, yb = 0.0, 0.45
         canvas.box("m1", strip_x[i] - PAD / 2, y + ya, strip_x[i] + PAD / 2, y + yb)
-        pad_top[i] = (ya, yb)
+        pads[i] = (ya, yb)
         canvas.pin(net, strip_x[i], y + (ya + yb) / 2, side)
-    pad_high = max(b for a, b in pad_top.values())
-    pad_low = min(a for a, b in pad_top.values())
+    pad_high = max(b for a, b in pads.values())
+    pad_low = min(a for a, b in pads.values())
 
     # gate contacts
     poly_w = max(length, 0.30)
@@ -246,8 +245,8 @@ def resistor_flat(canvas, kind, x, y, size, ends, sides):
     x, y = snap(x), snap(y)
     w, l = size["w"], size["l"]
     cell = pcell(kind, w=w, l=l, b=0, ps=0.18)
-    # the PCell's body runs along y from 0 to l; rotate by 90 degrees and shift back onto x
-    canvas.place(cell, x + l + 0.0, y, rotate=True)
+    # The PCell's body runs along y, so it is turned by 90 degrees and shifted back onto x.
+    canvas.place(cell, x + l, y, rotate=True)
     for net, xx in zip(ends, (x + l + 0.28, x - 0.28)):
         canvas.box("m1", xx - 0.13, y + w / 2 - PAD / 2, xx + 0.13, y + w / 2 + PAD / 2)
         canvas.pin(net, xx, y + w / 2, sides[net])
@@ -284,11 +283,11 @@ def mim(canvas, x, y, size, top_net, bottom_net, side, sides_x=(0.3, 0.7)):
 outer = layout.create_cell("ifcore_half")
 half = Canvas(outer)
 center = Canvas(top)
-SIGNAL_DOWN = {"vdd": "up", "vss": "up"}
+SUPPLIES_UP = {"vdd": "up", "vss": "up"}
 
 
 def outer_sides(*nets):
-    return {net: SIGNAL_DOWN.get(net, "down") for net in nets}
+    return {net: SUPPLIES_UP.get(net, "down") for net in nets}
 
 
 def center_sides(up=(), down=()):
