@@ -125,12 +125,13 @@ def via_stack(x, y, low, high, long_pads=True):
 
 
 # DEVICES
-def mos(canvas, kind, x, size, strips, gates, sides, y=0.0, tap=None):
+def mos(canvas, kind, x, size, strips, gates, sides, y=0.0, tap=None, strip_sides=None):
     """One MOS PCell at (x, y), its lower active edge at y.
 
     strips: net of each source/drain strip, left to right. gates: net of each finger.
     sides: "up" or "down" for each net, the channel its stub goes to.
     A finger whose gate net equals its neighbour strip's is a dummy tied to that strip.
+    strip_sides: sides of single strips, by index, where they differ from their net's.
     """
     x, y = snap(x), snap(y)
     ng = size["ng"]
@@ -146,8 +147,9 @@ def mos(canvas, kind, x, size, strips, gates, sides, y=0.0, tap=None):
     # strip pads
     low_pad = width < 0.9
     pads = {}
+    strip_side = [(strip_sides or {}).get(i, sides[net]) for i, net in enumerate(strips)]
     for i, net in enumerate(strips):
-        side = sides[net]
+        side = strip_side[i]
         if low_pad:
             ya, yb = width / 2 - PAD_LONG / 2, width / 2 + PAD_LONG / 2
         elif side == "up":
@@ -186,7 +188,7 @@ def mos(canvas, kind, x, size, strips, gates, sides, y=0.0, tap=None):
             runs.append([net, i, i])
     used = {}
     for i, net in enumerate(strips):
-        for side in (("up", "down") if low_pad else (sides[net],)):
+        for side in (("up", "down") if low_pad else (strip_side[i],)):
             used.setdefault(side, []).append(strip_x[i])
     for net, first, last in runs:
         side = sides[net]
@@ -346,11 +348,12 @@ def if_stage(name, inp, inn, outp, outn, ib, x_half, x_center):
     xc = ptap(center, xc, -TAP / 2, "down") + 2.0
 
     # input pair ABBA with a tied dummy finger at each end
+    # One tail strip leaves upwards beside outp and one downwards beside outn, so both load alike.
     pair = dict(w=PAIR_FINGER["w"] * 6, l=PAIR_FINGER["l"], ng=6)
     width = PAIR_FINGER["w"]
     xc = mos(center, "nmos", xc, pair, [outn, outn, tail, outp, tail, outn, outn],
              [outn, gp, gn, gn, gp, outn], center_sides(up=(gp, outp), down=(gn, outn, tail)),
-             y=-width / 2) + 2.5
+             y=-width / 2, strip_sides={2: "up"}) + 2.5
 
     # tail mirror
     xc = mos(center, "nmos", xc, TAIL_REF, [ib, "vss"], [ib], center_sides(up=(ib,), down=("vss",)),
