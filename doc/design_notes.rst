@@ -107,9 +107,9 @@ Floorplan
 The core is mirror-symmetric about a horizontal axis. rf_p and rf_n enter at the left, the signal runs to the right through the sampler, IF1 and IF2, and outp and outn leave at the right edge. vdd and vss run as rails along the top and the bottom edge.
 
 - Devices of one half (pin capacitor, switches and dummies, the rhigh bias resistors) sit in an outer row, drawn once and placed again mirrored for the negative half.
-- Shared and matched devices sit on the axis: the hold capacitors and the coupling capacitors as common-centroid squares of two units a side, each input pair as ABBA fingers with a tied dummy finger at each end, the tail mirror beside the pair in two rows of 2 um fingers, the rppd loads as two halves each interleaved ABBA, then the header and its sense chain.
+- Shared and matched devices sit on the axis: the hold capacitors and the coupling capacitors as common-centroid squares of two units a side, each input pair as ABBA fingers with a tied dummy finger at each end, the tail mirror beside the pair in two rows of 2 um fingers, the rppd loads, each in two halves in series, interleaved ABBA, then the header and its sense chain.
 - Every pin is brought to a horizontal Metal3 track in the channel between its row and the next (Metal2 stubs from the axis row, Metal4 from the outer rows). A net on both sides of the axis is joined by a vertical Metal4 riser, so trk and trk_b each cross the axis at right angles and map onto themselves in the mirror. The common-centroid squares need one matched pair of such crossings for each differential net.
-- Positive nets take the tracks nearest the axis and negative nets the tracks beyond the shared ones, so the two halves of a differential net never run side by side.
+- In each channel the nets of its own half take the tracks nearest the axis and those of the other half lie beyond the shared ones, so the two halves of a differential net never run side by side.
 
 Finger counts
 ~~~~~~~~~~~~~
@@ -157,7 +157,7 @@ The extracted ifcore holds 140 MOS devices (116 thin NMOS including the four pai
 Extracted figures
 ~~~~~~~~~~~~~~~~~
 
-All runs below use ``benches/if_gain.sp`` with ``method=gear reltol=1e-4``. CPU seconds are the ngspice process time of one run on one thread.
+All runs below use ``benches/if_gain.sp`` with ``method=gear reltol=1e-4`` on one thread. The CPU column is the time from the writing of the deck to the last write of its log, with ngspice near 100% of one core. For the extracted run of commit fd1bd8a the process time read by ps was 730 s.
 
 .. list-table::
    :header-rows: 1
@@ -180,24 +180,32 @@ All runs below use ``benches/if_gain.sp`` with ``method=gear reltol=1e-4``. CPU 
      - 36.08
      - 93.1
      - 730 s
-   * - ``signoff sim signoff/petwake.toml if_gain --corner tt`` (commit 53240f9)
+   * - ``signoff sim signoff/petwake.toml if_gain --corner ff_hot --schematic`` (cells of commit fd1bd8a)
+     - schematic
+     - ff_hot
+     - 36.17
+     - 128.3
+     - 376 s
+   * - ``signoff sim signoff/petwake.toml if_gain --corner tt`` (commit 222cc28)
      - extracted ifcore
      - tt
-     - 36.45
+     - 36.42
      - 93.1
-     - 709 s
-   * - ``signoff run signoff/ifcore.toml -j 2`` (commit 53240f9)
+     - 711 s
+   * - ``signoff run signoff/ifcore.toml -j 2`` (commit 222cc28)
      - extracted ifcore
      - tt / ss_cold / ff_hot
-     - 36.47 / 35.45 / 35.00
+     - 36.44 / 35.41 / 34.96
      - 93.1 / 61.3 / 128.3
-     - 656 / 698 / 789 s
+     - 749 / 729 / 783 s
 
-That run ended SIGNOFF PASS (drc, lvs, pex, spec and the layout fault). The CPU figures of the signoff run are wall times of runs that shared the machine two at a time, and ngspice stayed near 100% of one core. The 30 and 60 MHz tones gain 4 to 5 dB more than the 90 MHz tone at every corner.
+The signoff run ended SIGNOFF PASS (drc, lvs, pex, spec and the layout fault), with its runs two at a time. The cells.spice of the petwake.toml run starts with the extracted ifcore, so the chain benches of that configuration simulate the drawn core. The 30 and 60 MHz tones gain 4 to 5 dB more than the 90 MHz tone at every corner.
 
-- Extraction costs about 0.6 dB at tt (37.03 dB on the schematic, 36.45 dB extracted). The schematic of the old finger counts gave 36.06 dB at ss_cold and ff_hot, so the 37 dB aim for the extracted chain is out of reach with finger and wiring changes alone. The worst corner, ff_hot, keeps 1.0 dB over the 34 dB row.
-- The extracted if_gain costs about 1.5 times the CPU of the schematic at tt. The 140 extracted MOS devices of ifcore stand against 36 in the schematic, and the tail mirrors alone account for 90.
-- Clock coupling from the extraction: 3.286 fF from trk to each of hold_p and hold_n, 4.392 and 4.408 fF from trk_b, so the imbalance is under 0.02 fF. The fs tone at IF4 lies 30.6 / 27.2 / 21.5 dB below the IF at tt / ss_cold / ff_hot, so ff_hot misses the architecture's 22 dB by 0.5 dB. Single-ended wiring loads of the two halves still differ by 4 to 7 fF at IF1's outputs and at outp and outn, mostly from the four outn strips of each ABBA pair (the dummy ties) against one outp strip. The vss shields beside the clock risers were not drawn.
+- Extraction costs about 0.6 dB at tt (37.03 dB on the schematic, 36.42 dB extracted) and 1.2 dB at ff_hot (36.17 against 34.96 dB). ff_hot keeps 0.96 dB over the 34 dB row. The schematic of the old finger counts gave 36.06 dB at ss_cold and ff_hot, so the 37 dB aim for the extracted chain cannot be reached by finger and wiring changes alone.
+- The extracted if_gain costs about 1.5 times the CPU of the schematic at tt (711 s against 467 s). The 140 extracted MOS devices of ifcore stand against 36 in the schematic, and the tail mirrors alone account for 90.
+- Clock coupling from the extraction: 3.286 fF from trk to each of hold_p and hold_n, and 4.392 and 4.408 fF from trk_b, an imbalance under 0.02 fF. The vss shields beside the clock risers were not drawn.
+- The fs tone at IF4 lies 30.0 / 27.7 / 22.4 dB below the IF on the extracted chain at tt / ss_cold / ff_hot, just over the architecture's 22 dB at ff_hot. The schematic gives 20.1 dB there, so the margin comes from the circuit, not from the drawing. Sending one tail strip of each pair upwards and one downwards raised the extracted figure at ff_hot from 21.5 dB (commit 53240f9) to 22.4 dB, because outp and outn then see the same coupling to the tail.
+- Wiring loads of the two halves still differ by 2 to 4 fF at IF1's outputs, at each gate pair and at outp and outn. Each ABBA pair has four outn strips (with the dummy ties) against one outp strip.
 
 Failures met while drawing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
