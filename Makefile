@@ -4,14 +4,15 @@ LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS    := $(STDCELL)/spice/sg13g2_stdcell.spice
 CELL_MODELS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 PYTHON   ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 export TMPDIR := /tmp
 
-.PHONY: all sim test pytest signoff deps clean
+.PHONY: all layout layout-image sim test pytest signoff deps clean
 
-all: build/petwake_ctrl.spice build/petwake_ctrl.vvp
+all: build/petwake_ctrl.spice build/petwake_ctrl.vvp build/gds/ifcore.gds
 
 # LOGIC
 build/petwake_ctrl.json: rtl/petwake_ctrl.sv
@@ -28,6 +29,17 @@ build/petwake_ctrl.json: rtl/petwake_ctrl.sv
 
 build/petwake_ctrl.spice: build/petwake_ctrl.json scripts/netlist.py
 	$(PYTHON) scripts/netlist.py $< $(CELLS) --top petwake_ctrl -o $@
+
+# DRAWN CORE
+# The PCells need the klayout module, which the machine's $PYTHON_EXE carries.
+build/gds/ifcore.gds: layout/ifcore.py
+	$(KLAYOUT_PYTHON) layout/ifcore.py $@
+
+layout:
+	$(KLAYOUT_PYTHON) layout/ifcore.py build/gds/ifcore.gds
+
+layout-image: build/gds/ifcore.gds
+	klayout -zz -r layout/render.py -rd gds=$< -rd png=doc/ifcore_layout.png
 
 # The co-simulated view: the same gate netlist on the kit's cell models, compiled for Icarus.
 # The netlist carries no timescale of its own, so a one-line file ahead of it sets one.

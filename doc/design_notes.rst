@@ -228,3 +228,128 @@ The figures are ``margin_mv`` in mV, and sigma is the sample deviation over ten.
 Sample 7 is the lowest at every corner, and the cause is clock feedthrough. At tt and ff_hot its detected level is 3.0 and 5.3 mV, where the other samples read -0.3 to 1.1 mV. With the clock stopped (scratch copy of ff_hot sample 7) the detected level is -0.07 mV and ``no_signal_mv`` is -89.9 mV instead of -50.5 mV. With the clock running, IF4 carries 72 mV peak at fs in that sample (fourier over the last clock period), against 166 to 225 mV for the -60 dBm IF at 90 and 60 MHz IF at ff_hot (if_gain), so mismatch brings the feedthrough to 7 to 10 dB below the IF where the nominal schematic gives 22.4 dB. The hold nodes already differ by 0.54 mV at fs there, so the sampler and its clock drive are the first suspects. At ss_cold sample 7 detects 0.99 mV with 22 mV peak at fs on IF4. With the clock stopped it detects -0.04 mV and ``no_signal_mv`` reads -91.3 mV instead of -67.6 mV, so there too the shortfall is feedthrough (scratch copy of ss_cold sample 7). The detected level mixes envdet offset and feedthrough, and only such a clock-stopped run separates them. The twin comparator spreads by 3.7 to 6.0 mV sigma, which is small against the 11.6 to 13.9 mV sigma of ``no_signal_mv``.
 
 Clock feedthrough without mismatch is held by the project row ``fs_feedthrough`` (``if_gain.fs_below_if_db`` at least 22 dB). It read 29.97 / 36.19 / 22.38 dB at tt / ss_cold / ff_hot (``signoff sim signoff/petwake.toml if_gain --corner X``, gear at reltol 1e-4 from ``[spice]``), so ff_hot is met with 0.4 dB to spare.
+
+Drawn core (ifcore)
+-------------------
+
+The sampler and the first two IF stages are drawn by ``layout/ifcore.py`` (``make layout``), which places the kit's PCells and draws its own wires into ``build/gds/ifcore.gds``. ``doc/ifcore_layout.png`` is generated from that GDS by ``layout/render.py`` (``make layout-image``). ``signoff/ifcore.toml`` checks DRC and LVS and runs ``if_gain`` on the extracted core at every corner, and ``signoff/petwake.toml`` lists ifcore with its layout, so every chain bench of that configuration simulates the extracted netlist.
+
+.. image:: ifcore_layout.png
+
+Floorplan
+~~~~~~~~~
+
+The core is mirror-symmetric about a horizontal axis. rf_p and rf_n enter at the left, the signal runs to the right through the sampler, IF1 and IF2, and outp and outn leave at the right edge. vdd and vss run as rails along the top and the bottom edge.
+
+- Devices of one half (pin capacitor, switches and dummies, the rhigh bias resistors) sit in an outer row, drawn once and placed again mirrored for the negative half.
+- Shared and matched devices sit on the axis: the hold capacitors and the coupling capacitors as common-centroid squares of two units a side, each input pair as ABBA fingers with a tied dummy finger at each end, the tail mirror beside the pair in two rows of 2 um fingers, the rppd loads, each in two halves in series, interleaved ABBA, then the header and its sense chain.
+- Every pin is brought to a horizontal Metal3 track in the channel between its row and the next (Metal2 stubs from the axis row, Metal4 from the outer rows). A net on both sides of the axis is joined by a vertical Metal4 riser, so trk and trk_b each cross the axis at right angles and map onto themselves in the mirror. The common-centroid squares need one matched pair of such crossings for each differential net.
+- In each channel the nets of its own half take the tracks nearest the axis and those of the other half lie beyond the shared ones, so the two halves of a differential net never run side by side.
+
+Finger counts
+~~~~~~~~~~~~~
+
+Magic keeps one device per finger, and every PSP instance costs about 4 us per Newton iteration, so the counts below were chosen for matching first and for cost second. Total W and L are unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Before
+     - Now
+     - Reason
+   * - sampler switch XMN
+     - 4 x 2 um
+     - 2 x 4 um
+     - The half-size dummy XDN is then exactly one switch finger.
+   * - sampler dummy XDN
+     - 2 x 2 um
+     - 1 x 4 um
+     - as above
+   * - input pair XM1, XM2
+     - 6 x 2 um
+     - 2 x 6 um
+     - ABBA needs two fingers a side; two dummy fingers are added in the layout.
+   * - tail XMT
+     - 45 x 2 um
+     - 45 x 2 um
+     - The 1 : 45 ratio holds only with fingers as wide as XMB (see below).
+   * - header XMH
+     - 24 x 5 um
+     - 4 x 30 um
+     - a switch, only its total width matters
+   * - loads XRL1, XRL2
+     - 1 x 38 um
+     - 2 x 19 um in series
+     - interleaved ABBA
+   * - Cs, coupling capacitors
+     - one unit
+     - two units a side
+     - common centroid
+
+The extracted ifcore holds 140 MOS devices (116 thin NMOS including the four pair dummies, 4 thin PMOS, 6 thick NMOS, 14 thick PMOS) against 36 MOS instances in its schematic. With the old finger counts it would have held 198.
+
+Extracted figures
+~~~~~~~~~~~~~~~~~
+
+All runs below use ``benches/if_gain.sp`` with ``method=gear reltol=1e-4`` on one thread. The CPU column is the time from the writing of the deck to the last write of its log, with ngspice near 100% of one core. For the extracted run of commit fd1bd8a the process time read by ps was 730 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Netlist
+     - Corner
+     - gain_min_db (90 MHz)
+     - tail_ua
+     - CPU
+   * - ``signoff sim signoff/petwake.toml if_gain --corner tt --schematic`` (commit fd1bd8a)
+     - schematic
+     - tt
+     - 37.03
+     - 93.1
+     - 467 s
+   * - ``signoff sim signoff/petwake.toml if_gain --corner tt`` (commit fd1bd8a)
+     - extracted ifcore
+     - tt
+     - 36.08
+     - 93.1
+     - 730 s
+   * - ``signoff sim signoff/petwake.toml if_gain --corner ff_hot --schematic`` (cells of commit fd1bd8a)
+     - schematic
+     - ff_hot
+     - 36.17
+     - 128.3
+     - 376 s
+   * - ``signoff sim signoff/petwake.toml if_gain --corner tt`` (commit 222cc28)
+     - extracted ifcore
+     - tt
+     - 36.42
+     - 93.1
+     - 711 s
+   * - ``signoff run signoff/ifcore.toml -j 2`` (commit 222cc28)
+     - extracted ifcore
+     - tt / ss_cold / ff_hot
+     - 36.44 / 35.41 / 34.96
+     - 93.1 / 61.3 / 128.3
+     - 749 / 729 / 783 s
+
+The signoff run ended SIGNOFF PASS (drc, lvs, pex, spec and the layout fault), with its runs two at a time. The cells.spice of the petwake.toml run starts with the extracted ifcore, so the chain benches of that configuration simulate the drawn core. The 30 and 60 MHz tones gain 4 to 5 dB more than the 90 MHz tone at every corner.
+
+- Extraction costs about 0.6 dB at tt (37.03 dB on the schematic, 36.42 dB extracted) and 1.2 dB at ff_hot (36.17 against 34.96 dB). ff_hot keeps 0.96 dB over the 34 dB row. The schematic of the old finger counts gave 36.06 dB at ss_cold and ff_hot, so the 37 dB aim for the extracted chain cannot be reached by finger and wiring changes alone.
+- The extracted if_gain costs about 1.5 times the CPU of the schematic at tt (711 s against 467 s). The 140 extracted MOS devices of ifcore stand against 36 in the schematic, and the tail mirrors alone account for 90.
+- Clock coupling from the extraction: 3.286 fF from trk to each of hold_p and hold_n, and 4.392 and 4.408 fF from trk_b, an imbalance under 0.02 fF. The vss shields beside the clock risers were not drawn.
+- The fs tone at IF4 lies 30.0 / 27.7 / 22.4 dB below the IF on the extracted chain at tt / ss_cold / ff_hot, just over the architecture's 22 dB at ff_hot. The schematic gives 20.1 dB there, so the margin comes from the circuit, not from the drawing. Sending one tail strip of each pair upwards and one downwards raised the extracted figure at ff_hot from 21.5 dB (commit 53240f9) to 22.4 dB, because outp and outn then see the same coupling to the tail.
+- Wiring loads of the two halves still differ by 2 to 4 fF at IF1's outputs, at each gate pair and at outp and outn. Each ABBA pair has four outn strips (with the dummy ties) against one outp strip.
+
+Failures met while drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Tail current of 145 uA instead of 90 uA. The first cut drew XMT as 4 fingers of 22.5 um. In the kit's PSP model the current per width depends strongly on finger width, so the mirror ratio moved with it. A scratch deck with 2 uA into XMB and 0.35 V on the tail (tt) gave 93 uA with 45 fingers, 126 uA with 15, 153 uA with 9 and 209 uA with 4. XMT keeps 45 fingers of 2 um, the width of XMB, in two rows.
+- hold_p shorted to hold_n, and the same for each gate pair and IF1's outputs (LVS counted fewer devices than the schematic). Both halves of a pair were given one track position, and the common-centroid squares put both halves into the same channel. Every net now has its own track, and the two channels are ordered as mirror images.
+- 25 fF between hold_p and hold_n and 12 to 19 fF between the halves of each gate and output pair in the extraction, from tracks and risers running side by side. The track order and a 2 um space between risers and between capacitor units bring these to 3 to 6 fF.
+- DRC: shapes off the 5 nm grid from capacitor tabs at fractions of the unit size. Every coordinate is snapped.
+- DRC LU.b: thin NMOS more than 20 um from a substrate tie. A ptap1 now sits between every group of devices on the axis.
+- DRC NW.e1 and TGO.a: the NWell tie of a thick-oxide PMOS needs 0.62 um of NWell and 0.27 um of ThickGateOx around it. The well and oxide boxes now cover the tie.
+- DRC Gat.b: a poly notch at the 0.15 um dogbone pull-up, whose channel the PCell insets from its contact heads. The gate extension now starts from the middle of the finger.
+- DRC M2.b: a gate via beside a strip pad on devices narrower than 0.9 um, where strip pads sit mid-finger. The gate via now keeps clear of every strip on such devices.
