@@ -48,22 +48,7 @@ Csig sig 0 100f
 Cref ref 0 100f
 
 * IF3 AND IF4 WIRE LOADS
-Xw_if3_tail xif3.tail 0 cparasitic c=4f
-Xw_if3_sense xif3.sense 0 cparasitic c=2f
-Xw_if3_idle xif3.idle 0 cparasitic c=8f
-Xw_if3_top xif3.top 0 cparasitic c=8f
-Xw_if3_gp xif3.gp 0 cparasitic c=5f
-Xw_if3_gn xif3.gn 0 cparasitic c=5f
-Xw_if3_outp if3_p 0 cparasitic c=6f
-Xw_if3_outn if3_n 0 cparasitic c=6f
-Xw_if4_tail xif4.tail 0 cparasitic c=4f
-Xw_if4_sense xif4.sense 0 cparasitic c=2f
-Xw_if4_idle xif4.idle 0 cparasitic c=8f
-Xw_if4_top xif4.top 0 cparasitic c=8f
-Xw_if4_gp xif4.gp 0 cparasitic c=5f
-Xw_if4_gn xif4.gn 0 cparasitic c=5f
-Xw_if4_outp if_p 0 cparasitic c=6f
-Xw_if4_outn if_n 0 cparasitic c=6f
+.include benches/if_stage_loads.spice
 
 * LOAD RESISTOR REPLICA
 * A copy of the IF load at 0.4 V gives its value at the corner, so the tail current can be read from the load drop.

@@ -87,6 +87,9 @@ Xw_ready ready 0 cparasitic c=10f
 Xw_ithr ithr 0 cparasitic c=10f
 Xw_vref vref 0 cparasitic c=10f
 
+* IF3 AND IF4 WIRE LOADS
+.include benches/if_stage_loads.spice
+
 * PIN AND LOGIC LOADS
 Cif_p if_p 0 50f
 Cif_n if_n 0 50f
