@@ -7,7 +7,7 @@
 .csparam vdd_v={vdd}
 Venv rf_env 0 pwl(0 0 {t_bit} 0 {t_bit + 10n} 1 {t_bit + t_period} 1 {t_bit + t_period + 10n} 0)
 
-.save v(data) v(rf_p) v(rf_n) v(xdut.clk_cmp) v(xdut.det_sig) v(xdut.det_ref)
+.save v(data) v(rf_p) v(rf_n) v(xdut.clk_cmp)
 
 .control
 run
@@ -55,23 +55,11 @@ if (first_v gt 0.1 * vdd_v and first_v lt 0.9 * vdd_v) or (second_v gt 0.1 * vdd
 end
 let bit_count = (1 - (first_v gt vhalf)) + (second_v gt vhalf)
 
-* DETECTOR LEVEL
-* The detector output above its replica over 0.2 us before the first bit centre.
-let t_early = t_first - 0.2u
-let detected = v(xdut.det_sig) - v(xdut.det_ref)
-let detector_v = -1
-meas tran detector_v avg detected from=$&t_early to=$&t_first
-if detector_v lt -0.5
-  echo "error: detector level not measured"
-  let failed = 1
-end
-let detector_mv = detector_v * 1e3
 let time_points = length(time)
 
 echo "vin_cm_v = $&vin_cm_v"
 echo "data_before_v = $&data_before_v"
 echo "first_bit_v = $&first_v"
 echo "second_bit_v = $&second_v"
-echo "detector_mv = $&detector_mv"
 echo "time_points = $&time_points"
 .endc

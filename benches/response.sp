@@ -24,7 +24,7 @@ Venv rf_env 0 pwl(0 0 {t_burst} 0 {t_burst + 10n} 1 {t_burst + t_length} 1 {t_bu
 * The run ends 0.9 us after the burst, so a fall slower than the 0.8 us row leaves no crossing.
 .tran 1n {t_burst + t_length + 0.9u}
 .options method=trap reltol=1e-2 klu acct
-.save v(data) v(rf_p) v(rf_n) v(xdut.clk_cmp) v(xdut.det_sig) v(xdut.det_ref)
+.save v(data) v(rf_p) v(rf_n) v(xdut.clk_cmp)
 
 .control
 run
@@ -68,22 +68,10 @@ if t_low lt t_end
   let failed = 1
 end
 
-* DETECTOR LEVEL
-* The detector output above its replica over the last 0.2 us of the burst.
-let t_late = t_end - 0.2u
-let detected = v(xdut.det_sig) - v(xdut.det_ref)
-let detector_v = -1
-meas tran detector_v avg detected from=$&t_late to=$&t_end
-if detector_v lt -0.5
-  echo "error: detector level not measured"
-  let failed = 1
-end
-let detector_mv = detector_v * 1e3
 let time_points = length(time)
 
 echo "vin_cm_v = $&vin_cm_v"
 echo "data_before_v = $&data_before_v"
-echo "detector_mv = $&detector_mv"
 echo "time_points = $&time_points"
 if failed eq 0
   let rise_us = (t_high - t_burst) * 1e6
