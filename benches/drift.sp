@@ -7,49 +7,53 @@ Vdd vdd 0 {vdd}
 Vstim vdd_stim 0 {vdd}
 
 * ENABLE
-Ven en_stim 0 {vdd}
+* en rises at 0.1 us in the transient that finds the settled state, and stays high in the sweep.
+Ven en_stim 0 dc {vdd} pwl(0 0 0.1u 0 0.1001u {vdd})
 xenbuf en en_stim vdd_stim 0 sg13g2_buf_1
 
 * DEVICE UNDER TEST
 xbg vdd 0 en vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb ithr bandgap
 
-* CONSUMER DIODES
-xd1 ib_if1 ib_if1 0 0 sg13_lv_nmos w=2u l=1u
-xd2 ib_if2 ib_if2 0 0 sg13_lv_nmos w=2u l=1u
-xd3 ib_if3 ib_if3 0 0 sg13_lv_nmos w=2u l=1u
-xd4 ib_if4 ib_if4 0 0 sg13_lv_nmos w=2u l=1u
-xd5 ib_env ib_env 0 0 sg13_lv_nmos w=2u l=1u
-xd6 ib_bb ib_bb 0 0 sg13_lv_nmos w=2u l=1u
-xd7 ithr ithr 0 0 sg13_lv_nmos w=2u l=1u
-
-* PIN AND TAP LOADS
-Rvref vref 0 10meg
-Rcmp vcm rf_p 100k
-Rcmn vcm rf_n 100k
-Crfp rf_p 0 0.5p
-Crfn rf_n 0 0.5p
+.include benches/bandgap_loads.spice
 
 .save v(vref)
 
 .control
-op
-let vref_v = v(vref)
+* SETTLED STATE
+* The state at the corner temperature comes from an enable transient. A DC operating point can rest on an
+* unstable half-started state of the core (seen at ss_cold), which a transient leaves within a microsecond.
+tran 2n 5u
+let vref_v = v(vref)[length(v(vref)) - 1]
+
+* SWEEP
+* Reset first. A sweep that follows another analysis in the same session can land on points that no
+* fresh solution gives (seen after the operating point fell back to ngspice's transient method at -40 C).
+reset
 dc temp 85 -40 -5
 let n = 0
 let n = length(v(vref))
 let vmax = vecmax(v(vref))
 let vmin = vecmin(v(vref))
 let vmean = mean(v(vref))
+let vref_v = tran1.vref_v
 if n ne 26
   echo "error: temperature sweep incomplete, $&n points"
 else
   if vmin lt 0.4
     echo "error: vref left its band in the sweep, minimum $&vmin V"
   else
-    let tc_ppm = (vmax - vmin) / (vmean * 125) * 1e6
-    echo "tc_ppm = $&tc_ppm"
-    let vref_v = op1.vref_v
-    echo "vref_v = $&vref_v"
+    * The settled state must lie on the swept curve, else the sweep followed another state.
+    if vref_v gt vmax + 1e-3
+      echo "error: settled vref $&vref_v V lies above the sweep"
+    else
+      if vref_v lt vmin - 1e-3
+        echo "error: settled vref $&vref_v V lies below the sweep"
+      else
+        let tc_ppm = (vmax - vmin) / (vmean * 125) * 1e6
+        echo "tc_ppm = $&tc_ppm"
+        echo "vref_v = $&vref_v"
+      end
+    end
   end
 end
 .endc
