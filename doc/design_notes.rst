@@ -89,7 +89,20 @@ The wake bench itself (``signoff sim sims/long.toml wake --corner tt`` on commit
 
 A deck with both ``.meas`` lines and a ``.control`` section that calls ``run`` was simulated twice by ngspice in batch mode (the scratch check above took 8,767 s of CPU for two passes). No bench in the repository mixes the two.
 
-Open: the drift sweep with capacitive loads
--------------------------------------------
+The drift sweep and a second core state
+--------------------------------------
 
-When the drift deck was given the same pin loads as the other bandgap benches (1 pF on vref and 5 fF on ready, which carry no DC current), mismatch sample 19 at ss_cold read 4,714 ppm/C instead of a value under 150 (``signoff sim signoff/petwake.toml drift``, scratch edit, not committed). A capacitor cannot change a DC solution, so the sweep must have converged on another state of the core in that sample. The committed drift deck keeps its original loads, and the case is still open: it needs a look at that sample's sweep and at whether the core has a second operating point near -40 C.
+When the drift deck was given the shared bandgap loads (1 pF on vref and 5 fF on ready), mismatch sample 19 at ss_cold read 4,714 ppm/C. We ran that sample's deck by hand (the run deck of ``signoff sim`` with seed 19, node voltages printed) and found no second state of the core. Two faults of the DC analysis met in it instead.
+
+- The operating point at -40 C failed gmin and source stepping and was solved by ngspice's transient fallback. The temperature sweep that followed in the same session began at 85 C on a point with vref at 0.928 V and 46 uA from vdd, where each Q2 instance drew 0.5 uA of base current at Vbe = 0.357 V, and it joined the normal curve only at 70 C. A fresh operating point at 85 C gives the normal state (0.5768 V), also when started from node sets at that point, so the point is no solution of the circuit. The same sweep run after a ``reset`` is clean (0.5768 V at 85 C to 0.5866 V at -40 C, 134.7 ppm/C). The loads changed only the path of the fallback.
+- Sample 6 at ss_cold showed the second fault once the bench compared the sweep with the settled state. Its DC operating point at -40 C rests on a half-started core: vref 0.328 V, 8.8 uA from vdd, almost no current in Q2, and ready_b at 0.47 V, so ready reads high while the start-up switch is nearly off. A transient started exactly on that point leaves it with no kick (vref 0.35 V at 0.2 us, 0.61 V at 0.9 us), so it is an unstable equilibrium, like the comparator's metastable operating point, and the part cannot rest there.
+
+Enable and supply-ramp transients of both samples at -40 C, and of sample 19 at 85 C, settle in the normal state (sample 19 at 0.5866 V and 0.5768 V, sample 6 at 0.6155 V), with ready high 1.0 to 1.4 us after the enable edge and 2.4 to 2.7 us after the start of the ramp. The cell was therefore left as it was, and the testbench was changed:
+
+- The drift deck includes ``benches/bandgap_loads.spice`` like the other bandgap testbenches.
+- The settled vref at the corner temperature comes from an enable transient (en rises at 0.1 us, 5 us run), not from an operating point.
+- The circuit is reset before the sweep, so the sweep starts from a fresh solution at 85 C.
+- The settled vref must lie on the swept curve within 1 mV, or the run fails. A sweep that follows another state, or a core that settles elsewhere, fails the drift row.
+- ``vref_settle_mismatch`` and ``startup_mismatch`` run the same 20 samples as the drift row at every corner, so a sample whose core could rest in a second state fails a start-up row, from an enable edge and from a supply ramp.
+
+With these changes the worst drift over 20 samples is 130.4 / 134.7 / 144.6 ppm/C at tt / ss_cold / ff_hot (``signoff sim signoff/petwake.toml drift --corner tt,ss_cold,ff_hot --samples 20``, schematic). Over the same 20 samples the worst enable settling is 1.48 us and the worst start-up from a ramp 2.95 us, both at ss_cold, sample 19.
