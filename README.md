@@ -36,7 +36,7 @@ Every figure below comes from the schematic (no layout is extracted yet). "CI" i
 | flow_setup, flow_hold | at least 0 ns | not measured | | the flow script is not built yet |
 | flow_violations | 0 | not measured | | the flow script is not built yet |
 
-The project adds two rows of its own, both met in CI: vref settles within 1.46 us and starts from a supply ramp within 2.94 us over ten mismatch samples at every corner. Open items, with their reasons, are in `signoff/pending`.
+The project adds two rows of its own: vref settles within 1.48 us and starts from a supply ramp within 2.95 us over the drift row's twenty mismatch samples at every corner (`signoff sim signoff/petwake.toml enable startup --corner tt,ss_cold,ff_hot --samples 20`; with ten samples both were met in CI). Open items, with their reasons, are in `signoff/pending`.
 
 ## Ports
 
@@ -74,4 +74,6 @@ make sim     # main job: the wake bench at tt, printing the received bits (about
 make test    # builds the logic netlist, runs the pytest tests and signoff run on every configuration in signoff/
 ```
 
-`make long` runs every whole-macro bench that is too long for CI (wake, ramp, response and detect at their corners) and records the figures in `sims/long.csv`. CI runs `bash .ci/run`, which installs what it uses, runs `make test`, and prints `signoff/pending` and the CPU time of each bench run.
+`make long` runs every whole-macro bench that is too long for CI (wake, ramp, response and detect at their corners) and records the figures in `sims/long.csv`. `make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and passives against transistors) from `sims/crossings.toml`, and records every figure in `sims/crossings.csv`.
+
+CI runs `bash .ci/run`, which installs what it uses, runs `make test`, and prints `signoff/pending` and the CPU time of each bench run.
