@@ -61,7 +61,9 @@ XMo6 ib_bb gate_ptat vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 * ready rises when 0.3 of the core current passes the keeper current, about 0.8 of the settled core current.
 * The keeper is a strong-inversion NMOS, whose current tracks the core current within 5 % over the three corners.
 XMrs ready_sense gate_core vdd vdd sg13_lv_pmos w=1.8u l=4u ng=1 $ 0.3 of the core current
-XMrh hysteresis gate_core vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 $ hysteresis, 0.05
+* Once ready is high the hysteresis branch adds 0.2, so ready holds down to about half the settled current.
+* At ff, 1.32 V and -40 C with wcs passives the keeper nears 0.3 of the core current, and a step of 0.05 let the start-up conduct again.
+XMrh hysteresis gate_core vdd vdd sg13_lv_pmos w=1.2u l=4u ng=1 $ hysteresis, 0.2
 XMhy ready_sense ready_b hysteresis vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 * The keeper gate is en, not vdd, so that its thin oxide carries no tunnelling current in power-down.
 XMkeep ready_sense en vss vss sg13_lv_nmos w=0.15u l=40u ng=1 $ 0.5 to 0.7 uA
