@@ -44,6 +44,7 @@ Bandgap
 - DC sweeps failed at -40 C with "timestep too small" in an HBT. Self-heating is off on every HBT (under 0.01 K at a microampere) and the drift sweep runs from 85 C down to -40 C.
 - 87 nA in power-down at ff_hot. 64 nA was gate tunnelling in a 12 um2 start-up device with its gate at vdd over a grounded channel. Its gate now sits on vdd with its source on en_b, so it sees no bias in power-down; the bandgap draws 13 nA there.
 - The first core had 155 device instances (82 HBT). It now has 49, which halved the cost of a transient with a 0.1 ns step.
+- Start-up conducting again when cold at ff with wcs passives (crossing run at 1.32 V). The high-resistance passives lower the core current, and the keeper, a strong-inversion NMOS with its gate at 1.32 V, gains current in the cold. Below -10 C the keeper came close to 0.3 of the core current, ready_sense fell to 0.74 V at -40 C, and the start-up switch began to conduct (startup_mid rose from 16 mV to 83 mV). vref rose by about 55 mV and sample 19 read 889 ppm/C. The hysteresis step is now 0.2 of the core current instead of 0.05, so ready holds down to about half the settled current, and the same sample reads 118.8 ppm/C (scratch run of its deck).
 
 Clock buffer, sampler and IF stages
 -----------------------------------
@@ -79,7 +80,7 @@ Open margins
 ------------
 
 - IF gain. The architecture asks for 40 dB from the sampler input to IF4 at 30 and 90 MHz on the schematic, so that the extracted core keeps 3 dB above the 34 dB row. ``if_gain`` gives 36.98 / 36.06 / 36.06 dB at tt / ss_cold / ff_hot, all at 90 MHz (30 MHz gives 41.9 / 40.0 / 40.8 dB). The largest loss is the sampler's memory through the match at 90 MHz (transfer 0.39 where the hold alone gives about 0.6). The schematic meets the 34 dB row with 2 dB to spare, which may not survive extraction.
-- Drift. The worst of 20 mismatch samples at each corner is 144.6 ppm/C (ff_hot, sample 19) against 150 ppm/C. The architecture's budget was 55 ppm/C; the HBT area spread of 10% per instance with four instances a side leaves little room. More HBT instances would help at the cost of transient time in every whole-macro bench.
+- Drift. The worst of 20 mismatch samples at each corner is 144.8 ppm/C (ff_hot, sample 19, ``signoff sim signoff/petwake.toml drift --corner tt,ss_cold,ff_hot`` after the hysteresis change) against 150 ppm/C. The architecture's budget was 55 ppm/C; the HBT area spread of 10% per instance with four instances a side leaves little room. More HBT instances would help at the cost of transient time in every whole-macro bench.
 - Power-down current. 64.6 nA at ff_hot with the clock toggling, against 200 nA; the 50 nA stretch row is missed.
 
 Receiving on transistors
@@ -105,4 +106,4 @@ Enable and supply-ramp transients of both samples at -40 C, and of sample 19 at 
 - The settled vref must lie on the swept curve within 1 mV, or the run fails. A sweep that follows another state, or a core that settles elsewhere, fails the drift row.
 - ``vref_settle_mismatch`` and ``startup_mismatch`` run the same 20 samples as the drift row at every corner, so a sample whose core could rest in a second state fails a start-up row, from an enable edge and from a supply ramp.
 
-With these changes the worst drift over 20 samples is 130.4 / 134.7 / 144.6 ppm/C at tt / ss_cold / ff_hot (``signoff sim signoff/petwake.toml drift --corner tt,ss_cold,ff_hot --samples 20``, schematic). Over the same 20 samples the worst enable settling is 1.48 us and the worst start-up from a ramp 2.95 us, both at ss_cold, sample 19.
+With these changes the worst drift over 20 samples is 130.4 / 134.7 / 144.6 ppm/C at tt / ss_cold / ff_hot (``signoff sim signoff/petwake.toml drift --corner tt,ss_cold,ff_hot --samples 20``, schematic). Over the same 20 samples the worst enable settling is 1.48 us and the worst start-up from a ramp 2.95 us, both at ss_cold, sample 19. After the change of the ready hysteresis (see Bandgap) the same runs give 144.8 ppm/C, 1.52 us and 2.99 us.
