@@ -107,3 +107,95 @@ Enable and supply-ramp transients of both samples at -40 C, and of sample 19 at 
 - ``vref_settle_mismatch`` and ``startup_mismatch`` run the same 20 samples as the drift row at every corner, so a sample whose core could rest in a second state fails a start-up row, from an enable edge and from a supply ramp.
 
 With these changes the worst drift over 20 samples is 130.4 / 134.7 / 144.6 ppm/C at tt / ss_cold / ff_hot (``signoff sim signoff/petwake.toml drift --corner tt,ss_cold,ff_hot --samples 20``, schematic). Over the same 20 samples the worst enable settling is 1.48 us and the worst start-up from a ramp 2.95 us, both at ss_cold, sample 19. After the change of the ready hysteresis (see Bandgap) the same runs give 144.8 ppm/C, 1.52 us and 2.99 us.
+
+Crossings
+---------
+
+Before the corners count as closed, each block's shortest testbench runs once at the crossings that the specification's ranges allow. ``make crossings`` runs enable, startup, bg_loop, drift, if_gain and pd_current from ``sims/crossings.toml``, which adds four corners to ``signoff/petwake.toml``, and copies ``values.csv`` of that run to ``sims/crossings.csv``. The passive crossings take the supply and temperature of the corner whose transistors they keep. Rows with mismatch samples run their 20 samples there too, and the drift row sweeps -40 to 85 C at each crossing's process, supply and passives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors, capacitors, HBT
+   * - ss_cold_high_supply
+     - ss
+     - 1.32 V
+     - -40 C
+     - wcs
+   * - ff_hot_low_supply
+     - ff
+     - 1.08 V
+     - 85 C
+     - bcs
+   * - ss_cold_bcs_passives
+     - ss
+     - 1.08 V
+     - -40 C
+     - bcs
+   * - ff_hot_wcs_passives
+     - ff
+     - 1.32 V
+     - 85 C
+     - wcs
+
+Results of ``make crossings`` on commit 9e17baa, from the schematic. Mismatch rows give the worst of 20 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - ss_cold_high_supply
+     - ff_hot_low_supply
+     - ss_cold_bcs_passives
+     - ff_hot_wcs_passives
+   * - vref_settle (3 us)
+     - 1.16 us
+     - 1.75 us
+     - 1.37 us
+     - 1.40 us
+   * - vref_settle_mismatch (3 us)
+     - 1.22 us, sample 5 failed
+     - 1.83 us
+     - 1.45 us
+     - 1.50 us
+   * - bandgap_startup (5 us)
+     - 2.58 us
+     - 3.06 us
+     - 2.87 us
+     - 2.59 us
+   * - startup_mismatch (5 us)
+     - 2.64 us
+     - 3.13 us
+     - 2.95 us
+     - 2.73 us, sample 18 failed
+   * - bandgap_loop (45 deg)
+     - 71.9 deg
+     - 77.2 deg
+     - 73.9 deg
+     - 75.7 deg
+   * - drift (150 ppm/C)
+     - 102.4 ppm/C, sample 5 failed
+     - 174.6 ppm/C, missed
+     - 170.5 ppm/C, missed
+     - 118.8 ppm/C
+   * - if_gain (34 dB)
+     - 38.89 dB
+     - 34.91 dB
+     - 34.77 dB
+     - 37.60 dB
+   * - pd_current (200 nA)
+     - -0.45 nA
+     - 62.5 nA
+     - 0.69 nA
+     - 64.6 nA
+
+The first run, before the hysteresis change, read 889 ppm/C at ff_hot_wcs_passives with 11 samples over the limit (see Bandgap). What the crossings still show:
+
+- Drift misses at ff_hot_low_supply and ss_cold_bcs_passives in samples 12 and 19 (167.3 and 174.6 ppm/C, 163.0 and 170.5 ppm/C). These samples also lead at the three corners, so the HBT area spread sets the miss, and the crossing shifts the zero-slope point.
+- Three transients stopped with "timestep too small" in the HBT Q1a during start-up, between 0.8 and 1.9 us (ss_cold_high_supply sample 5 in enable and drift, ff_hot_wcs_passives sample 18 in startup). The three corners ran all 189 bandgap runs without it. ``values.csv`` leaves out a row with a run that gave no value, so ``sims/crossings.csv`` lacks the drift and mismatch rows of this run; the figures above come from the run's logs.
+- if_gain keeps under 1 dB over the 34 dB row at ff_hot_low_supply and ss_cold_bcs_passives on the schematic, and gear at reltol 1e-4 reads it about 0.5 dB high. At ss_cold_bcs_passives the fs component at IF4 lies only 14.8 dB below the -60 dBm IF, against the 22 dB the architecture asks for.
+- pd_current at -40 C reads -0.45 and 0.69 nA. That leakage is below what an average over 40 clock periods resolves, so the sign is noise.
