@@ -199,3 +199,8 @@ The first run, before the hysteresis change, read 889 ppm/C at ff_hot_wcs_passiv
 - Three transients stopped with "timestep too small" in the HBT Q1a during start-up, between 0.8 and 1.9 us (ss_cold_high_supply sample 5 in enable and drift, ff_hot_wcs_passives sample 18 in startup). The three corners ran all 189 bandgap runs without it. ``values.csv`` leaves out a row with a run that gave no value, so ``sims/crossings.csv`` lacks the drift and mismatch rows of this run; the figures above come from the run's logs.
 - if_gain keeps under 1 dB over the 34 dB row at ff_hot_low_supply and ss_cold_bcs_passives on the schematic, and gear at reltol 1e-4 reads it about 0.5 dB high. At ss_cold_bcs_passives the fs component at IF4 lies only 14.8 dB below the -60 dBm IF, against the 22 dB the architecture asks for.
 - pd_current at -40 C reads -0.45 and 0.69 nA. That leakage is below what an average over 40 clock periods resolves, so the sign is noise.
+
+Planted circuit fault
+---------------------
+
+``tests/faults/ptat_resistor_length.patch`` draws the PTAT resistor R1 of the bandgap core 151.2 um long instead of 115.2 um, two digits swapped, and the ``[[fault]]`` entry ``ptat_resistor_length`` expects the drift row to catch it. The bandgap cell is read directly by the testbenches, so the fault needs no build. On a patched copy, ``signoff sim signoff/petwake.toml drift --corner tt,ss_cold,ff_hot`` read 325 to 539 ppm/C, with all 60 samples over the limit (210 s of CPU), where the clean cells give at most 144.8 ppm/C. The enable, startup and bg_loop rows still pass with the fault, so only the drift row sees it.
