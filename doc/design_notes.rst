@@ -44,6 +44,7 @@ Bandgap
 - DC sweeps failed at -40 C with "timestep too small" in an HBT. Self-heating is off on every HBT (under 0.01 K at a microampere) and the drift sweep runs from 85 C down to -40 C.
 - 87 nA in power-down at ff_hot. 64 nA was gate tunnelling in a 12 um2 start-up device with its gate at vdd over a grounded channel. Its gate now sits on vdd with its source on en_b, so it sees no bias in power-down; the bandgap draws 13 nA there.
 - The first core had 155 device instances (82 HBT). It now has 49, which halved the cost of a transient with a 0.1 ns step.
+- Start-up conducting again when cold at ff with wcs passives (crossing run at 1.32 V). The high-resistance passives lower the core current, and the keeper, a strong-inversion NMOS with its gate at 1.32 V, gains current in the cold. Below -10 C the keeper came close to 0.3 of the core current, ready_sense fell to 0.74 V at -40 C, and the start-up switch began to conduct (startup_mid rose from 16 mV to 83 mV). vref rose by about 55 mV and sample 19 read 889 ppm/C. The hysteresis step is now 0.2 of the core current instead of 0.05, so ready holds down to about half the settled current, and the same sample reads 118.8 ppm/C (scratch run of its deck).
 
 Clock buffer, sampler and IF stages
 -----------------------------------
@@ -79,7 +80,7 @@ Open margins
 ------------
 
 - IF gain. The architecture asks for 40 dB from the sampler input to IF4 at 30 and 90 MHz on the schematic, so that the extracted core keeps 3 dB above the 34 dB row. ``if_gain`` gives 36.98 / 36.06 / 36.06 dB at tt / ss_cold / ff_hot, all at 90 MHz (30 MHz gives 41.9 / 40.0 / 40.8 dB). The largest loss is the sampler's memory through the match at 90 MHz (transfer 0.39 where the hold alone gives about 0.6). The schematic meets the 34 dB row with 2 dB to spare, which may not survive extraction.
-- Drift. The worst of 20 mismatch samples at each corner is 144.6 ppm/C (ff_hot, sample 19) against 150 ppm/C. The architecture's budget was 55 ppm/C; the HBT area spread of 10% per instance with four instances a side leaves little room. More HBT instances would help at the cost of transient time in every whole-macro bench.
+- Drift. The worst of 20 mismatch samples at each corner is 144.8 ppm/C (ff_hot, sample 19, ``signoff sim signoff/petwake.toml drift --corner tt,ss_cold,ff_hot`` after the hysteresis change) against 150 ppm/C. The architecture's budget was 55 ppm/C; the HBT area spread of 10% per instance with four instances a side leaves little room. More HBT instances would help at the cost of transient time in every whole-macro bench.
 - Power-down current. 64.6 nA at ff_hot with the clock toggling, against 200 nA; the 50 nA stretch row is missed.
 
 Receiving on transistors
@@ -89,10 +90,120 @@ The wake bench itself (``signoff sim sims/long.toml wake --corner tt`` on commit
 
 A deck with both ``.meas`` lines and a ``.control`` section that calls ``run`` was simulated twice by ngspice in batch mode (the scratch check above took 8,767 s of CPU for two passes). No bench in the repository mixes the two.
 
-Open: the drift sweep with capacitive loads
--------------------------------------------
+The drift sweep and a second core state
+--------------------------------------
 
-When the drift deck was given the same pin loads as the other bandgap benches (1 pF on vref and 5 fF on ready, which carry no DC current), mismatch sample 19 at ss_cold read 4,714 ppm/C instead of a value under 150 (``signoff sim signoff/petwake.toml drift``, scratch edit, not committed). A capacitor cannot change a DC solution, so the sweep must have converged on another state of the core in that sample. The committed drift deck keeps its original loads, and the case is still open: it needs a look at that sample's sweep and at whether the core has a second operating point near -40 C.
+When the drift deck was given the shared bandgap loads (1 pF on vref and 5 fF on ready), mismatch sample 19 at ss_cold read 4,714 ppm/C. We ran that sample's deck by hand (the run deck of ``signoff sim`` with seed 19, node voltages printed) and found no second state of the core. Two faults of the DC analysis met in it instead.
+
+- The operating point at -40 C failed gmin and source stepping and was solved by ngspice's transient fallback. The temperature sweep that followed in the same session began at 85 C on a point with vref at 0.928 V and 46 uA from vdd, where each Q2 instance drew 0.5 uA of base current at Vbe = 0.357 V, and it joined the normal curve only at 70 C. A fresh operating point at 85 C gives the normal state (0.5768 V), also when started from node sets at that point, so the point is no solution of the circuit. The same sweep run after a ``reset`` is clean (0.5768 V at 85 C to 0.5866 V at -40 C, 134.7 ppm/C). The loads changed only the path of the fallback.
+- Sample 6 at ss_cold showed the second fault once the bench compared the sweep with the settled state. Its DC operating point at -40 C rests on a half-started core: vref 0.328 V, 8.8 uA from vdd, almost no current in Q2, and ready_b at 0.47 V, so ready reads high while the start-up switch is nearly off. A transient started exactly on that point leaves it with no kick (vref 0.35 V at 0.2 us, 0.61 V at 0.9 us), so it is an unstable equilibrium, like the comparator's metastable operating point, and the part cannot rest there.
+
+Enable and supply-ramp transients of both samples at -40 C, and of sample 19 at 85 C, settle in the normal state (sample 19 at 0.5866 V and 0.5768 V, sample 6 at 0.6155 V), with ready high 1.0 to 1.4 us after the enable edge and 2.4 to 2.7 us after the start of the ramp. The cell was therefore left as it was, and the testbench was changed:
+
+- The drift deck includes ``benches/bandgap_loads.spice`` like the other bandgap testbenches.
+- The settled vref at the corner temperature comes from an enable transient (en rises at 0.1 us, 5 us run), not from an operating point.
+- The circuit is reset before the sweep, so the sweep starts from a fresh solution at 85 C.
+- The settled vref must lie on the swept curve within 1 mV, or the run fails. A sweep that follows another state, or a core that settles elsewhere, fails the drift row.
+- ``vref_settle_mismatch`` and ``startup_mismatch`` run the same 20 samples as the drift row at every corner, so a sample whose core could rest in a second state fails a start-up row, from an enable edge and from a supply ramp.
+
+With these changes the worst drift over 20 samples is 130.4 / 134.7 / 144.6 ppm/C at tt / ss_cold / ff_hot (``signoff sim signoff/petwake.toml drift --corner tt,ss_cold,ff_hot --samples 20``, schematic). Over the same 20 samples the worst enable settling is 1.48 us and the worst start-up from a ramp 2.95 us, both at ss_cold, sample 19. After the change of the ready hysteresis (see Bandgap) the same runs give 144.8 ppm/C, 1.52 us and 2.99 us.
+
+Crossings
+---------
+
+Before the corners count as closed, each block's shortest testbench runs once at the crossings that the specification's ranges allow. ``make crossings`` runs enable, startup, bg_loop, drift, if_gain and pd_current from ``sims/crossings.toml``, which adds four corners to ``signoff/petwake.toml``, and copies ``values.csv`` of that run to ``sims/crossings.csv``. The passive crossings take the supply and temperature of the corner whose transistors they keep. Rows with mismatch samples run their 20 samples there too, and the drift row sweeps -40 to 85 C at each crossing's process, supply and passives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors, capacitors, HBT
+   * - ss_cold_high_supply
+     - ss
+     - 1.32 V
+     - -40 C
+     - wcs
+   * - ff_hot_low_supply
+     - ff
+     - 1.08 V
+     - 85 C
+     - bcs
+   * - ss_cold_bcs_passives
+     - ss
+     - 1.08 V
+     - -40 C
+     - bcs
+   * - ff_hot_wcs_passives
+     - ff
+     - 1.32 V
+     - 85 C
+     - wcs
+
+Results of ``make crossings`` on commit 9e17baa, from the schematic. Mismatch rows give the worst of 20 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - ss_cold_high_supply
+     - ff_hot_low_supply
+     - ss_cold_bcs_passives
+     - ff_hot_wcs_passives
+   * - vref_settle (3 us)
+     - 1.16 us
+     - 1.75 us
+     - 1.37 us
+     - 1.40 us
+   * - vref_settle_mismatch (3 us)
+     - 1.22 us, sample 5 failed
+     - 1.83 us
+     - 1.45 us
+     - 1.50 us
+   * - bandgap_startup (5 us)
+     - 2.58 us
+     - 3.06 us
+     - 2.87 us
+     - 2.59 us
+   * - startup_mismatch (5 us)
+     - 2.64 us
+     - 3.13 us
+     - 2.95 us
+     - 2.73 us, sample 18 failed
+   * - bandgap_loop (45 deg)
+     - 71.9 deg
+     - 77.2 deg
+     - 73.9 deg
+     - 75.7 deg
+   * - drift (150 ppm/C)
+     - 102.4 ppm/C, sample 5 failed
+     - 174.6 ppm/C, missed
+     - 170.5 ppm/C, missed
+     - 118.8 ppm/C
+   * - if_gain (34 dB)
+     - 38.89 dB
+     - 34.91 dB
+     - 34.77 dB
+     - 37.60 dB
+   * - pd_current (200 nA)
+     - -0.45 nA
+     - 62.5 nA
+     - 0.69 nA
+     - 64.6 nA
+
+The first run, before the hysteresis change, read 889 ppm/C at ff_hot_wcs_passives with 11 samples over the limit (see Bandgap). What the crossings still show:
+
+- Drift misses at ff_hot_low_supply and ss_cold_bcs_passives in samples 12 and 19 (167.3 and 174.6 ppm/C, 163.0 and 170.5 ppm/C). These samples also lead at the three corners, so the HBT area spread sets the miss, and the crossing shifts the zero-slope point.
+- Three transients stopped with "timestep too small" in the HBT Q1a during start-up, between 0.8 and 1.9 us (ss_cold_high_supply sample 5 in enable and drift, ff_hot_wcs_passives sample 18 in startup). The three corners ran all 189 bandgap runs without it. ``values.csv`` leaves out a row with a run that gave no value, so ``sims/crossings.csv`` lacks the drift and mismatch rows of this run; the figures above come from the run's logs.
+- if_gain keeps under 1 dB over the 34 dB row at ff_hot_low_supply and ss_cold_bcs_passives on the schematic, and gear at reltol 1e-4 reads it about 0.5 dB high. At ss_cold_bcs_passives the fs component at IF4 lies only 14.8 dB below the -60 dBm IF, against the 22 dB the architecture asks for.
+- pd_current at -40 C reads -0.45 and 0.69 nA. That leakage is below what an average over 40 clock periods resolves, so the sign is noise.
+
+Planted circuit fault
+---------------------
+
+``tests/faults/ptat_resistor_length.patch`` draws the PTAT resistor R1 of the bandgap core 151.2 um long instead of 115.2 um, two digits swapped, and the ``[[fault]]`` entry ``ptat_resistor_length`` expects the drift row to catch it. The bandgap cell is read directly by the testbenches, so the fault needs no build. On a patched copy, ``signoff sim signoff/petwake.toml drift --corner tt,ss_cold,ff_hot`` read 325 to 539 ppm/C, with all 60 samples over the limit (210 s of CPU), where the clean cells give at most 144.8 ppm/C. The enable, startup and bg_loop rows still pass with the fault, so only the drift row sees it.
 
 No-signal margin over mismatch
 ------------------------------

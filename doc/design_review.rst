@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit work by reviewers who had no part in it, working concrete failing cases by hand. A second reading of the architecture and the specification added the cases R1 to R5. The table keeps each finding with its severity, the fix as built, and the run that covers it. A run named here is a bench of ``signoff/petwake.toml`` unless stated otherwise. Where the covering part is not built yet, the table says so, and the part is listed in ``signoff/pending``.
+The architecture was reviewed before any circuit work by reviewers who had no part in it, working concrete failing cases by hand. A second reading of the architecture and the specification added the cases R1 to R5. After the first whole circuit was built, measurements of its cost and convergence and a second review added findings 16 to 24. The table keeps each finding with its severity, the fix as built, and the run that covers it. A run named here is a bench of ``signoff/petwake.toml`` unless stated otherwise. Where the covering part is not built yet, the table says so, and the part is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The architecture was reviewed before any circuit work by reviewers who had no pa
      - serious
      - IF4 DC-coupled into the detector: 3 sigma offset of IF4's pair times its gain reads above the threshold with no input, so data sticks high.
      - ``envdet`` is AC-coupled from IF4 (cap_cmim and rhigh into one shared gate bias that also drives the replica pair).
-     - ``detect`` and ``response`` at every corner. The project row "detect with no RF over a mismatch run" is not built yet (pending ``detect_mismatch``).
+     - ``detect`` and ``response`` at every corner, and the project row ``quiet``: sampler to comparator with no RF, ten mismatch samples at every corner, judged at mean less 3 sigma.
    * - 2
      - serious
      - The lattice balun gives the pins a DC path to ground, so the 100 kohm pin bias resistors pull the sampler's common mode to about 0 V.
@@ -31,17 +31,17 @@ The architecture was reviewed before any circuit work by reviewers who had no pa
      - serious
      - The model counted the first bit once per (f_RF, fs) pair, so a first bit that is always wrong passes.
      - The model bench takes the worse of the steady and first-bit rates over at least 3,000 wake-ups each.
-     - Not built yet: the model bench (pending ``model``).
+     - Not built yet (pending ``model``). Finding 22 replaces this fix.
    * - 5
      - serious
      - A fixed tap threshold against a bbamp common mode that follows vdd and the PTAT current spreads the threshold five times across corners.
      - ``ithr`` (a mirror of the vref branch, so vref / R_T) flows into one rppd load of bbamp's second stage, so the threshold is vref R_L / R_T on the signal's own common mode.
-     - ``detect`` and ``response`` at every corner. The crossings (ss at 1.32 V, ff hot at 1.08 V) have not been run yet.
+     - ``detect`` and ``response`` at every corner. ``make crossings`` runs the bandgap benches, ``if_gain`` and ``pd_current`` at the crossings; the receive benches have not been run there.
    * - 6
      - serious
      - With en held high through a supply ramp the reset synchroniser may power up released, so data can rise while vref is still 0.
      - The logic's asynchronous reset is NOT(en AND ready), and ``ready`` is a current-good flag of the bandgap that stays low until the core current passes about 80%.
-     - ``startup`` prints ``data_max_v`` through the ramp. The Icarus reset test is not built yet (pending ``logic``).
+     - ``ramp`` at tt (project row ``ramp_data_low``) holds data low through a supply ramp with en high. The Icarus reset test is not built yet (pending ``logic``).
    * - 7
      - serious
      - Leakage of the logic at ff, 1.32 V, 85 C alone reaches the 200 nA power-down limit.
@@ -51,7 +51,7 @@ The architecture was reviewed before any circuit work by reviewers who had no pa
      - serious
      - A 50% track window and 250 MHz stage poles leave under 1 dB of margin on the 34 dB gain row at 90 MHz, ss_cold, extracted.
      - 25% track pulse, four stages of about 12.5 dB with poles above 300 MHz on their real loads, 40 dB schematic target.
-     - ``if_gain`` at every corner (schematic). The extracted core is not drawn yet (pending ``ifcore_layout``).
+     - ``if_gain`` at every corner on the extracted core, in ``signoff/petwake.toml`` and ``signoff/ifcore.toml``.
    * - 9
      - serious
      - With the old gain the -60 dBm detector level at ff_hot left only 4.4 mV for noise and offset.
@@ -61,22 +61,22 @@ The architecture was reviewed before any circuit work by reviewers who had no pa
      - serious
      - Whole-macro transients cost far more CPU than the architecture allowed for the longest bench.
      - wake reads bits 1 then 0, RF runs only while a bit needs it, KLU is used in the whole-macro decks, and the cost of 0.5 us at ss_cold was measured before the benches were settled (doc/design_notes.rst).
-     - CI prints the ngspice CPU time of every bench run.
+     - Superseded by finding 16.
    * - 11
      - minor
      - The comparator was registered on the clk_cmp edge that starts its decision.
      - data is registered when clk_cmp falls, half a period after the decision.
-     - ``response``. The logic bench is not built yet (pending ``logic``).
+     - ``response`` at every corner, with the co-simulated gate netlist. The logic bench is not built yet (pending ``logic``).
    * - 12
      - minor
      - Clock feedthrough at fs just under the -60 dBm IF level detects above the threshold.
      - Symmetric sampler with half-size dummy switches; feedthrough counted in the no-signal level.
-     - ``if_gain`` prints ``fs_below_if_db``; ``detect`` reads data low one bit after the burst.
+     - Finding 21 replaces the 12 dB rule with 22 dB: project row ``fs_feedthrough`` on ``if_gain.fs_below_if_db`` at every corner, and ``quiet`` counts detected feedthrough over mismatch.
    * - 13
      - minor
      - A 48-cycle hold-off is shorter than the stated 4 us.
      - Hold-off of 13 clk_cmp cycles from reset release (1.05 to 1.08 us), data low until then.
-     - ``wake``. The logic bench is not built yet (pending ``logic``).
+     - ``wake`` at tt reads the first bit after the 5 us wake-up. The logic bench is not built yet (pending ``logic``).
    * - 14
      - minor
      - A bench clock buffer on the measured vdd draws 10 to 20 times the power-down limit.
@@ -100,8 +100,8 @@ The architecture was reviewed before any circuit work by reviewers who had no pa
    * - R3
      - serious
      - No mismatch run covers the receive path, where offset and clock feedthrough set the threshold margin.
-     - A scratch run of envdet, bbamp and the comparator over ten seeds at tt gave 1.46 mV sigma referred to the detector output, against a threshold of about 12.5 mV. The whole path from sampler to comparator over mismatch, in both signs into the model, is still open.
-     - Still open (pending ``detect_mismatch``).
+     - ``benches/quiet.sp`` runs the whole path from sampler to comparator with the clock running and no RF, over ten mismatch samples at every corner. The comparator's offset is read on a twin instance in the same run, because the chain's own comparator cannot be swept without a source between bbamp and its inputs.
+     - Project row ``quiet`` (statistic 3sigma).
    * - R4
      - serious
      - Three errors in 3,000 bits pass a 1e-3 limit without showing it.
@@ -112,3 +112,48 @@ The architecture was reviewed before any circuit work by reviewers who had no pa
      - Bandgap start-up shown only without mismatch, although offset decides whether a Banba core starts.
      - The start-up releases only once ready has risen, and ready trips near 80% of the settled core current.
      - Project rows ``vref_settle_mismatch`` and ``startup_mismatch``: ten samples at every corner in CI.
+   * - 16
+     - serious
+     - The whole macro cost about 720 s of CPU per simulated microsecond, so wake, detect, response and ramp ran outside CI.
+     - response, detect and wake co-simulate the logic's gate netlist in Icarus (``benches/ctrl_cosim.spice``), response and detect start from the operating point, and each bench has integration options chosen by a convergence run (trap at reltol 1e-2 for the receive benches).
+     - CI runs wake (tt), detect and response (every corner) and ramp (tt). ``.ci/run`` prints the CPU of every ngspice run and their sum (``scripts/cpu_report.py``).
+   * - 17
+     - serious
+     - Gear damps the Q = 150 match, so if_gain read about 0.5 dB high.
+     - if_gain runs trap at reltol 1e-4, quiet trap at 1e-3 and the receive benches trap at 1e-2, each chosen against a run at a tenth of the tolerance.
+     - The convergence tables in ``doc/design_notes.rst``.
+   * - 18
+     - serious
+     - The drift sweep of one mismatch sample at ss_cold settled in another core state when vref carried 1 pF.
+     - SECOND_STATE_FIX
+     - SECOND_STATE_ROW
+   * - 19
+     - serious
+     - The co-simulated logic never resets in a bench that starts from the operating point with en high, so clk_cmp and data sit at the bridges' unknown level.
+     - The co-simulated view holds its ready input low for the first 20 ns. The bench fails when data is not low or clk_cmp does not toggle before RF, or when data sits between the rails at a bit centre.
+     - ``response`` and ``detect`` at every corner, ``wake`` at tt.
+   * - 20
+     - serious
+     - The drawn core's finger count nearly doubles the cost per Newton iteration, and quiet over mismatch adds 66 us of chain time, so CI cannot fit 3 CPU-hours.
+     - FINGER_FIX
+     - ``.ci/run`` prints the CPU sum of every run. The budget is still exceeded (pending ``ci_budget``).
+   * - 21
+     - serious
+     - trk and trk_b drawn side by side along the axis couple unequally to hold_p and hold_n, and the step detects above the threshold with 3 sigma of offset.
+     - trk and trk_b each cross the axis as one Metal4 riser between mirror-image Metal3 tracks. The extraction gives under 0.02 fF of clock-coupling imbalance between the hold nodes. The vss shields beside the risers were not drawn.
+     - Project rows ``fs_feedthrough`` (at least 22 dB at every corner) and ``quiet`` (every corner, extracted core).
+   * - 22
+     - serious
+     - ber pooled over the nine pairs of f_RF and fs hides a bad pair.
+     - ber is to be the largest of 18 bounds over 20,000 bits each.
+     - Not built yet (pending ``model``).
+   * - 23
+     - serious
+     - The model bench runs without mismatch, so it would take no decision offset.
+     - quiet checks the no-signal margin on transistors over mismatch. The model's plus and minus 3 sigma offset comes with the model.
+     - Project row ``quiet``. The model is not built yet (pending ``model``).
+   * - 24
+     - minor
+     - The schematic IF gain left about 1.6 dB over the 34 dB row at ss_cold, wake and detect were one deck under two names, and the main job took 2.6 CPU-hours.
+     - The extracted chain was aimed at 37 dB. wake and detect share ``benches/bits.spice``, and ``make sim`` runs wake at tt with the co-simulated logic.
+     - ``if_gain`` in both configurations (the 37 dB aim is missed, pending ``ifcore_gain_aim``). ``make sim``.
