@@ -76,8 +76,19 @@ deps:
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each logging to its own file, because the receive benches
+# of petwake set the length of the whole run and the drawn core's checks fit beside them.
 signoff: all
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/signoff-$$name.log 2>&1 & pids="$$pids $$!:$$config"; \
+	done; \
+	for entry in $$pids; do \
+	  wait $${entry%%:*} || status=1; \
+	  config=$${entry#*:}; echo "== signoff run $$config"; cat build/signoff-$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 test: pytest signoff
 

@@ -58,5 +58,6 @@ else
   echo "loop_dc_gain_db = $&dc_gain_db"
   echo "crossover_mhz = $&fc_mhz"
 end
+rusage time
 .endc
 .end

@@ -56,5 +56,6 @@ else
     end
   end
 end
+rusage time
 .endc
 .end

@@ -64,5 +64,6 @@ if iavg lt 0
 else
   echo "error: supply current not measured"
 end
+rusage time
 .endc
 .end

@@ -6,32 +6,70 @@ These notes keep each design failure met while building petwake, with its cause 
 Simulation cost
 ---------------
 
-We measured the CPU cost of the whole macro before settling the benches. The deck was ``benches/wake.sp`` cut to 0.5 us, with en rising at 0.1 us and -60 dBm RF on from time zero, at ss_cold, one ngspice thread.
+The first whole-macro benches ran at about 700 s of CPU per simulated microsecond (gear at reltol 1e-4, the logic as transistors), so wake, detect, response and ramp ran outside CI. Three changes brought them back.
+
+- Logic view. The receive benches (response, detect, wake) include ``benches/ctrl_cosim.spice``, which runs the Yosys gate netlist of ``petwake_ctrl`` on the kit's Verilog cell models in Icarus through ``d_cosim``. ``make`` compiles it into ``build/petwake_ctrl.vvp``. The logic's rail header and clamp and the always-on output gates stay transistors. power, pd_current and ramp include the transistor netlist ``build/petwake_ctrl.spice``, because they measure the logic's supply current or its behaviour on a ramping supply. ``cells/petwake.spice`` includes neither view.
+- Starting state. response and detect start from the operating point with en high. The co-simulated view holds its ready input low for the first 20 ns, because ngspice applies en and ready to Icarus together at time zero and the flip-flops would otherwise never see a reset edge. RF starts at 1.2 us, after the 13-cycle hold-off. Both benches fail when data is not low before RF, when clk_cmp does not toggle before RF, or when data sits between the rails at a bit centre, which is where the bridges put an unknown.
+- Integration options, chosen per bench by the convergence runs below.
+
+The bridges between ngspice and Icarus cost time points. A 0.3 us probe of the response deck from its operating point (tt, no RF, trap at reltol 1e-3) took 74.9 s with the co-simulated logic (7,871 time points, 33,677 Newton iterations) and 52.9 s with the logic removed (5,561 points, 22,443 iterations). The extra points follow each clock edge, where the bridge events restart the integration. Zero bridge delays, a sine clock source or ``trtol = 20`` changed nothing measurable, and dropping the 68 ps maximum step saved about 8%.
+
+Nearly all of the time goes into device evaluation (65.6 of the 74.9 s above), at about 2 ms per Newton iteration for the 215 MOS, 10 HBT and 38 resistor instances of the macro, and the Newton iterations rather than the time points set the cost. Looser tolerances mainly cut the points: reltol 1e-2 gave 2,924 points but still 15,044 iterations.
+
+Integration options
+~~~~~~~~~~~~~~~~~~~
+
+Each bench's options were compared with a run at a tenth of the tolerance. Gains and levels must agree within 0.25 dB, times within 20 ns and bit decisions exactly. The runs are ``signoff sim`` of the bench with only its ``.options`` line changed (schematic core, commits c0a16d8 to bd5eb36).
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - CPU for 0.5 us
-     - Time points
-     - Newton iterations
-   * - first bandgap (155 devices), default solver
-     - 889 s
-     - 27,872
-     - 92,096
-   * - second bandgap (49 devices), KLU
-     - 331 s
-     - 27,772
-     - 91,179
+   * - Bench, corner
+     - Options
+     - Figures
+     - CPU
+   * - if_gain, ss_cold
+     - trap, reltol 1e-4 (chosen)
+     - gain_min_db 35.73, vin_915_mv 3.051, fs_below_if_db 32.24
+     - 282 s (wall)
+   * - if_gain, ss_cold
+     - trap, reltol 1e-5
+     - gain_min_db 35.52, vin_915_mv 3.094, fs_below_if_db 27.19
+     - 643 s (wall)
+   * - response, tt
+     - trap, reltol 1e-2, no maximum step
+     - rise_us 0.13997, fall_us 0.37072, detector 228.5 mV
+     - 374 s
+   * - response, tt
+     - trap, reltol 1e-3, no maximum step
+     - rise_us 0.13991, fall_us 0.37066, detector 242.6 mV
+     - 919 s
+   * - response, tt
+     - trap, reltol 1e-4, 68 ps maximum step
+     - rise_us 0.13990, fall_us 0.37065, detector 240.7 mV
+     - 2,248 s
+   * - response, tt, extracted core
+     - trap, reltol 1e-3, 68 ps maximum step (chosen)
+     - rise_us 0.13990, fall_us 0.37065
+     - 1,219 s
+   * - detect, tt
+     - trap, reltol 1e-2, no maximum step
+     - bits 1 then 0, detector 92.5 mV
+     - 1,207 s
+   * - detect, tt
+     - trap, reltol 1e-3, 68 ps maximum step
+     - bits 1 then 0, detector 121.1 mV
+     - 2,865 s
+   * - wake, tt
+     - trap, reltol 1e-3, 68 ps maximum step
+     - bits 1 then 0, detector 121.2 mV
+     - 3,937 s
 
-Two facts set the cost, and neither is the RF:
-
-- The time step is set by the clock edges. Every clock period holds about 200 accepted time points (27% more are rejected), clustered at the clock edges and at the delayed edge of the track pulse. That is about 40,000 points per microsecond with or without RF. A deck of the clock buffer and the sampler alone shows the same density, and the kit's logic alone shows about 77 points per period.
-- The per-iteration cost is set by the PSP evaluations. About 690 MOS instances are evaluated at every Newton iteration (no bypass for OSDI models), 512 of them in the standard-cell logic, at about 4 us each. An 80-instance test gave 4 us per PSP MOS, 2.3 us per HBT and 0.9 us per rppd. KLU cut the time of a whole-macro run by 1.7 times, because the default sparse solver took about 40% of it. Every whole-macro deck therefore sets ``.options klu``. KLU is known to break ``.noise``, which no such deck runs.
-
-Whole runs confirm the rate. The response bench (7.2 us, 1 us of -50 dBm RF) took 5,071 / 4,962 / 5,351 s at tt / ss_cold / ff_hot, and the power bench (2.7 us, no RF) took 1,980 s at tt, all with about 54,000 time points per microsecond. At about 700 s of CPU per simulated microsecond, the 12.6 us of the wake bench cost 9,390 s of CPU at tt (745,774 time points), far above the 15 minutes of our budget, and a single such run cannot finish within CI's hard limit of 120 minutes. The benches that need the whole macro for more than a few microseconds (wake, detect, response, ramp) therefore run outside CI, from ``sims/long.toml`` by ``make long`` (and ``make sim`` for wake alone), which records their figures in ``sims/long.csv``. Their rows stand in ``signoff/pending``. CI runs the whole-macro power and power-down benches, the receive path without the logic (if_gain) and the reference benches; it took 33 minutes on 8 cores.
-
-The benches that contain no logic (if_gain and the bandgap benches) start from the operating point with en high. The five microseconds before RF in the whole-macro benches exist because an operating point with en high leaves the logic's flip-flops undefined, which does not apply without logic. The if_gain bench gave the same gains from the operating point as from a 5 us start (37.04 dB at 90 MHz, tt) at 139 s of CPU instead of 1,056 s.
+- if_gain keeps trap at reltol 1e-4. Its gain and input level agree with reltol 1e-5 within 0.21 dB and 0.12 dB. Its feedthrough figure does not converge (5 dB apart), so the 22 dB ``fs_feedthrough`` row is read with that in mind. Gear at reltol 1e-4 reads the gain about 0.3 dB high here, because it damps the Q = 150 match.
+- response, detect and wake run trap at reltol 1e-3 with a 68 ps maximum step. response agrees with reltol 1e-4 within 0.1 ns and its detector level within 0.07 dB, so the chain is converged there.
+- reltol 1e-2 would have cost 2.5 times less. Its times agree within 0.1 ns, but the detector level reads 0.52 dB low at -50 dBm and 2.3 dB low at -60 dBm, outside the rule for levels, although the bit decisions were the same. With the extracted core it also stopped with "timestep too small" (response at 0.20 us, wake at 1.9 us in the bandgap's Q1a, and at 1.3 us with ``xmu = 0.45``), so it was dropped.
+- Trap also stopped with "timestep too small" in Q1a in the benches that keep the logic as transistors (power at 0.92 us, ramp at 2.2 us, both at reltol 1e-2 and 1e-3, and power from its operating point at 24 ns). power, ramp and pd_current therefore keep gear at reltol 1e-4 from ``[spice]``, as in the first circuit.
+- The detector levels in this table come from copies of the benches that printed ``det_sig - det_ref``. The committed benches print no analog level besides the input common mode.
 
 Bandgap
 -------
@@ -86,9 +124,13 @@ Open margins
 Receiving on transistors
 ------------------------
 
-The wake bench itself (``signoff sim sims/long.toml wake --corner tt`` on commit d4f8537) received 1 then 0 with no error: data read 1.2 V at 7.6 us and 0 V at 12.6 us, with the sampler's input common mode at 0.299 V before the burst. A shortened scratch copy of ``benches/wake.sp`` also ran at tt on the cells of commit d4f8537: en at 0.1 us, -60 dBm at 915 MHz from 3.1 to 5.1 us, clock 195 MHz, the logic on its switched rail. ready rose at 0.91 us, data stayed under 25 uV before the burst, rose at 3.29 us (0.19 us into the burst) and fell at 5.43 us (0.33 us after it). At 4.5 us the detector read 108.7 mV above its replica and bbamp gave +173 mV against -226 mV with no RF. Data read 1 at 4.6 us and 0 at 6.1 us. The sampler's input common mode was still 0.275 V at 3 us (0.299 V settled), which is why the benches apply RF only after 5 us.
+Runs of the receive benches before CI, from ``signoff sim signoff/petwake.toml BENCH --corner X`` with the options chosen above unless stated otherwise:
 
-A deck with both ``.meas`` lines and a ``.control`` section that calls ``run`` was simulated twice by ngspice in batch mode (the scratch check above took 8,767 s of CPU for two passes). No bench in the repository mixes the two.
+- response at tt on the extracted core: data rose 0.140 us after the -50 dBm burst started and fell 0.371 us after it ended (1,219 s of CPU). On the schematic at ss_cold (reltol 1e-2): 0.222 us and 0.371 us.
+- detect at tt on the schematic: data read 1.2 V at the centre of the -60 dBm bit and 0 V one bit later, with 121 mV at the detector (2,865 s).
+- wake at tt on the schematic: the same two readings after the 5 us wake-up (3,937 s). The sampler's input common mode was 0.301 V before RF.
+
+A deck with both ``.meas`` lines and a ``.control`` section that calls ``run`` is simulated twice by ngspice in batch mode, so no bench mixes the two. ``.options acct`` prints no accounting after a ``.control`` section, and ``d_cosim`` ends ngspice before the accounting of a plain deck, so every ``.control`` deck calls ``rusage time`` after its analyses and ``scripts/cpu_report.py`` reads that line.
 
 The drift sweep and a second core state
 --------------------------------------

@@ -27,10 +27,18 @@ def cpu_seconds(log):
     return found
 
 
+def runs_ngspice(log):
+    """True where the command beside a log ran ngspice; other tools' logs (a fault's signoff run) are not runs."""
+    command = log.with_name(log.name + ".cmd")
+    if not command.is_file():
+        raise ValueError(f"{log}: no {command.name} beside it, so its tool is unknown")
+    return "ngspice" in command.read_text().split()
+
+
 def report(root):
-    logs = sorted(root.rglob("run.log"))
+    logs = sorted(log for log in root.rglob("run.log") if runs_ngspice(log))
     if not logs:
-        raise ValueError(f"no run.log under {root}")
+        raise ValueError(f"no ngspice run.log under {root}")
     rows = [(str(log.parent.relative_to(root)), cpu_seconds(log)) for log in logs]
     return rows, sum(seconds for _, seconds in rows)
 

@@ -12,6 +12,9 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import cpu_report  # noqa: E402
 
 
+NGSPICE = "cd spec/x/tt && stdbuf -oL ngspice -b run.sp\n"
+
+
 def runs(tmp_path, **logs):
     for name, source in logs.items():
         folder = tmp_path / "spec" / name / "tt"
@@ -20,6 +23,7 @@ def runs(tmp_path, **logs):
             shutil.copy(source, folder / "run.log")
         else:
             (folder / "run.log").write_text(source)
+        (folder / "run.log.cmd").write_text(NGSPICE)
     return tmp_path
 
 
@@ -47,10 +51,27 @@ def test_garbled_number_fails(tmp_path):
         cpu_report.report(root)
 
 
+def test_logs_of_other_tools_are_not_runs(tmp_path):
+    root = runs(tmp_path, detect=CASES / "run_with_control.log")
+    fault = tmp_path / "faults" / "swapped_gate"
+    fault.mkdir(parents=True)
+    (fault / "run.log").write_text("SIGNOFF FAIL ifcore (not signed off)\n")
+    (fault / "run.log.cmd").write_text("cd /tmp/copy && signoff run signoff/ifcore.toml --only =lvs\n")
+    rows, total = cpu_report.report(root)
+    assert [name for name, _ in rows] == ["spec/detect/tt"] and total == pytest.approx(112.5)
+
+
+def test_log_without_its_command_fails(tmp_path):
+    root = runs(tmp_path, detect=CASES / "run_with_control.log")
+    (root / "spec" / "detect" / "tt" / "run.log.cmd").unlink()
+    with pytest.raises(ValueError, match="tool is unknown"):
+        cpu_report.report(root)
+
+
 def test_no_runs_fails(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "scripts" / "cpu_report.py"), str(tmp_path)],
                           capture_output=True, text=True)
-    assert done.returncode != 0 and "no run.log" in done.stderr
+    assert done.returncode != 0 and "no ngspice run.log" in done.stderr
 
 
 def test_command_prints_rows_and_sum(tmp_path):
