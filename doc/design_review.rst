@@ -125,8 +125,8 @@ The architecture was reviewed before any circuit work by reviewers who had no pa
    * - 18
      - serious
      - The drift sweep of one mismatch sample at ss_cold settled in another core state when vref carried 1 pF.
-     - SECOND_STATE_FIX
-     - SECOND_STATE_ROW
+     - The core has no second state. The reading came from the DC analysis: an operating point solved by ngspice's transient fallback, then a sweep that started on a point that is no solution. Another sample's operating point rests on a half-started core that a transient leaves at once. The drift bench now takes the settled vref from an enable transient, resets before the sweep, and fails when the sweep misses the settled vref by more than 1 mV.
+     - The ``drift`` row over 20 samples at every corner, and the project rows ``vref_settle_mismatch`` and ``startup_mismatch`` over the same 20 samples.
    * - 19
      - serious
      - The co-simulated logic never resets in a bench that starts from the operating point with en high, so clk_cmp and data sit at the bridges' unknown level.
@@ -135,7 +135,7 @@ The architecture was reviewed before any circuit work by reviewers who had no pa
    * - 20
      - serious
      - The drawn core's finger count nearly doubles the cost per Newton iteration, and quiet over mismatch adds 66 us of chain time, so CI cannot fit 3 CPU-hours.
-     - FINGER_FIX
+     - The extracted core holds 140 MOS against 198 with the first finger counts (pairs in two fingers a side, the header in four, the switches in two). The tail mirrors keep 45 fingers of 2 um, because the mirror ratio moves with finger width in this kit. quiet runs 0.4 us without the logic, and each bench has its own options.
      - ``.ci/run`` prints the CPU sum of every run. The budget is still exceeded (pending ``ci_budget``).
    * - 21
      - serious

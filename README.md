@@ -56,25 +56,25 @@ The project adds two rows of its own: vref settles within 1.52 us and starts fro
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top level `petwake` |
 | rtl/ | `petwake_ctrl.sv`, the control logic |
-| benches/ | ngspice testbenches, the bench match and the shared stimulus |
-| scripts/ | the netlister from Yosys JSON to SPICE on the kit's cells |
+| benches/ | ngspice testbenches, the bench match, the shared stimulus and the co-simulated view of the logic |
+| scripts/ | the netlister from Yosys JSON to SPICE on the kit's cells, and the CPU report of the ngspice runs |
 | layout/ | the KLayout script that draws ifcore from the kit's PCells, and the script of its picture in doc/ |
 | signoff/ | the configurations, the locked limits and the list of open items |
-| sims/ | the configuration of the benches too long for CI and their recorded figures |
+| sims/ | the crossing corners and their recorded figures |
 | doc/ | design notes and the design review table |
 | tests/ | pytest tests of the project's scripts, with their inputs in tests/cases/ |
 
 ## Running
 
-The project needs the tools of the machine image: ngspice, Yosys (with read_slang), Python 3 with pytest, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+The project needs the tools of the machine image: ngspice with its Icarus co-simulation (`d_cosim`), Icarus Verilog, Yosys (with read_slang), KLayout's Python module in `$PYTHON_EXE`, Python 3 with pytest, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 On a fresh machine these two commands do all the set-up:
 
 ```
-make sim     # main job: the wake bench at tt, printing the received bits (about 2.6 CPU-hours)
-make test    # builds the logic netlist, runs the pytest tests and signoff run on every configuration in signoff/
+make sim     # main job: the wake bench at tt, printing the received bits (about 90 CPU-minutes)
+make test    # builds the logic views and the core's GDS, runs the pytest tests and signoff run on every configuration in signoff/
 ```
 
-`make long` runs every whole-macro bench that is too long for CI (wake, ramp, response and detect at their corners) and records the figures in `sims/long.csv`. `make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and passives against transistors) from `sims/crossings.toml`, and records every figure in `sims/crossings.csv`.
+`make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and passives against transistors) from `sims/crossings.toml`, and records every figure in `sims/crossings.csv`. `make layout` draws `build/gds/ifcore.gds`, and `make layout-image` renders `doc/ifcore_layout.png` from it.
 
-CI runs `bash .ci/run`, which installs what it uses, runs `make test`, and prints `signoff/pending` and the CPU time of each bench run.
+CI runs `bash .ci/run`, which installs what it uses, runs `make test`, and prints `signoff/pending` and the CPU seconds of every ngspice run with their sum.
