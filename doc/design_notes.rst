@@ -64,10 +64,19 @@ Each bench's options were compared with a run at a tenth of the tolerance. Gains
      - trap, reltol 1e-3, 68 ps maximum step
      - bits 1 then 0, detector 121.2 mV
      - 3,937 s
+   * - wake, tt, extracted core
+     - trap, reltol 1e-2, 68 ps maximum step (chosen)
+     - bits 1 then 0 (1.2 V, 80 nV)
+     - 2,735 s
+   * - detect, every corner, extracted core
+     - trap, reltol 1e-3, 68 ps maximum step (chosen)
+     - bits 1 then 0 at tt, ss_cold and ff_hot
+     - 4,333 / 4,304 / 3,945 s
 
 - if_gain keeps trap at reltol 1e-4. Its gain and input level agree with reltol 1e-5 within 0.21 dB and 0.12 dB. Its feedthrough figure does not converge (5 dB apart), so the 22 dB ``fs_feedthrough`` row is read with that in mind. Gear at reltol 1e-4 reads the gain about 0.3 dB high here, because it damps the Q = 150 match.
-- response, detect and wake run trap at reltol 1e-3 with a 68 ps maximum step. response agrees with reltol 1e-4 within 0.1 ns and its detector level within 0.07 dB, so the chain is converged there.
-- reltol 1e-2 would have cost 2.5 times less. Its times agree within 0.1 ns, but the detector level reads 0.52 dB low at -50 dBm and 2.3 dB low at -60 dBm, outside the rule for levels, although the bit decisions were the same. With the extracted core it also stopped with "timestep too small" (response at 0.20 us, wake at 1.9 us in the bandgap's Q1a, and at 1.3 us with ``xmu = 0.45``), so it was dropped.
+- response and detect run trap at reltol 1e-3 with a 68 ps maximum step. response agrees with reltol 1e-4 within 0.1 ns and its detector level within 0.07 dB, so the chain is converged there.
+- wake runs trap at reltol 1e-2 with the 68 ps maximum step, because at reltol 1e-3 it takes well over an hour of CPU on the extracted core and sets the length of the whole CI run. Its decisions agree with reltol 1e-3, and with the maximum step it ran through the bandgap's start-up on the extracted core, where reltol 1e-2 without it had stopped. It prints no analog level.
+- reltol 1e-2 would have cost 2.5 times less. Its times agree within 0.1 ns, but the detector level reads 0.52 dB low at -50 dBm and 2.3 dB low at -60 dBm, outside the rule for levels, although the bit decisions were the same. Without a maximum step it also stopped with "timestep too small" on the extracted core (response at 0.20 us, wake at 1.9 us in the bandgap's Q1a, and response at 1.3 us with ``xmu = 0.45``), so response and detect keep reltol 1e-3.
 - Trap also stopped with "timestep too small" in Q1a in the benches that keep the logic as transistors (power at 0.92 us, ramp at 2.2 us, both at reltol 1e-2 and 1e-3, and power from its operating point at 24 ns). power, ramp and pd_current therefore keep gear at reltol 1e-4 from ``[spice]``, as in the first circuit.
 - The detector levels in this table come from copies of the benches that printed ``det_sig - det_ref``. The committed benches print no analog level besides the input common mode.
 
@@ -124,11 +133,11 @@ Open margins
 Receiving on transistors
 ------------------------
 
-Runs of the receive benches before CI, from ``signoff sim signoff/petwake.toml BENCH --corner X`` with the options chosen above unless stated otherwise:
+Runs of the receive benches on the extracted core:
 
-- response at tt on the extracted core: data rose 0.140 us after the -50 dBm burst started and fell 0.371 us after it ended (1,219 s of CPU). On the schematic at ss_cold (reltol 1e-2): 0.222 us and 0.371 us.
-- detect at tt on the schematic: data read 1.2 V at the centre of the -60 dBm bit and 0 V one bit later, with 121 mV at the detector (2,865 s).
-- wake at tt on the schematic: the same two readings after the 5 us wake-up (3,937 s). The sampler's input common mode was 0.301 V before RF.
+- response (``make test`` on a clean clone of commit b3b2ccf): data rose 0.140 / 0.222 / 0.140 us after the -50 dBm burst started and fell 0.371 / 0.371 / 0.289 us after it ended, at tt / ss_cold / ff_hot (1,713 / 1,668 / 1,783 s of CPU with eight runs sharing the machine).
+- detect (same run): data read the supply at the centre of the -60 dBm bit and under 5 uV one bit later at every corner (4,333 / 4,304 / 3,945 s).
+- wake at tt (``signoff sim`` of the committed deck): the same two readings after the 5 us wake-up (2,735 s). The sampler's input common mode was 0.301 V before RF.
 
 A deck with both ``.meas`` lines and a ``.control`` section that calls ``run`` is simulated twice by ngspice in batch mode, so no bench mixes the two. ``.options acct`` prints no accounting after a ``.control`` section, and ``d_cosim`` ends ngspice before the accounting of a plain deck, so every ``.control`` deck calls ``rusage time`` after its analyses and ``scripts/cpu_report.py`` reads that line.
 

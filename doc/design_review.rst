@@ -115,12 +115,12 @@ The architecture was reviewed before any circuit work by reviewers who had no pa
    * - 16
      - serious
      - The whole macro cost about 720 s of CPU per simulated microsecond, so wake, detect, response and ramp ran outside CI.
-     - response, detect and wake co-simulate the logic's gate netlist in Icarus (``benches/ctrl_cosim.spice``), response and detect start from the operating point, and each bench has integration options chosen by a convergence run (trap at reltol 1e-2 for the receive benches).
+     - response, detect and wake co-simulate the logic's gate netlist in Icarus (``benches/ctrl_cosim.spice``), response and detect start from the operating point, and each bench has integration options chosen by a convergence run (trap at reltol 1e-3 for response and detect, 1e-2 for wake, both with a 68 ps step).
      - CI runs wake (tt), detect and response (every corner) and ramp (tt). ``.ci/run`` prints the CPU of every ngspice run and their sum (``scripts/cpu_report.py``).
    * - 17
      - serious
      - Gear damps the Q = 150 match, so if_gain read about 0.5 dB high.
-     - if_gain runs trap at reltol 1e-4, quiet trap at 1e-3 and the receive benches trap at 1e-2, each chosen against a run at a tenth of the tolerance.
+     - if_gain runs trap at reltol 1e-4, quiet, response and detect trap at 1e-3, and wake trap at 1e-2, each checked against a run at a tenth of the tolerance. power, ramp and pd_current keep gear at 1e-4, because trap stopped in the bandgap there.
      - The convergence tables in ``doc/design_notes.rst``.
    * - 18
      - serious

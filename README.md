@@ -12,31 +12,31 @@ petwake is a hard macro for IHP SG13G2: a 915 MHz subsampling wake-up receiver f
 
 ## Results
 
-Every figure below comes from the schematic (no layout is extracted yet). "CI" is `signoff run signoff/petwake.toml` at commit 8c11ded. The rows marked d4f8537 ran on that earlier commit, before the power-down headers of the IF stages and the clock buffer were added; they were run by `signoff sim sims/long.toml` except where a plain ngspice run is named.
+The figures below come from one run of `make test` on a clean clone of commit b3b2ccf ("CI run"), with the drawn core extracted in every chain bench ("extracted"), or from the schematic where the bench holds no part of the core. That run did not finish in the time available, and its configuration was changed after it (wake at a looser tolerance, longer limits for power, ramp and detect), so two rows come from other runs or were not measured.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
 | ber | at most 1e-3 | not measured | | the model is not built yet |
 | ber_66 (stretch) | at most 1e-3 | not measured | | the model is not built yet |
 | model_gain | at most 1.5 dB | not measured | | the model is not built yet |
-| rise | at most 0.8 us | 0.162 / 0.158 / 0.147 us | tt / ss_cold / ff_hot | `response`, d4f8537 (tt: plain ngspice run of the same deck) |
-| fall | at most 0.8 us | 0.393 / 0.388 / 0.295 us | tt / ss_cold / ff_hot | `response`, d4f8537 (tt: plain ngspice run of the same deck) |
-| if_gain | at least 34 dB | 36.06 dB | ff_hot (90 MHz) | CI |
-| receive | 0 errors | not run | | `detect` runs outside CI and was not run yet |
-| wake_receive | 0 errors | 0 errors (received 1 then 0) | tt | `wake`, d4f8537, outside CI (9,390 s of CPU) |
-| active_power | at most 750 uW | 608.6 uW | tt | CI |
-| pd_current | at most 200 nA | 64.6 nA | ff_hot | CI |
-| pd_current_stretch (stretch) | at most 50 nA | 64.6 nA, missed | ff_hot | CI |
-| vref_settle | at most 3 us | 1.41 us | ss_cold | CI |
-| drift | at most 150 ppm/C | 144.6 ppm/C | ff_hot, sample 19 of 20 | CI |
-| bandgap_loop | at least 45 deg | 72.0 deg | ss_cold | CI |
-| bandgap_startup | at most 5 us | 2.89 us | ss_cold | CI |
+| rise | at most 0.8 us | 0.140 / 0.222 / 0.140 us | tt / ss_cold / ff_hot | CI run, extracted |
+| fall | at most 0.8 us | 0.371 / 0.371 / 0.289 us | tt / ss_cold / ff_hot | CI run, extracted |
+| if_gain | at least 34 dB | 36.09 / 35.08 / 34.87 dB | tt / ss_cold / ff_hot (90 MHz) | CI run, extracted, both configurations |
+| receive | 0 errors | 0 errors at every corner | tt / ss_cold / ff_hot | CI run, extracted |
+| wake_receive | 0 errors | 0 errors (received 1 then 0) | tt | `signoff sim signoff/petwake.toml wake --corner tt` of the committed deck, extracted |
+| active_power | at most 750 uW | not measured | tt | the CI run stopped power at its former 50-minute limit; the last figure, 608.6 uW, is from the schematic of commit 8c11ded |
+| pd_current | at most 200 nA | 64.2 nA | ff_hot | CI run, extracted |
+| pd_current_stretch (stretch) | at most 50 nA | 64.2 nA, missed | ff_hot | CI run, extracted |
+| vref_settle | at most 3 us | 1.45 us | ss_cold | CI run, schematic |
+| drift | at most 150 ppm/C | 144.8 ppm/C | ff_hot, sample 19 of 20 | CI run, schematic |
+| bandgap_loop | at least 45 deg | 72.5 deg | ss_cold | CI run, schematic |
+| bandgap_startup | at most 5 us | 2.92 us | ss_cold | CI run, schematic |
 | logic_bench | 0 failures | not measured | | the logic bench is not built yet |
 | logic_reset | 0 unknowns | not measured | | the reset test is not built yet |
 | flow_setup, flow_hold | at least 0 ns | not measured | | the flow script is not built yet |
 | flow_violations | 0 | not measured | | the flow script is not built yet |
 
-The project adds two rows of its own: vref settles within 1.52 us and starts from a supply ramp within 2.99 us over the drift row's twenty mismatch samples at every corner (`signoff sim signoff/petwake.toml enable startup --corner tt,ss_cold,ff_hot`; with ten samples both were met in CI). Open items, with their reasons, are in `signoff/pending`.
+The project adds rows of its own. Over the drift row's 20 mismatch samples at every corner, vref settles within 1.52 us of enable (`vref_settle_mismatch`) and within 2.99 us of the start of a supply ramp (`startup_mismatch`). The no-signal margin at the comparator input (`quiet`, 10 samples, mean less 3 sigma) is 64.6 / 64.6 / 61.9 mV at tt / ss_cold / ff_hot (extracted; ff_hot over the first 8 samples when the figure was read). The fs tone at IF4 (`fs_feedthrough`, at least 22 dB below the -60 dBm IF) is 28.4 / 26.5 / 21.6 dB and misses at ff_hot. The supply-ramp row (`ramp_data_low`) had not finished when the figures were read. The drawn core passes DRC and LVS, and `signoff run signoff/ifcore.toml` ends SIGNOFF PASS with its if_gain row at 36.09 / 35.07 / 34.86 dB. Open items, with their reasons, are in `signoff/pending`.
 
 ## Ports
 
@@ -71,7 +71,7 @@ The project needs the tools of the machine image: ngspice with its Icarus co-sim
 On a fresh machine these two commands do all the set-up:
 
 ```
-make sim     # main job: the wake bench at tt, printing the received bits (about 90 CPU-minutes)
+make sim     # main job: the wake bench at tt, printing the received bits (about 45 CPU-minutes)
 make test    # builds the logic views and the core's GDS, runs the pytest tests and signoff run on every configuration in signoff/
 ```
 
