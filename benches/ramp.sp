@@ -1,6 +1,8 @@
 * petwake ramp: vdd ramps in 2 us with en high; data must stay low
 
-.param fclk=195e6 frf=915e6 rf_peak=0 t_end=4u vhalf={vdd / 2}
+* The run ends 1 us after the ramp, once ready has risen (2.4 to 2.7 us). From there the 13-cycle hold-off
+* holds data low for another 1.07 us, so a longer run shows nothing more of the ramp.
+.param fclk=195e6 frf=915e6 rf_peak=0 t_end=3u vhalf={vdd / 2}
 
 .include benches/macro.spice
 .include build/petwake_ctrl.spice
