@@ -78,7 +78,7 @@ Each bench's options were compared with a run at a tenth of the tolerance. Gains
 - wake runs trap at reltol 1e-2 with the 68 ps maximum step, because at reltol 1e-3 it takes well over an hour of CPU on the extracted core and sets the length of the whole CI run. Its decisions agree with reltol 1e-3, and with the maximum step it ran through the bandgap's start-up on the extracted core, where reltol 1e-2 without it had stopped. It prints no analog level.
 - reltol 1e-2 would have cost 2.5 times less. Its times agree within 0.1 ns, but the detector level reads 0.52 dB low at -50 dBm and 2.3 dB low at -60 dBm, outside the rule for levels, although the bit decisions were the same. Without a maximum step it also stopped with "timestep too small" on the extracted core (response at 0.20 us, wake at 1.9 us in the bandgap's Q1a, and response at 1.3 us with ``xmu = 0.45``), so response and detect keep reltol 1e-3.
 - Trap also stopped with "timestep too small" in Q1a in the benches that keep the logic as transistors (power at 0.92 us, ramp at 2.2 us, both at reltol 1e-2 and 1e-3, and power from its operating point at 24 ns). power, ramp and pd_current therefore keep gear at reltol 1e-4 from ``[spice]``, as in the first circuit.
-- ramp, which keeps the transistor logic on gear, ran 66 minutes of CPU for 4 us in the CI run of commit b3b2ccf without finishing, so it now ends at 3 us, 1 us after the ramp, when ready has risen and the hold-off holds data low.
+- ramp, which keeps the transistor logic on gear, had run 63 minutes of CPU of its 4 us in the CI run of commit b3b2ccf without finishing when its length was changed, so it now ends at 3 us, 1 us after the ramp, when ready has risen and the hold-off holds data low.
 - wake at reltol 1e-3 in that CI run gave the same decisions as at 1e-2 on the extracted core (1.2 V and 48 nV, 4,839 s).
 - The detector levels in this table come from copies of the benches that printed ``det_sig - det_ref``. The committed benches print no analog level besides the input common mode.
 
