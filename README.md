@@ -12,7 +12,7 @@ petwake is a hard macro for IHP SG13G2: a 915 MHz subsampling wake-up receiver f
 
 ## Results
 
-The figures below come from one run of `make test` on a clean clone of commit b3b2ccf ("CI run"), with the drawn core extracted in every chain bench ("extracted"), or from the schematic where the bench holds no part of the core. That run did not finish in the time available, and its configuration was changed after it (wake at a looser tolerance, longer limits for power, ramp and detect), so two rows come from other runs or were not measured.
+The figures below come from one run of `bash .ci/run` on a clean clone of commit b3b2ccf ("CI run", 108 minutes on 8 cores), with the drawn core extracted in every chain bench ("extracted"), or from the schematic where the bench holds no part of the core. signoff's table calls the petwake rows "on the schematic" because the other blocks are schematics; the run folders' cells.spice show the extracted ifcore. That run ended SIGNOFF FAIL on fs_feedthrough, now listed in `signoff/pending`, and on active_power, which hit its former 50-minute limit. After it, wake moved to a looser tolerance, ramp ends 1 us after the supply ramp, and the limits of power, ramp and detect were raised; the landed configuration has not had a whole run yet.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
@@ -23,7 +23,7 @@ The figures below come from one run of `make test` on a clean clone of commit b3
 | fall | at most 0.8 us | 0.371 / 0.371 / 0.289 us | tt / ss_cold / ff_hot | CI run, extracted |
 | if_gain | at least 34 dB | 36.09 / 35.08 / 34.87 dB | tt / ss_cold / ff_hot (90 MHz) | CI run, extracted, both configurations |
 | receive | 0 errors | 0 errors at every corner | tt / ss_cold / ff_hot | CI run, extracted |
-| wake_receive | 0 errors | 0 errors (received 1 then 0) | tt | `signoff sim signoff/petwake.toml wake --corner tt` of the committed deck, extracted |
+| wake_receive | 0 errors | 0 errors (received 1 then 0) | tt | CI run at reltol 1e-3, and `signoff sim signoff/petwake.toml wake --corner tt` of the committed deck at reltol 1e-2, both extracted |
 | active_power | at most 750 uW | not measured | tt | the CI run stopped power at its former 50-minute limit; the last figure, 608.6 uW, is from the schematic of commit 8c11ded |
 | pd_current | at most 200 nA | 64.2 nA | ff_hot | CI run, extracted |
 | pd_current_stretch (stretch) | at most 50 nA | 64.2 nA, missed | ff_hot | CI run, extracted |
@@ -36,7 +36,7 @@ The figures below come from one run of `make test` on a clean clone of commit b3
 | flow_setup, flow_hold | at least 0 ns | not measured | | the flow script is not built yet |
 | flow_violations | 0 | not measured | | the flow script is not built yet |
 
-The project adds rows of its own. Over the drift row's 20 mismatch samples at every corner, vref settles within 1.52 us of enable (`vref_settle_mismatch`) and within 2.99 us of the start of a supply ramp (`startup_mismatch`). The no-signal margin at the comparator input (`quiet`, 10 samples, mean less 3 sigma) is 64.6 / 64.6 / 61.9 mV at tt / ss_cold / ff_hot (extracted; ff_hot over the first 8 samples when the figure was read). The fs tone at IF4 (`fs_feedthrough`, at least 22 dB below the -60 dBm IF) is 28.4 / 26.5 / 21.6 dB and misses at ff_hot. The supply-ramp row (`ramp_data_low`) had not finished when the figures were read. The drawn core passes DRC and LVS, and `signoff run signoff/ifcore.toml` ends SIGNOFF PASS with its if_gain row at 36.09 / 35.07 / 34.86 dB. Open items, with their reasons, are in `signoff/pending`.
+The project adds rows of its own. Over the drift row's 20 mismatch samples at every corner, vref settles within 1.52 us of enable (`vref_settle_mismatch`) and within 2.99 us of the start of a supply ramp (`startup_mismatch`). The no-signal margin at the comparator input (`quiet`, 10 samples, mean less 3 sigma) is 64.6 / 64.6 / 65.6 mV at tt / ss_cold / ff_hot (extracted). The fs tone at IF4 (`fs_feedthrough`, at least 22 dB below the -60 dBm IF) is 28.4 / 26.5 / 21.6 dB and misses at ff_hot. Through a 2 us supply ramp with en high, data stays under 17.5 mV (`ramp_data_low`, at most 0.1 V, tt, 4 us run). The drawn core passes DRC and LVS, and `signoff run signoff/ifcore.toml` ends SIGNOFF PASS with its if_gain row at 36.09 / 35.07 / 34.86 dB. Open items, with their reasons, are in `signoff/pending`.
 
 ## Ports
 
