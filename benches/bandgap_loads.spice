@@ -1,8 +1,8 @@
 * CONSUMER DIODES
-xd1 ib_if1 ib_if1 0 0 sg13_lv_nmos w=2u l=1u
-xd2 ib_if2 ib_if2 0 0 sg13_lv_nmos w=2u l=1u
-xd3 ib_if3 ib_if3 0 0 sg13_lv_nmos w=2u l=1u
-xd4 ib_if4 ib_if4 0 0 sg13_lv_nmos w=2u l=1u
+xd1 ib_if1 ib_if1 0 0 sg13_lv_nmos w=10u l=1u
+xd2 ib_if2 ib_if2 0 0 sg13_lv_nmos w=10u l=1u
+xd3 ib_if3 ib_if3 0 0 sg13_lv_nmos w=10u l=1u
+xd4 ib_if4 ib_if4 0 0 sg13_lv_nmos w=10u l=1u
 xd5 ib_env ib_env 0 0 sg13_lv_nmos w=2u l=1u
 xd6 ib_bb ib_bb 0 0 sg13_lv_nmos w=2u l=1u
 xd7 ithr ithr 0 0 sg13_lv_nmos w=2u l=1u
