@@ -2,8 +2,8 @@
 * Junction areas and perimeters are left at 0 so that the kit model computes them from w and ng.
 
 * TAIL MIRROR
-XMB ib ib vss vss sg13_lv_nmos w=10u l=1u ng=1 ; 10 uA, one finger as wide as those of XMT
-XMT tail ib vss vss sg13_lv_nmos w=80u l=1u ng=8 ; 1 : 8 for 90 uA, fingers as wide as XMB because the ratio moves with finger width
+XMB ib ib vss vss sg13_lv_nmos w=10u l=1u ng=1 ; one finger as wide as those of XMT
+XMT tail ib vss vss sg13_lv_nmos w=100u l=1u ng=10 ; 1 : 10 for 90 uA from 8.8 uA, fingers as wide as XMB because the ratio moves with finger width
 
 * INPUT PAIR
 XM1 outn gp tail vss sg13_lv_nmos w=12u l=0.25u ng=2 ; 2 fingers a side, ABBA with a dummy at each end
@@ -11,9 +11,9 @@ XM2 outp gn tail vss sg13_lv_nmos w=12u l=0.25u ng=2
 
 * POWER-DOWN HEADER
 * Wide thin-oxide NMOS leak about a microamp here at ff_hot with ib off, so a thick-oxide header opens the loads from vdd until ib appears.
-XMS1 sense ib sense1 vss sg13_lv_nmos w=2u l=1u ng=1 ; stacked sense, 0.17 to 0.66 uA, three times the pull-up or more
-XMS2 sense1 ib sense2 vss sg13_lv_nmos w=2u l=1u ng=1
-XMS3 sense2 ib vss vss sg13_lv_nmos w=2u l=1u ng=1
+XMS1 sense ib sense1 vss sg13_lv_nmos w=2.5u l=1u ng=1 ; stacked sense, 0.2 to 0.66 uA, over three times the pull-up
+XMS2 sense1 ib sense2 vss sg13_lv_nmos w=2.5u l=1u ng=1
+XMS3 sense2 ib vss vss sg13_lv_nmos w=2.5u l=1u ng=1
 XMU sense vss vdd vdd sg13_hv_pmos w=0.15u l=10u ng=1 ; weak pull-up, thick oxide for no gate leakage
 XMI1 active sense vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 XMI2 active sense vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1

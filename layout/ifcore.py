@@ -20,9 +20,9 @@ VCM_CAP = 26.0
 HOLD_CAP_UNIT = 12.94             # two units a side
 INPUT_BIAS = dict(w=0.5, l=34.0)
 PAIR_FINGER = dict(w=6.0, l=0.25)  # two fingers a side
-TAIL = dict(w=80.0, l=1.0, ng=8)   # fingers as wide as the reference, four on each side of it
+TAIL = dict(w=100.0, l=1.0, ng=10) # fingers as wide as the reference, five on each side of it
 TAIL_REF = dict(w=10.0, l=1.0, ng=1)
-SENSE = dict(w=2.0, l=1.0, ng=1)
+SENSE = dict(w=2.5, l=1.0, ng=1)
 PULLUP = dict(w=0.15, l=10.0, ng=1)
 INV_P = dict(w=0.5, l=0.4, ng=1)
 INV_N = dict(w=0.5, l=0.45, ng=1)
@@ -356,18 +356,18 @@ def if_stage(name, inp, inn, outp, outn, ib, x_half, x_center):
              y=-width / 2, strip_sides={2: "up"}) + 2.5
 
     # tail mirror
-    # The reference finger sits between two halves of the tail, so both share one centroid.
-    # Each half sends one tail strip up and one down, as the pair does.
+    # The reference finger sits between the two halves of the tail, so both share one centroid.
+    # The tail strips leave alternately up and down, three each way, as the pair's do.
     finger = TAIL["w"] / TAIL["ng"]
     count = TAIL["ng"] // 2
     half_tail = dict(w=finger * count, l=TAIL["l"], ng=count)
     strips = ["vss" if i % 2 == 0 else tail for i in range(count + 1)]
     tail_sides = center_sides(up=(ib,), down=("vss", tail))
     xc = mos(center, "nmos", xc, half_tail, strips, [ib] * count, tail_sides, y=-finger / 2,
-             strip_sides={1: "up"}) + 1.5
+             strip_sides={1: "up", 5: "up"}) + 1.5
     xc = mos(center, "nmos", xc, TAIL_REF, [ib, "vss"], [ib], tail_sides, y=-finger / 2) + 1.5
-    xc = mos(center, "nmos", xc, half_tail, strips, [ib] * count, tail_sides, y=-finger / 2,
-             strip_sides={3: "up"}) + 1.5
+    xc = mos(center, "nmos", xc, half_tail, strips[::-1], [ib] * count, tail_sides, y=-finger / 2,
+             strip_sides={2: "up"}) + 1.5
     xc = ptap(center, xc, -TAP / 2, "down") + 2.5
 
     # loads, two halves each in series, interleaved ABBA
