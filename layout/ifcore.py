@@ -357,17 +357,18 @@ def if_stage(name, inp, inn, outp, outn, ib, x_half, x_center):
 
     # tail mirror
     # The reference finger sits between the two halves of the tail, so both share one centroid.
-    # The tail strips leave alternately up and down, three each way, as the pair's do.
+    # The tail strips leave alternately up and down, three each way, as the pair's do, and the gates
+    # of one half leave upwards and of the other downwards, so outp and outn see ib alike.
     finger = TAIL["w"] / TAIL["ng"]
     count = TAIL["ng"] // 2
     half_tail = dict(w=finger * count, l=TAIL["l"], ng=count)
     strips = ["vss" if i % 2 == 0 else tail for i in range(count + 1)]
-    tail_sides = center_sides(up=(ib,), down=("vss", tail))
-    xc = mos(center, "nmos", xc, half_tail, strips, [ib] * count, tail_sides, y=-finger / 2,
-             strip_sides={1: "up", 5: "up"}) + 1.5
-    xc = mos(center, "nmos", xc, TAIL_REF, [ib, "vss"], [ib], tail_sides, y=-finger / 2) + 1.5
-    xc = mos(center, "nmos", xc, half_tail, strips[::-1], [ib] * count, tail_sides, y=-finger / 2,
-             strip_sides={2: "up"}) + 1.5
+    xc = mos(center, "nmos", xc, half_tail, strips, [ib] * count, center_sides(up=(ib,), down=("vss", tail)),
+             y=-finger / 2, strip_sides={1: "up", 5: "up"}) + 1.5
+    xc = mos(center, "nmos", xc, TAIL_REF, [ib, "vss"], [ib], center_sides(up=(ib,), down=("vss",)),
+             y=-finger / 2) + 1.5
+    xc = mos(center, "nmos", xc, half_tail, strips[::-1], [ib] * count, center_sides(up=(tail,), down=(ib, "vss")),
+             y=-finger / 2, strip_sides={0: "down", 4: "down"}) + 1.5
     xc = ptap(center, xc, -TAP / 2, "down") + 2.5
 
     # loads, two halves each in series, interleaved ABBA
