@@ -50,7 +50,7 @@ XMth ithr gate_core vdd vdd sg13_lv_pmos w=2.25u l=4u ng=1 $ 1 uA, flat
 XQ3a gate_ptat core_a vss vss npn13G2 Nx=2 selft=0 $ copies the Q1 current, 1 uA
 XQ3b gate_ptat core_a vss vss npn13G2 Nx=2 selft=0
 XMpd gate_ptat gate_ptat vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 $ small, so ready does not wait on gate_ptat
-XMo1 ib_if1 gate_ptat vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ 8.8 uA each at tt, 10 um finger of the IF tail mirror
+XMo1 ib_if1 gate_ptat vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ 8.8 uA each at tt, so the IF tail mirrors can use 10 um fingers
 XMo2 ib_if2 gate_ptat vdd vdd sg13_lv_pmos w=5u l=1u ng=1
 XMo3 ib_if3 gate_ptat vdd vdd sg13_lv_pmos w=5u l=1u ng=1
 XMo4 ib_if4 gate_ptat vdd vdd sg13_lv_pmos w=5u l=1u ng=1

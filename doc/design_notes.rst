@@ -69,7 +69,7 @@ Power-down leakage of the whole macro
 
 The first whole-macro ``pd_current`` run at ff_hot read 4.4 uA against the 200 nA limit. Splitting vdd by block (scratch) gave 1.07 uA for each IF stage, 70 nA for the clock buffer and under 20 nA for every other block.
 
-- In an IF stage with ib at zero, the outputs sat at vdd through the loads, the input gates followed through rhigh to the output common mode, and the pair was on above a 90/1 um tail mirror with its gate at vss. In this kit a thin-oxide NMOS at Vgs = 0 leaks 1.9 nA/um at L = 0.13 um but 12 nA/um at L = 1 um (ff_hot), so the wide, long tail leaked about a microampere. A thick-oxide header (120/0.4 um) now sits between vdd and the loads, switched by a sense node that a stack of three 1/1 um NMOS mirrored from ib pulls low against a weak thick-oxide pull-up. A stage draws 3.8 nA in power-down; the header drops about 15 mV at 90 uA and costs 0.03 dB.
+- In an IF stage with ib at zero, the outputs sat at vdd through the loads, the input gates followed through rhigh to the output common mode, and the pair was on above a 90/1 um tail mirror with its gate at vss. In this kit a thin-oxide NMOS at Vgs = 0 leaks 1.9 nA/um at L = 0.13 um but 12 nA/um at L = 1 um (ff_hot), so the wide, long tail leaked about a microampere. A thick-oxide header (120/0.4 um) now sits between vdd and the loads, switched by a sense node that a stack of three NMOS mirrored from ib (now 2.5/1 um each, see Tail mirror under Drawn core) pulls low against a weak thick-oxide pull-up. A stage draws 3.8 nA in power-down; the header drops about 15 mV at 90 uA and costs 0.03 dB.
 - The stage now takes 0.3 us (tt) to 0.5 us (ss_cold) after ib appears to reach full gain, because the input gates start at vss and charge through the bias resistors. That is well inside the 5 us before data is valid.
 - A first pull-up of three thin-oxide PMOS with gates at vss leaked 2.5 nA from channel to gate. One thick-oxide PMOS replaced them.
 - In the clock gate, the clock NMOS at the bottom of the stack pumped the stack node to -0.23 V on each clk_s edge, which turned the enable device on and drew 35 nA with en low. The clock device is now on top. The delay line and window logic run from a supply gated by a thick-oxide header while en is low; the trk driver's PMOS stays on vdd so that trk holds the sampler in track. The clock buffer draws 9.8 nA in power-down with the clock toggling.
@@ -242,14 +242,14 @@ Floorplan
 The core is mirror-symmetric about a horizontal axis. rf_p and rf_n enter at the left, the signal runs to the right through the sampler, IF1 and IF2, and outp and outn leave at the right edge. vdd and vss run as rails along the top and the bottom edge.
 
 - Devices of one half (pin capacitor, switches and dummies, the rhigh bias resistors) sit in an outer row, drawn once and placed again mirrored for the negative half.
-- Shared and matched devices sit on the axis: the hold capacitors and the coupling capacitors as common-centroid squares of two units a side, each input pair as ABBA fingers with a tied dummy finger at each end, the tail mirror beside the pair in two rows of 2 um fingers, the rppd loads, each in two halves in series, interleaved ABBA, then the header and its sense chain.
+- Shared and matched devices sit on the axis: the hold capacitors and the coupling capacitors as common-centroid squares of two units a side, each input pair as ABBA fingers with a tied dummy finger at each end, the tail mirror beside the pair as one row of 10 um fingers with the reference finger between five tail fingers on each side, the rppd loads, each in two halves in series, interleaved ABBA, then the header and its sense chain.
 - Every pin is brought to a horizontal Metal3 track in the channel between its row and the next (Metal2 stubs from the axis row, Metal4 from the outer rows). A net on both sides of the axis is joined by a vertical Metal4 riser, so trk and trk_b each cross the axis at right angles and map onto themselves in the mirror. The common-centroid squares need one matched pair of such crossings for each differential net.
 - In each channel the nets of its own half take the tracks nearest the axis and those of the other half lie beyond the shared ones, so the two halves of a differential net never run side by side.
 
 Finger counts
 ~~~~~~~~~~~~~
 
-Magic keeps one device per finger, and every PSP instance costs about 4 us per Newton iteration, so the counts below were chosen for matching first and for cost second. Total W and L are unchanged.
+Magic keeps one device per finger, and every PSP instance costs about 4 us per Newton iteration, so the counts below were chosen for matching first and for cost second. Total W and L are unchanged except in the tail mirror, whose bias was changed for the purpose (see Tail mirror).
 
 .. list-table::
    :header-rows: 1
@@ -270,10 +270,18 @@ Magic keeps one device per finger, and every PSP instance costs about 4 us per N
      - 6 x 2 um
      - 2 x 6 um
      - ABBA needs two fingers a side; two dummy fingers are added in the layout.
+   * - tail reference XMB
+     - 1 x 2 um
+     - 1 x 10 um
+     - carries 8.8 uA instead of 2 uA (tt)
    * - tail XMT
      - 45 x 2 um
-     - 45 x 2 um
-     - The 1 : 45 ratio holds only with fingers as wide as XMB (see below).
+     - 10 x 10 um
+     - The ratio holds only with fingers as wide as XMB (see Tail mirror).
+   * - sense stack XMS1 to XMS3
+     - 1 x 1 um each
+     - 1 x 2.5 um each
+     - keeps three times the pull-up current beside the wider reference
    * - header XMH
      - 24 x 5 um
      - 4 x 30 um
@@ -287,7 +295,89 @@ Magic keeps one device per finger, and every PSP instance costs about 4 us per N
      - two units a side
      - common centroid
 
-The extracted ifcore holds 140 MOS devices (116 thin NMOS including the four pair dummies, 4 thin PMOS, 6 thick NMOS, 14 thick PMOS) against 36 MOS instances in its schematic. With the old finger counts it would have held 198.
+The extracted ifcore (``build/extracted/ifcore.spice``) holds 70 MOS devices (46 thin NMOS including the four pair dummies, 4 thin PMOS, 6 thick NMOS, 14 thick PMOS) against 36 MOS instances in its schematic. With 45 tail fingers of 2 um it held 140, of which the two tail mirrors took 92.
+
+Tail mirror
+~~~~~~~~~~~
+
+The tail current comes from the bandgap's gate_ptat line in two mirror steps. A PMOS output of the bandgap (XMo1 to XMo4, from the 0.5 um diode XMpd) feeds ib into the stage's diode XMB, and XMT copies it. In the kit's PSP model the current per width of both device types changes with finger width, so a ratio is only what the drawing says when the fingers are as wide as those of the diode. With 2 uA into a 2 um reference that meant 45 tail fingers. To draw the tail with about ten fingers, we raised ib to about 10 uA and made XMB one 10 um finger.
+
+A scratch deck (bandgap loaded by four IF stages, with copies of each bias arrangement fed from gate_ptat and their tail drains held at IF1's tail node, schematic) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bias output
+     - Reference and tail
+     - ib at tt
+     - Tail at ss_cold / tt / ff_hot
+   * - 1 x 1 um (previous)
+     - 1 x 2 um, 45 x 2 um
+     - 1.97 uA
+     - 59.7 / 92.1 / 128.0 uA
+   * - 1 x 5 um
+     - 1 x 10 um, 9 x 10 um
+     - 8.78 uA
+     - 55.9 / 84.5 / 114.9 uA
+   * - 1 x 5 um (chosen)
+     - 1 x 10 um, 10 x 10 um
+     - 8.78 uA
+     - 62.1 / 93.8 / 127.6 uA
+   * - 9 x 0.5 um
+     - 1 x 10 um, 9 x 10 um
+     - 9.47 uA
+     - 57.6 / 90.7 / 128.6 uA
+   * - 10 x 0.5 um
+     - 1 x 10 um, 8 x 10 um
+     - 10.53 uA
+     - 56.7 / 89.1 / 126.0 uA
+
+A single 5 um PMOS finger gives 8.4 times the current of the 0.5 um diode instead of 10, so the planned 1 : 9 tail came out 9% to 10% low at every corner. Making both ratios exact with equal fingers (the last two rows) still left the tail 4% to 5% low at ss_cold, where the tail node sits lowest. We drew the 1 : 8 arrangement first. Its extracted if_gain at ss_cold read 34.48 dB with a tail of 58.9 uA (``signoff run signoff/ifcore.toml`` on commit 1ff77c5, stopped after that corner), against 35.41 dB with 61.3 uA before, because all four stages lose gain together. The tail is now ten 10 um fingers fed from the single 5 um output. It follows the previous PTAT currents within 2% at every corner, and the reference finger sits in the middle of the row with five tail fingers on each side, so the two share a centroid. No dummy fingers were added to the mirror. An error of a few percent there only moves the bias, while two dummies a stage would add four PSP devices to the core.
+
+The other parts that hang on ib were checked in the same scratch deck:
+
+- The power-down sense stack. Narrow devices see a higher threshold than the 10 um reference. With the single 5 um output, the three 1/1 um devices carried 56 nA at ss_cold, no more than the pull-up, and the sense node of IF1 sat at 0.50 V. At 2.5/1 um they carry 202 / 412 / 665 nA at ss_cold / tt / ff_hot (drain at vdd/2), three to five times the pull-up (56 / 99 / 143 nA), as the 1 um stack did with the 2 um reference (167 / 294 / 440 nA).
+- The gate_ptat line now drives 22 um2 of PMOS gate instead of 6 um2. With en rising from power-down, the current of a probe mirror on gate_ptat came within 1% of its final value 3.25 / 2.37 / 1.43 us after en at ss_cold / tt / ff_hot, against 3.31 / 2.42 / 1.67 us with the previous outputs (the same probe on the cells of commit b205ee0). The IF tail itself settles within 1% 3.31 / 2.43 / 1.59 us after en. Both times include the start-up of the bandgap core.
+- The bandgap testbenches load ib_if1 to ib_if4 with a 10/1 um diode, the new XMB.
+- In power-down at ff_hot (scratch), the 2.5/1 um sense stack leaks 5.7 nA against 2.2 nA for the 1/1 um stack, and each 5 um IF output leaks 1.5 nA into its diode against 0.26 nA for the 1 um output. The four stages should therefore add about 19 nA to the 64.6 nA recorded under Open margins. ``pd_current`` was not rerun.
+
+The bandgap benches at tt on the cells of commit acc7c5d (``signoff sim signoff/petwake.toml BENCH --corner tt``, schematic) are unchanged from the cells of commit b205ee0 (run from an exported copy with ``--schematic``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - b205ee0
+     - acc7c5d
+     - Limit
+     - CPU
+   * - enable
+     - settle_us, nominal / worst of 10 samples
+     - 1.322 / 1.353
+     - 1.322 / 1.353
+     - 3
+     - 46 s
+   * - startup
+     - settle_us, nominal / worst of 10 samples
+     - 2.713 / 2.751
+     - 2.712 / 2.750
+     - 5
+     - 51 s
+   * - bg_loop
+     - phase_margin_deg
+     - 74.49
+     - 74.48
+     - at least 45
+     - 3 s
+   * - drift
+     - tc_ppm, worst of 20 samples
+     - 130.37
+     - 130.37
+     - 150
+     - 19 s
+
+The enable bench draws 56.2 uA at tt with its loads, against 28.9 uA before, because the four IF outputs now carry 8.8 uA each.
 
 Extracted figures
 ~~~~~~~~~~~~~~~~~
@@ -333,19 +423,32 @@ All runs below use ``benches/if_gain.sp`` with ``method=gear reltol=1e-4`` on on
      - 36.44 / 35.41 / 34.96
      - 93.1 / 61.3 / 128.3
      - 749 / 729 / 783 s
+   * - ``signoff run signoff/ifcore.toml -j 1`` (commit acc7c5d, tail gates all upwards)
+     - extracted ifcore
+     - tt / ss_cold / ff_hot
+     - 36.26 / 35.47 / 34.83
+     - 94.4 / 63.2 / 128.1
+     - 384 / 315 / 436 s
+   * - ``signoff run signoff/ifcore.toml -j 1``, tt from ``signoff sim signoff/ifcore.toml if_gain --corner tt -j 1`` (commit f62b404)
+     - extracted ifcore
+     - tt / ss_cold / ff_hot
+     - 36.26 / 35.47 / 34.85
+     - 94.4 / 63.2 / 128.1
+     - 403 / 359 / 443 s
 
-The signoff run ended SIGNOFF PASS (drc, lvs, pex, spec and the layout fault), with its runs two at a time. The cells.spice of the petwake.toml run starts with the extracted ifcore, so the chain benches of that configuration simulate the drawn core. The 30 and 60 MHz tones gain 4 to 5 dB more than the 90 MHz tone at every corner.
+The signoff run of commit 222cc28 ended SIGNOFF PASS (drc, lvs, pex, spec and the layout fault), with its runs two at a time. The runs of commits acc7c5d and f62b404 have ten 10 um tail fingers, and their CPU column is ngspice's total analysis time. The run of acc7c5d ended SIGNOFF PASS with the same checks. The signoff run of f62b404 passed drc, lvs, pex and the layout fault and met the row at ss_cold and ff_hot, but its ngspice at tt was stopped from outside (exit code -15) while other jobs started on the machine, so it ended SIGNOFF FAIL on the missing figure. The tt figures come from the ``signoff sim`` run of the same commit, which met the row. The cells.spice of the petwake.toml run starts with the extracted ifcore, so the chain benches of that configuration simulate the drawn core. The 30 and 60 MHz tones gain 4 to 5 dB more than the 90 MHz tone at every corner.
 
 - Extraction costs about 0.6 dB at tt (37.03 dB on the schematic, 36.42 dB extracted) and 1.2 dB at ff_hot (36.17 against 34.96 dB). ff_hot keeps 0.96 dB over the 34 dB row. The schematic of the old finger counts gave 36.06 dB at ss_cold and ff_hot, so the 37 dB aim for the extracted chain cannot be reached by finger and wiring changes alone.
-- The extracted if_gain costs about 1.5 times the CPU of the schematic at tt (711 s against 467 s). The 140 extracted MOS devices of ifcore stand against 36 in the schematic, and the tail mirrors alone account for 90.
+- With the 45-finger tails the extracted if_gain cost about 1.5 times the CPU of the schematic at tt (711 s against 467 s), with 140 extracted MOS devices in ifcore against 36 in the schematic. With ten tail fingers the core holds 70. The runs of commit acc7c5d took 315 to 436 s of analysis time, but other jobs shared the machine differently, so the gain in CPU was not measured against the old layout under the same load.
+- The 10 um tail brought the extracted gain within 0.2 dB of the 45-finger layout at every corner (36.26 / 35.47 / 34.83 dB against 36.44 / 35.41 / 34.96 dB at tt / ss_cold / ff_hot, commit acc7c5d against 222cc28).
 - Clock coupling from the extraction: 3.286 fF from trk to each of hold_p and hold_n, and 4.392 and 4.408 fF from trk_b, an imbalance under 0.02 fF. The vss shields beside the clock risers were not drawn.
-- The fs tone at IF4 lies 30.0 / 27.7 / 22.4 dB below the IF on the extracted chain at tt / ss_cold / ff_hot, just over the architecture's 22 dB at ff_hot. The schematic gives 20.1 dB there, so the margin comes from the circuit, not from the drawing. Sending one tail strip of each pair upwards and one downwards raised the extracted figure at ff_hot from 21.5 dB (commit 53240f9) to 22.4 dB, because outp and outn then see the same coupling to the tail.
+- The fs tone at IF4 lies 30.0 / 27.7 / 22.4 dB below the IF on the extracted chain at tt / ss_cold / ff_hot, just over the architecture's 22 dB at ff_hot. The schematic gives 20.1 dB there, so the margin comes from the circuit, not from the drawing. Sending one tail strip of each pair upwards and one downwards raised the extracted figure at ff_hot from 21.5 dB (commit 53240f9) to 22.4 dB, because outp and outn then see the same coupling to the tail. The same holds for ib. With every gate contact of the 10 um tail above the axis (commit acc7c5d), ib ran only in the channel beside outp, and the figure read 28.27 / 26.44 / 21.54 dB at tt / ss_cold / ff_hot. The gates of one tail half now leave downwards, as the two rows of the 45-finger tail did (commit f62b404). That gave 28.26 / 26.46 / 21.56 dB and did not recover ff_hot. The project row ``fs_feedthrough`` (at least 22 dB) is therefore missed at ff_hot by 0.44 dB and is listed in ``signoff/pending``. The schematic with the new bias was not run, so we do not know yet whether the loss comes from the bias or from the drawing.
 - Wiring loads of the two halves still differ by 2 to 4 fF at IF1's outputs, at each gate pair and at outp and outn. Each ABBA pair has four outn strips (with the dummy ties) against one outp strip.
 
 Failures met while drawing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- Tail current of 145 uA instead of 90 uA. The first cut drew XMT as 4 fingers of 22.5 um. In the kit's PSP model the current per width depends strongly on finger width, so the mirror ratio moved with it. A scratch deck with 2 uA into XMB and 0.35 V on the tail (tt) gave 93 uA with 45 fingers, 126 uA with 15, 153 uA with 9 and 209 uA with 4. XMT keeps 45 fingers of 2 um, the width of XMB, in two rows.
+- Tail current of 145 uA instead of 90 uA. The first cut drew XMT as 4 fingers of 22.5 um. In the kit's PSP model the current per width depends strongly on finger width, so the mirror ratio moved with it. A scratch deck with 2 uA into XMB and 0.35 V on the tail (tt) gave 93 uA with 45 fingers, 126 uA with 15, 153 uA with 9 and 209 uA with 4. XMT then kept 45 fingers of 2 um, the width of XMB, in two rows, which left 92 of the 140 extracted MOS devices in the two tail mirrors. The bias was later raised to 8.8 uA (tt) so that the tail could be drawn as ten 10 um fingers (see Tail mirror).
 - hold_p shorted to hold_n, and the same for each gate pair and IF1's outputs (LVS counted fewer devices than the schematic). Both halves of a pair were given one track position, and the common-centroid squares put both halves into the same channel. Every net now has its own track, and the two channels are ordered as mirror images.
 - 25 fF between hold_p and hold_n and 12 to 19 fF between the halves of each gate and output pair in the extraction, from tracks and risers running side by side. The track order and a 2 um space between risers and between capacitor units bring these to 3 to 6 fF.
 - DRC: shapes off the 5 nm grid from capacitor tabs at fractions of the unit size. Every coordinate is snapped.
