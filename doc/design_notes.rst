@@ -442,7 +442,7 @@ The signoff run of commit 222cc28 ended SIGNOFF PASS (drc, lvs, pex, spec and th
 - With the 45-finger tails the extracted if_gain cost about 1.5 times the CPU of the schematic at tt (711 s against 467 s), with 140 extracted MOS devices in ifcore against 36 in the schematic. With ten tail fingers the core holds 70. The runs of commit acc7c5d took 315 to 436 s of analysis time, but other jobs shared the machine differently, so the gain in CPU was not measured against the old layout under the same load.
 - The 10 um tail brought the extracted gain within 0.2 dB of the 45-finger layout at every corner (36.26 / 35.47 / 34.83 dB against 36.44 / 35.41 / 34.96 dB at tt / ss_cold / ff_hot, commit acc7c5d against 222cc28).
 - Clock coupling from the extraction: 3.286 fF from trk to each of hold_p and hold_n, and 4.392 and 4.408 fF from trk_b, an imbalance under 0.02 fF. The vss shields beside the clock risers were not drawn.
-- The fs tone at IF4 lies 30.0 / 27.7 / 22.4 dB below the IF on the extracted chain at tt / ss_cold / ff_hot, just over the architecture's 22 dB at ff_hot. The schematic gives 20.1 dB there, so the margin comes from the circuit, not from the drawing. Sending one tail strip of each pair upwards and one downwards raised the extracted figure at ff_hot from 21.5 dB (commit 53240f9) to 22.4 dB, because outp and outn then see the same coupling to the tail. The same holds for ib. With every gate contact of the 10 um tail above the axis (commit acc7c5d), ib ran only in the channel beside outp, and the figure read 28.27 / 26.44 / 21.54 dB at tt / ss_cold / ff_hot. The gates of one tail half now leave downwards, as the two rows of the 45-finger tail did (commit f62b404). That gave 28.26 / 26.46 / 21.56 dB and did not recover ff_hot. The project row ``fs_feedthrough`` (at least 22 dB) is therefore missed at ff_hot by 0.44 dB and is listed in ``signoff/pending``. The schematic with the new bias was not run, so we do not know yet whether the loss comes from the bias or from the drawing.
+- The fs tone at IF4 lies 30.0 / 27.7 / 22.4 dB below the IF on the extracted chain at tt / ss_cold / ff_hot, just over the architecture's 22 dB at ff_hot. The schematic gives 20.1 dB there, so the margin comes from the circuit, not from the drawing. Sending one tail strip of each pair upwards and one downwards raised the extracted figure at ff_hot from 21.5 dB (commit 53240f9) to 22.4 dB, because outp and outn then see the same coupling to the tail. With the 10 um tail (commit acc7c5d) the figure fell at every corner, to 28.27 / 26.44 / 21.54 dB. Every tail gate contact then sat above the axis, so ib ran only in the channel beside outp. Bringing the gates of one tail half out downwards, as the two rows of the 45-finger tail did (commit f62b404), gave 28.26 / 26.46 / 21.56 dB, so ib is not the cause. The project row ``fs_feedthrough`` (at least 22 dB) is therefore missed at ff_hot by 0.44 dB and is listed in ``signoff/pending``. The schematic with the new bias was not run, so we do not know yet whether the loss comes from the bias or from the drawing.
 - Wiring loads of the two halves still differ by 2 to 4 fF at IF1's outputs, at each gate pair and at outp and outn. Each ABBA pair has four outn strips (with the dummy ties) against one outp strip.
 
 Failures met while drawing
