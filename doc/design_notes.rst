@@ -16,6 +16,34 @@ The bridges between ngspice and Icarus cost time points. A 0.3 us probe of the r
 
 Nearly all of the time goes into device evaluation (65.6 of the 74.9 s above), at about 2 ms per Newton iteration for the 215 MOS, 10 HBT and 38 resistor instances of the macro, and the Newton iterations rather than the time points set the cost. Looser tolerances mainly cut the points: reltol 1e-2 gave 2,924 points but still 15,044 iterations.
 
+
+The same probe on the extracted 45-finger core (detect deck of the CI run of commit b3b2ccf cut to 0.3 us with no RF, tt, four runs sharing the machine, scratch) shows where the points of a clock period go. It solved 1,691 circuit equations and took 92.9 s (9,226 time points with 1,662 rejected, 31,855 Newton iterations, 81.1 s of device evaluation). Of about 129 points per 5.13 ns period, some 75 are the 68 ps maximum step between edges, and the rest cluster within 0.5 ns of the rising clk_s edge (gate_b, window, trk and clk_g switch there) and of the falling one (clk_g and the slow delay line). Other options cut nothing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options (trap unless stated, reltol 1e-3)
+     - Time points (rejected)
+     - Newton iterations
+     - CPU
+   * - 68 ps maximum step (as committed)
+     - 9,226 (1,662)
+     - 31,855
+     - 92.9 s
+   * - no maximum step
+     - 9,839 (2,642)
+     - 34,148
+     - 93.8 s
+   * - gear
+     - 13,862 (3,628)
+     - 45,688
+     - 125.2 s
+   * - abstol 1e-10, vntol 1e-5
+     - 9,211 (1,640)
+     - 30,510
+     - 90.1 s
+
+Without the maximum step the solver takes longer steps between edges and then rejects more of them, so the cost follows the device evaluations per Newton iteration. The ten-finger tail mirror, which halves the extracted core from 140 to 70 MOS, is the lever taken. The same 0.3 us probe on the cells of commit 4f9c022 took 79.8 s against 97.5 s for the 45-finger core, both run side by side under the same load (31,866 and 31,855 Newton iterations, 2.16 and 2.69 ms each), so every chain bench costs about 18% less. Twenty extra diode-connected npn13G2 or 1/1 um NMOS instances added 6.5 and 7.5 us per Newton iteration each, so an HBT costs about as much as a MOS device here.
 Integration options
 ~~~~~~~~~~~~~~~~~~~
 

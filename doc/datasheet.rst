@@ -1,0 +1,287 @@
+petwake datasheet
+=================
+
+petwake is a hard macro for IHP SG13G2 that receives 200 kbps OOK in the 902 to 928 MHz band and gives a data bit. A track-and-hold clocked at fs = 192 to 198 MHz aliases the RF with n = 5 to an IF of 5 fs - f_RF, between 32 and 88 MHz, so the receiver needs no LO and no calibration. Four AC-coupled differential stages amplify the IF, a square-law detector recovers the envelope, and a two-stage baseband amplifier with a current-set threshold feeds a latched comparator. A current-mode bandgap biases every block and reports when its current is good. A small synthesised control block divides the clock for the comparator, retimes the bit and holds it low while the chain starts.
+
+The macro is meant for the always-on domain of a sensor chip. It runs from one supply of 1.08 to 1.32 V from -40 to 85 C and draws about 0.6 mW while receiving.
+
+Block diagram
+-------------
+
+::
+
+             off-chip match (DC-blocked)   petwake
+    50 ohm --[lattice L-C, Q=150]--||--> rf_p/n -> sampler -> IF1 -> IF2 -> IF3 -> IF4 -||-> envdet -> bbamp -> comparator -> ctrl -> data
+                                            ^   (ifcore: sampler, IF1, IF2)          |                ^ ithr        ^ clk_cmp   |
+    clk_s --> clkbuf (gate, track pulse) ---+                                if_p/if_n (test)           |             +-----------+
+    en -----> clkbuf, bandgap, ctrl         bandgap -> PTAT currents, vcm, ithr = vref/R_T, vref (pin), ready -> ctrl
+
+The sampler, IF1 and IF2 form the drawn core ``ifcore`` (388 x 161 um), laid out from the kit's PCells with mirror symmetry about the signal axis.
+
+.. image:: ifcore_layout.png
+   :alt: layout of ifcore
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V, one domain
+   * - rf_p, rf_n
+     - analog in
+     - Differential RF from a DC-blocked match. The pins are biased inside to vcm (about 0.3 V) through 100 kohm and carry 1 pF each. Each DC block may be at most 2 pF.
+   * - clk_s
+     - in
+     - Sampling clock, 192 to 198 MHz, CMOS levels
+   * - en
+     - in
+     - High to receive, low for power-down
+   * - data
+     - out
+     - Received bit, CMOS. Low in power-down and until the hold-off after reset has ended.
+   * - if_p, if_n
+     - analog out
+     - IF4 output for probing, loaded by at most 50 fF each
+   * - vref
+     - analog out
+     - Bandgap voltage, about 0.60 V, for a load of at least 10 Mohm and at most 1 pF. 0 V in power-down.
+
+Operation
+---------
+
+Receive
+~~~~~~~
+
+With en high and the bias good, the chain runs continuously. The comparator decides on the rising edge of clk_cmp (fs / 16, about 12 MHz) and the logic takes the decision into data on the falling edge, half a clk_cmp period later. A -50 dBm burst at 915 MHz sets data high 0.14 to 0.22 us after the burst starts, and data falls 0.29 to 0.37 us after the burst ends (extracted core in the chain, every corner). At 200 kbps a bit lasts 5 us, so data should be read at the bit centre.
+
+The RF level at the sampler pins is about 3 mV peak at -60 dBm through the match, and the chain gives 34.8 to 36.3 dB from there to IF4. The threshold sits between the -60 dBm detector level and the no-signal level, with the clock feedthrough and the offset of envdet, bbamp and the comparator included in the latter.
+
+Power-down
+~~~~~~~~~~
+
+With en low the clock is gated at the input of clkbuf, the bandgap and every bias current are off, thick-oxide headers open the IF stages, envdet, bbamp and the logic rail, and the logic rail is clamped to vss. The sampler is held in track, so its hold nodes sit at the pin bias, and data, clk_cmp and vref are low. No node floats. The clock may keep toggling at clk_s.
+
+Start-up
+~~~~~~~~
+
+After en rises, the bandgap starts and ready rises once the core current passes about 80% of its settled value. ready and en release the logic's reset through two flip-flops on clk_g, and data is then held low for 13 clk_cmp periods (1.05 to 1.08 us at 198 to 192 MHz). vref is within 1% of its settled value 1.45 us after enable at ss_cold, so data is valid well within the 5 us allowed. The same sequence runs when vdd ramps with en already high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time after en rises
+     - Run
+   * - vref within 1% of its settled value
+     - 1.45 us at most (ss_cold), 1.52 us over 20 mismatch samples
+     - CI run of commit b3b2ccf, schematic
+   * - data hold-off ends
+     - about 1.1 us after ready rises
+     - logic design
+   * - first valid bit
+     - 5 us
+     - wake bench at tt, extracted core
+
+Characteristics
+---------------
+
+The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives and HBT worst case) and ff_hot (1.32 V, 85 C, passives and HBT best case). A row holds at every corner unless a corner is named. "Extracted" means the drawn core was extracted and simulated in the chain with the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Margin
+     - Where
+     - Run and source
+   * - rise
+     - at most 0.8 us
+     - 0.222 us
+     - 0.578 us
+     - ss_cold
+     - CI run of commit b3b2ccf, extracted
+   * - fall
+     - at most 0.8 us
+     - 0.371 us
+     - 0.429 us
+     - tt and ss_cold
+     - CI run of commit b3b2ccf, extracted
+   * - if_gain, sampler input to IF4
+     - at least 34 dB
+     - 34.83 dB
+     - 0.83 dB
+     - ff_hot, 90 MHz IF
+     - ``signoff run signoff/ifcore.toml`` on commit 4f9c022, extracted
+   * - receive, one bit at -60 dBm
+     - 0 errors
+     - 0 errors
+     -
+     - every corner
+     - CI run of commit b3b2ccf, extracted
+   * - wake_receive, bits after wake-up
+     - 0 errors
+     - 0 errors
+     -
+     - tt
+     - CI run of commit b3b2ccf, extracted
+   * - active_power
+     - at most 750 uW
+     - 608.6 uW
+     - 141 uW
+     - tt
+     - CI run of commit 8c11ded, schematic
+   * - pd_current
+     - at most 200 nA
+     - 64.2 nA
+     - 136 nA
+     - ff_hot
+     - CI run of commit b3b2ccf, extracted
+   * - vref_settle
+     - at most 3 us
+     - 1.45 us
+     - 1.55 us
+     - ss_cold
+     - CI run of commit b3b2ccf, schematic
+   * - drift, box method, 20 mismatch samples
+     - at most 150 ppm/C
+     - 144.8 ppm/C
+     - 5.2 ppm/C
+     - ff_hot, sample 19
+     - CI run of commit b3b2ccf, schematic
+   * - bandgap_loop phase margin
+     - at least 45 deg
+     - 72.5 deg
+     - 27.5 deg
+     - ss_cold
+     - CI run of commit b3b2ccf, schematic
+   * - bandgap_startup
+     - at most 5 us
+     - 2.92 us
+     - 2.08 us
+     - ss_cold
+     - CI run of commit b3b2ccf, schematic
+
+The bit error rate rows (ber at -60 dBm, ber_66 at -66 dBm) and the model's gain agreement are judged on the real-number model, which is not part of this release yet, and the logic's own bench and flow rows are listed in ``signoff/pending`` until they run in CI.
+
+Rows of the project
+~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Where
+     - Run and source
+   * - quiet, no-signal margin below the threshold, mean less 3 sigma over 10 samples
+     - at least 0 mV
+     - 64.6 mV
+     - tt and ss_cold
+     - CI run of commit b3b2ccf, extracted
+   * - fs_feedthrough, fs at IF4 below the -60 dBm IF
+     - at least 22 dB
+     - 21.50 dB, missed
+     - ff_hot
+     - ``signoff run signoff/ifcore.toml`` on commit 4f9c022, extracted
+   * - ramp_data_low, data during a 2 us supply ramp
+     - at most 0.1 V
+     - 17.5 mV
+     - tt
+     - CI run of commit b3b2ccf, extracted
+   * - vref_settle_mismatch, 20 samples
+     - at most 3 us
+     - 1.52 us
+     - ss_cold
+     - CI run of commit b3b2ccf, schematic
+   * - startup_mismatch, 20 samples
+     - at most 5 us
+     - 2.99 us
+     - ss_cold
+     - CI run of commit b3b2ccf, schematic
+
+Sizing
+------
+
+Each cell carries the reason for each size beside the device in ``cells/``. The sizes that set the main figures are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Device
+     - Size
+     - Reason
+   * - sampler
+     - track switch, NMOS and PMOS
+     - 8/0.13 um in two fingers, 2/0.13 um
+     - tracks 915 MHz within the 25% window at ss_cold
+   * - sampler
+     - hold capacitor Cs
+     - 0.5 pF a side, two cap_cmim units
+     - kT/C noise well under the -60 dBm level, common centroid with the other side
+   * - sampler
+     - pin capacitor
+     - 1 pF a side
+     - keeps charge injection common mode and sets the match's load
+   * - if_stage
+     - input pair
+     - 12/0.25 um a side in two fingers
+     - 12.5 dB with the rppd load, pole above 300 MHz
+   * - if_stage
+     - tail mirror
+     - 1 x 10 um reference, 10 x 10 um tail, L = 1 um
+     - 90 uA from 8.8 uA, fingers as wide as the reference because the ratio moves with finger width
+   * - if_stage
+     - load
+     - 9.9 kohm rppd in two halves a side
+     - the same rppd as the bandgap's PTAT resistor, so gm R_L holds over temperature
+   * - if_stage
+     - coupling
+     - 0.7 pF cap_cmim, rhigh to the stage's own common mode
+     - corner near 2 MHz, far below 30 MHz
+   * - envdet
+     - detector pair
+     - 16/1 um in two fingers
+     - square law in weak inversion, 16 um2 for offset
+   * - envdet
+     - load capacitor
+     - 1 pF
+     - discharge slew of 3 V/us with the 3 uA sink
+   * - bbamp
+     - input pairs
+     - 16/2 um in two fingers
+     - 32 um2 for offset
+   * - bbamp
+     - loads and band-limiting capacitors
+     - 50 and 100 kohm rppd, 0.65 and 0.6 pF
+     - about 2.3 MHz per stage, enough for 200 kbps with settling margin
+   * - comparator
+     - input pair, regeneration devices
+     - 8/1 um in two fingers, 2/0.5 um
+     - chain offset of 1.46 mV sigma referred to the detector at tt
+   * - bandgap
+     - HBT pair
+     - four npn13G2 of Nx = 1 against four of Nx = 10
+     - ratio 10 from Nx, matching from four instances a side
+   * - bandgap
+     - core resistors
+     - rppd 60 kohm (R1), 430 kohm (R2)
+     - zero slope at 27 C
+   * - clkbuf
+     - delay line
+     - four inverters at L = 0.9 um
+     - about 1.2 ns, so the track window is near 25% of the period at every corner
+
+Cost of simulation
+------------------
+
+The whole macro costs about 250 s of CPU per simulated microsecond on this machine with the co-simulated logic (trap at reltol 1e-3), so the receive rows run from settled bias and the wake bench at tt only. The figures and convergence runs behind these choices are in ``doc/design_notes.rst``.

@@ -38,6 +38,8 @@ The figures below come from one run of `bash .ci/run` on a clean clone of commit
 
 The project adds rows of its own. Over the drift row's 20 mismatch samples at every corner, vref settles within 1.52 us of enable (`vref_settle_mismatch`) and within 2.99 us of the start of a supply ramp (`startup_mismatch`). The no-signal margin at the comparator input (`quiet`, 10 samples, mean less 3 sigma) is 64.6 / 64.6 / 65.6 mV at tt / ss_cold / ff_hot (extracted). The fs tone at IF4 (`fs_feedthrough`, at least 22 dB below the -60 dBm IF) is 28.4 / 26.5 / 21.6 dB and misses at ff_hot. Through a 2 us supply ramp with en high, data stays under 17.5 mV (`ramp_data_low`, at most 0.1 V, tt, 4 us run). The drawn core passes DRC and LVS, and `signoff run signoff/ifcore.toml` ends SIGNOFF PASS with its if_gain row at 36.09 / 35.07 / 34.86 dB. Open items, with their reasons, are in `signoff/pending`.
 
+The datasheet is `doc/datasheet.rst`.
+
 ## Ports
 
 | Port | Direction | Description |
