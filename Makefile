@@ -10,7 +10,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 export TMPDIR := /tmp
 
-.PHONY: all layout layout-image sim crossings test pytest signoff deps clean
+.PHONY: all layout layout-image sim crossings logic-bench test pytest signoff deps clean
 
 all: build/petwake_ctrl.spice build/petwake_ctrl.vvp build/gds/ifcore.gds
 
@@ -48,6 +48,28 @@ build/petwake_ctrl.v: build/petwake_ctrl.json
 build/petwake_ctrl.vvp: build/petwake_ctrl.v
 	printf '`timescale 1ns/1ps\n' > build/timescale.v
 	iverilog -g2012 -s petwake_ctrl -o $@ build/timescale.v $< $(CELL_MODELS) 2> build/iverilog.log || { cat build/iverilog.log; exit 1; }
+
+# LOGIC BENCH
+# The self-checking testbench on the RTL, then the reset test on the RTL and the gate netlist together.
+# The gate netlist is renamed so that both views of petwake_ctrl can sit in one simulation.
+# Icarus writes a "sorry" line for every edge-sensitive ifnone path of the cell models, so its log is kept in build/logic.
+LOGIC_TB := tb/petwake_ctrl_tb.sv tb/comparator_source.sv
+
+build/logic/petwake_ctrl_gates.v: build/petwake_ctrl.v
+	mkdir -p build/logic
+	sed 's/^module petwake_ctrl(/module petwake_ctrl_gates(/' $< > $@
+	grep -q '^module petwake_ctrl_gates(' $@
+
+build/logic/bench.vvp: $(LOGIC_TB) rtl/petwake_ctrl.sv
+	mkdir -p build/logic
+	iverilog -g2012 -s petwake_ctrl_tb -o $@ $^ 2> build/logic/bench_iverilog.log || { cat build/logic/bench_iverilog.log; exit 1; }
+
+build/logic/reset.vvp: tb/petwake_ctrl_reset_tb.sv tb/comparator_source.sv rtl/petwake_ctrl.sv build/logic/petwake_ctrl_gates.v
+	iverilog -g2012 -s petwake_ctrl_reset_tb -o $@ $^ $(CELL_MODELS) 2> build/logic/reset_iverilog.log || { cat build/logic/reset_iverilog.log; exit 1; }
+
+logic-bench: build/logic/bench.vvp build/logic/reset.vvp
+	vvp -n build/logic/bench.vvp
+	vvp -n build/logic/reset.vvp
 
 # MAIN JOB
 # The wake bench at tt: enable, wake-up, then bits 1 and 0 at -60 dBm.
