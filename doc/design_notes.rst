@@ -393,6 +393,43 @@ Sample 7 is the lowest at every corner, and the cause is clock feedthrough. At t
 
 Clock feedthrough without mismatch is held by the project row ``fs_feedthrough`` (``if_gain.fs_below_if_db`` at least 22 dB). It read 29.97 / 36.19 / 22.38 dB at tt / ss_cold / ff_hot (``signoff sim signoff/petwake.toml if_gain --corner X``, gear at reltol 1e-4 from ``[spice]``), so ff_hot is met with 0.4 dB to spare.
 
+Control logic bench
+-------------------
+
+``tb/petwake_ctrl_tb.sv`` checks the RTL of ``petwake_ctrl`` in Icarus against a reference inside the testbench. The reference counts the rising edges of clk since en and ready were last both high, and predicts clk_cmp and data from that count alone. The release takes two edges, clk_cmp rises at edge 10 and falls every 16 edges from edge 18, and data is 0 until it takes cmp at the 13th falling edge of clk_cmp (edge 210). Both outputs are compared with the prediction in the middle of every clk period, and the testbench also checks:
+
+- clk_cmp is high for 8 and low for 8 clk edges, and first rises at edge 10 after release.
+- clk_cmp and data are 0 within 10 ps of en or ready falling between clk edges while both were high.
+- With cmp held high through the hold-off, data first rises at edge 210, two edges of release and then 13 periods of clk_cmp.
+- At each probed falling edge of clk_cmp, cmp changes 0.3 ns before the edge and again 0.3 ns after it, and holds the opposite value at every other clk edge, so data shows which edge takes it.
+
+cmp comes from ``tb/comparator_source.sv``, a behavioural comparator with a fixed-seed random decision 1.5 ns after each rising edge of clk_cmp. The comparator output of the receiver model can take its place. The sequence runs at 192, 195 and 198 MHz. At each clock ready drops while data is received, en drops with ready high, ready drops during a hold-off, and both drop together. Every release falls at a random point between 20% and 80% of a clk period, from a fixed seed.
+
+The reset test ``tb/petwake_ctrl_reset_tb.sv`` starts with every flip-flop unknown, en high, ready low and the clock running at 195 MHz. ready rises after 40 clk periods, and the run goes on through the hold-off and six periods of clk_cmp. The RTL and the gate netlist ``build/petwake_ctrl.v`` on the kit's Verilog cell models run side by side, because make renames the netlist's module to ``petwake_ctrl_gates``. The gate view has zero delays, as the netlist has no SDF. Unknown values of clk_cmp and data are counted in the middle of every clk period, in reset too, and reset_unknowns is the sum over both views.
+
+``make logic-bench`` builds and runs both, and the bench ``logic`` of ``signoff/petwake.toml`` calls it. ``tests/test_logic_bench.py`` runs both testbenches on the RTL and on edited copies of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - ``signoff sim signoff/petwake.toml logic``
+     - failures = 0 (10,424 comparisons), reset_unknowns = 0 on both views, 1.4 s of CPU
+   * - Hold-off, release to the first data taken
+     - 1.090 to 1.092 us at 192 MHz, 1.073 to 1.075 us at 195 MHz, 1.057 to 1.059 us at 198 MHz
+   * - Scratch copies of the RTL through the testbench
+     - every one failed (30 to 7,412 failures): hold-off one edge long or short, data taken at the rising edge of clk_cmp or one clk edge early or late, one synchroniser stage, a synchronous reset, reset from en alone or ready alone, clk_cmp at clk / 8, no hold-off, inverted data
+   * - Scratch copy without the reset of data through the reset test
+     - 57 unknowns on the RTL view
+
+The hold-off lasts 13 periods of clk_cmp (1.05 to 1.08 us) from the end of the release, and the release adds two clk periods and the fraction of a period before the first edge.
+
+Planted logic fault
+-------------------
+
+``tests/faults/holdoff_count.patch`` compares the hold-off count with ``HOLDOFF_CYCLES`` instead of ``HOLDOFF_CYCLES - 1``, so data is first taken at the 14th falling edge of clk_cmp. The ``[[fault]]`` entry ``holdoff_count`` expects the logic_bench row to catch it. The bench's make target rebuilds whatever the patch touches. In ``signoff run signoff/petwake.toml --only faults`` the patched copy read failures = 185 (data 0 where 1 was expected from clk edge 210 on), with reset_unknowns still 0. That run was stopped after 8 minutes, before its clean baseline finished, because the baseline runs every row of the specification on a copy. The faults check has therefore not given its own verdict, and ``signoff/pending`` says so.
+
 Drawn core (ifcore)
 -------------------
 

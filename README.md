@@ -31,8 +31,8 @@ The figures below come from one run of `bash .ci/run` on a clean clone of commit
 | drift | at most 150 ppm/C | 144.8 ppm/C | ff_hot, sample 19 of 20 | CI run, schematic |
 | bandgap_loop | at least 45 deg | 72.5 deg | ss_cold | CI run, schematic |
 | bandgap_startup | at most 5 us | 2.92 us | ss_cold | CI run, schematic |
-| logic_bench | 0 failures | not measured | | the logic bench is not built yet |
-| logic_reset | 0 unknowns | not measured | | the reset test is not built yet |
+| logic_bench | 0 failures | 0 failures | 192, 195 and 198 MHz clocks | `signoff sim signoff/petwake.toml logic`, RTL |
+| logic_reset | 0 unknowns | 0 unknowns | 195 MHz clock | `signoff sim signoff/petwake.toml logic`, RTL and gate netlist |
 | flow_setup, flow_hold | at least 0 ns | not measured | | the flow script is not built yet |
 | flow_violations | 0 | not measured | | the flow script is not built yet |
 
@@ -62,6 +62,7 @@ The project adds rows of its own. Over the drift row's 20 mismatch samples at ev
 | signoff/ | the configurations, the locked limits and the list of open items |
 | sims/ | the crossing corners and their recorded figures |
 | doc/ | design notes and the design review table |
+| tb/ | the self-checking testbench and reset test of the control logic, and their behavioural comparator |
 | tests/ | pytest tests of the project's scripts, with their inputs in tests/cases/ |
 
 ## Running
@@ -75,6 +76,6 @@ make sim     # main job: the wake bench at tt, printing the received bits (about
 make test    # builds the logic views and the core's GDS, runs the pytest tests and signoff run on every configuration in signoff/
 ```
 
-`make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and passives against transistors) from `sims/crossings.toml`, and records every figure in `sims/crossings.csv`. `make layout` draws `build/gds/ifcore.gds`, and `make layout-image` renders `doc/ifcore_layout.png` from it.
+`make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and passives against transistors) from `sims/crossings.toml`, and records every figure in `sims/crossings.csv`. `make logic-bench` runs the control logic's self-checking testbench and its reset test in Icarus (a few seconds). `make layout` draws `build/gds/ifcore.gds`, and `make layout-image` renders `doc/ifcore_layout.png` from it.
 
 CI runs `bash .ci/run`, which installs what it uses, runs `make test`, and prints `signoff/pending` and the CPU seconds of every ngspice run with their sum.
