@@ -55,6 +55,12 @@ sim: all
 	signoff sim signoff/petwake.toml wake --corner tt --out build/sim
 	@grep -h -E '^(first_bit_v|second_bit_v|bit_errors) = ' build/sim/spec/wake/tt/run.log
 
+# CONTROL LOGIC FLOW
+# petwake_ctrl through the kit's stock OpenROAD flow to detailed routing, in build/flow.
+.PHONY: flow
+flow:
+	bash flow/run.sh
+
 # CROSSINGS
 # Each block's shortest bench at the crossings of process, supply, temperature and passives, run once outside CI.
 # Rows with mismatch samples run their samples there too. Every figure is recorded, misses included.
