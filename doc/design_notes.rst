@@ -620,3 +620,72 @@ Failures met while drawing
 - DRC NW.e1 and TGO.a: the NWell tie of a thick-oxide PMOS needs 0.62 um of NWell and 0.27 um of ThickGateOx around it. The well and oxide boxes now cover the tie.
 - DRC Gat.b: a poly notch at the 0.15 um dogbone pull-up, whose channel the PCell insets from its contact heads. The gate extension now starts from the middle of the finger.
 - DRC M2.b: a gate via beside a strip pad on devices narrower than 0.9 um, where strip pads sit mid-finger. The gate via now keeps clear of every strip on such devices.
+
+Control logic through the stock flow
+------------------------------------
+
+``flow/run.sh`` takes ``rtl/petwake_ctrl.sv`` through the kit's stock OpenROAD-flow-scripts (``$FLOW_HOME``, platform ihp-sg13g2) up to the end of detailed routing. It calls the flow's own Makefile with ``flow/config.mk`` and works in ``build/flow``, or in the bench's run folder when signoff starts it. The flow synthesises with its own Yosys through read_slang. On the routed database ``flow/figures.tcl`` extracts the wires with the platform's OpenRCX rules and reports the worst setup and hold end points at each corner, then runs the antenna check. ``flow/figures.py`` reads that log, the router's DRC report and the router's log, and prints ``setup_slack_ns``, ``hold_slack_ns`` and ``violations``. ``make flow`` and the command bench ``flow`` both run the script.
+
+The settings follow the macro rather than a chip boundary.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - clock clk
+     - 5.05 ns
+     - clk_g at 198 MHz, the top of its range
+   * - input delay (cmp), output delay (clk_cmp, data)
+     - 30% of the period (1.515 ns)
+     - cmp comes from the comparator and the outputs go to the always-on gates, all in the macro over short wires
+   * - en, ready
+     - false path
+     - both are asynchronous to clk and reach only the clear of the reset synchroniser
+   * - drive and load
+     - sg13g2_buf_1 on every input, 5 fF on each output
+     - about the gates that sit on these nets in the macro
+   * - derate
+     - ``set_timing_derate -early 0.95 -late 1.05`` in the SDC
+     - every repair step and the final figures see it
+   * - ``CORNERS``
+     - slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of the kit
+     - the stock flow repairs only one corner otherwise
+   * - ``SETUP_SLACK_MARGIN``, ``HOLD_SLACK_MARGIN``
+     - 0.1 ns
+     - margin for the difference between the flow's estimate and the extracted wires
+   * - ``CTS_CLUSTER_SIZE``, ``CTS_BUF_DISTANCE``
+     - 8, 100 um
+     - the Liberty fanout limit of 8 holds in the clock tree too
+   * - ``FILL_CELLS``
+     - sg13g2_fill_1 and sg13g2_fill_2, placed before detailed routing by ``flow/fill.tcl``
+     - the router then checks the fill, and the kit's decap cells are left out
+   * - floorplan
+     - ``CORE_UTILIZATION`` 20%, platform core margin 17.5 um
+     - the platform's power ring needs the margin, so the die is 97.9 um square
+
+The setup figure covers recovery checks and the hold figure covers removal checks. The violation count is the number of entries in the router's DRC report plus the nets that fail the antenna check. The report must hold as many entries as the router's last count in its log, or the script fails, because an empty report also results when the router stops early.
+
+Results
+~~~~~~~
+
+From ``signoff sim signoff/petwake.toml flow`` on commit fdf7498, with ``NUM_CORES`` = 2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst setup slack
+     - Worst hold slack
+   * - slow
+     - 2.650 ns (clk_cmp output)
+     - 0.308 ns (sync_q[0] to sync_q[1])
+   * - fast
+     - 3.180 ns (clk_cmp output)
+     - 0.128 ns (sync_q[0] to sync_q[1])
+
+- Synthesis gives 35 cells, 11 of them flip-flops (791 um2). After placement and the clock tree the design holds 867 um2, 23% of the core.
+- The router needed four iterations (21, 18, 20 and 0 violations) and left none. The antenna check found no net in violation, and no repair was needed, so the flow inserted no diodes and no hold buffers.
+- The run took 106 s of wall time and 146 s of CPU (130 s user, 15 s system), measured with ``/usr/bin/time`` while another signoff run shared the machine. The bench's limit is 10 minutes.
+- The flow's last stage (GDS merge and KLayout DRC) and LVS were not run. The figures above come from OpenROAD's router, its antenna check and OpenSTA only.
