@@ -33,8 +33,8 @@ The figures below come from one run of `bash .ci/run` on a clean clone of commit
 | bandgap_startup | at most 5 us | 2.92 us | ss_cold | CI run, schematic |
 | logic_bench | 0 failures | not measured | | the logic bench is not built yet |
 | logic_reset | 0 unknowns | not measured | | the reset test is not built yet |
-| flow_setup, flow_hold | at least 0 ns | not measured | | the flow script is not built yet |
-| flow_violations | 0 | not measured | | the flow script is not built yet |
+| flow_setup, flow_hold | at least 0 ns | 2.650 / 0.128 ns | worst of slow and fast, 5% derate | `signoff sim signoff/petwake.toml flow` of commit fdf7498, routed logic |
+| flow_violations | 0 | 0 | | the same run |
 
 The project adds rows of its own. Over the drift row's 20 mismatch samples at every corner, vref settles within 1.52 us of enable (`vref_settle_mismatch`) and within 2.99 us of the start of a supply ramp (`startup_mismatch`). The no-signal margin at the comparator input (`quiet`, 10 samples, mean less 3 sigma) is 64.6 / 64.6 / 65.6 mV at tt / ss_cold / ff_hot (extracted). The fs tone at IF4 (`fs_feedthrough`, at least 22 dB below the -60 dBm IF) is 28.4 / 26.5 / 21.6 dB and misses at ff_hot. Through a 2 us supply ramp with en high, data stays under 17.5 mV (`ramp_data_low`, at most 0.1 V, tt, 4 us run). The drawn core passes DRC and LVS, and `signoff run signoff/ifcore.toml` ends SIGNOFF PASS with its if_gain row at 36.09 / 35.07 / 34.86 dB. Open items, with their reasons, are in `signoff/pending`.
 
@@ -57,6 +57,7 @@ The project adds rows of its own. Over the drift row's 20 mismatch samples at ev
 | cells/ | one hand-written SPICE subcircuit a block, and the top level `petwake` |
 | rtl/ | `petwake_ctrl.sv`, the control logic |
 | benches/ | ngspice testbenches, the bench match, the shared stimulus and the co-simulated view of the logic |
+| flow/ | the configuration, constraints and scripts that take `petwake_ctrl` through the kit's stock OpenROAD flow |
 | scripts/ | the netlister from Yosys JSON to SPICE on the kit's cells, and the CPU report of the ngspice runs |
 | layout/ | the KLayout script that draws ifcore from the kit's PCells, and the script of its picture in doc/ |
 | signoff/ | the configurations, the locked limits and the list of open items |
@@ -75,6 +76,6 @@ make sim     # main job: the wake bench at tt, printing the received bits (about
 make test    # builds the logic views and the core's GDS, runs the pytest tests and signoff run on every configuration in signoff/
 ```
 
-`make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and passives against transistors) from `sims/crossings.toml`, and records every figure in `sims/crossings.csv`. `make layout` draws `build/gds/ifcore.gds`, and `make layout-image` renders `doc/ifcore_layout.png` from it.
+`make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and passives against transistors) from `sims/crossings.toml`, and records every figure in `sims/crossings.csv`. `make flow` takes the control logic through the kit's stock OpenROAD flow to detailed routing in `build/flow` and prints its worst slack and violation count (about 2.5 CPU-minutes). `make layout` draws `build/gds/ifcore.gds`, and `make layout-image` renders `doc/ifcore_layout.png` from it.
 
 CI runs `bash .ci/run`, which installs what it uses, runs `make test`, and prints `signoff/pending` and the CPU seconds of every ngspice run with their sum.
