@@ -645,7 +645,7 @@ The settings follow the macro rather than a chip boundary.
      - both are asynchronous to clk and reach only the clear of the reset synchroniser
    * - drive and load
      - sg13g2_buf_1 on every input, 5 fF on each output
-     - about the gates that sit on these nets in the macro
+     - close to the kit gates that drive and load these nets in the macro
    * - derate
      - ``set_timing_derate -early 0.95 -late 1.05`` in the SDC
      - every repair step and the final figures see it
