@@ -10,6 +10,7 @@ mkdir -p "$work"
 cd "$work"
 
 # FLOW
+# make runs from the run folder rather than with -C, so that no tool writes into $FLOW_HOME.
 flow=(make -f "$FLOW_HOME/Makefile" FLOW_HOME="$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk"
       WORK_HOME="$work" NUM_CORES="$jobs" PETWAKE_ROOT="$root")
 
