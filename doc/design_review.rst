@@ -41,7 +41,7 @@ The architecture was reviewed before any circuit work by reviewers who had no pa
      - serious
      - With en held high through a supply ramp the reset synchroniser may power up released, so data can rise while vref is still 0.
      - The logic's asynchronous reset is NOT(en AND ready), and ``ready`` is a current-good flag of the bandgap that stays low until the core current passes about 80%.
-     - ``ramp`` at tt (project row ``ramp_data_low``) holds data low through a supply ramp with en high. The Icarus reset test is not built yet (pending ``logic``).
+     - ``ramp`` at tt (project row ``ramp_data_low``) holds data low through a supply ramp with en high. The Icarus reset test (bench ``logic``, row ``logic_reset``) starts every flip-flop unknown with en high and ready low, then raises ready, on the RTL and on the gate netlist.
    * - 7
      - serious
      - Leakage of the logic at ff, 1.32 V, 85 C alone reaches the 200 nA power-down limit.
@@ -66,7 +66,7 @@ The architecture was reviewed before any circuit work by reviewers who had no pa
      - minor
      - The comparator was registered on the clk_cmp edge that starts its decision.
      - data is registered when clk_cmp falls, half a period after the decision.
-     - ``response`` at every corner, with the co-simulated gate netlist. The logic bench is not built yet (pending ``logic``).
+     - ``response`` at every corner, with the co-simulated gate netlist. The logic bench (row ``logic_bench``) changes cmp just before and just after each falling edge of clk_cmp, so a register on the other edge fails.
    * - 12
      - minor
      - Clock feedthrough at fs just under the -60 dBm IF level detects above the threshold.
@@ -76,7 +76,7 @@ The architecture was reviewed before any circuit work by reviewers who had no pa
      - minor
      - A 48-cycle hold-off is shorter than the stated 4 us.
      - Hold-off of 13 clk_cmp cycles from reset release (1.05 to 1.08 us), data low until then.
-     - ``wake`` at tt reads the first bit after the 5 us wake-up. The logic bench is not built yet (pending ``logic``).
+     - ``wake`` at tt reads the first bit after the 5 us wake-up. The logic bench (row ``logic_bench``) counts the hold-off to the exact clock edge at 192, 195 and 198 MHz, and the planted fault ``holdoff_count`` (one cycle long) must fail it.
    * - 14
      - minor
      - A bench clock buffer on the measured vdd draws 10 to 20 times the power-down limit.
