@@ -169,7 +169,40 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives and HBT worst
      - ss_cold
      - CI run of commit b3b2ccf, schematic
 
-The bit error rate rows (ber at -60 dBm, ber_66 at -66 dBm) and the model's gain agreement are judged on the real-number model, which is not part of this release yet, and the logic's own bench and flow rows are listed in ``signoff/pending`` until they run in CI.
+The bit error rate rows (ber at -60 dBm, ber_66 at -66 dBm) and the model's gain agreement are judged on the real-number model, which is not part of this release yet.
+
+Control logic
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Run and source
+   * - logic_bench, failures of the self-checking testbench at 192, 195 and 198 MHz
+     - 0
+     - 0
+     - ``signoff sim signoff/petwake.toml logic``, RTL in Icarus
+   * - logic_reset, unknown outputs after reset from an unknown state
+     - 0
+     - 0
+     - the same run, RTL and gate netlist in Icarus
+   * - flow_setup, worst setup slack at 198 MHz, slow and fast corners, 5% derate
+     - at least 0 ns
+     - 2.650 ns
+     - ``signoff sim signoff/petwake.toml flow`` of commit fdf7498, routed
+   * - flow_hold, worst hold slack
+     - at least 0 ns
+     - 0.128 ns
+     - the same run
+   * - flow_violations, after detailed routing
+     - 0
+     - 0
+     - the same run
+
+The routed logic holds 35 cells (11 flip-flops) in 867 um2.
 
 Rows of the project
 ~~~~~~~~~~~~~~~~~~~
