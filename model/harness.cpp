@@ -1,0 +1,178 @@
+#include <cmath>
+#include <cstdint>
+#include <cstdio>
+#include <cstdlib>
+#include <cstring>
+#include <ctime>
+#include <memory>
+#include <random>
+#include <string>
+
+#include "Vpetwake_model.h"
+#include "verilated.h"
+
+namespace {
+
+// Bit rate and the time from enable to the first valid bit, as the specification states them.
+constexpr double BIT_RATE = 200e3;
+constexpr double VALID_AFTER_ENABLE = 5e-6;
+constexpr int POWER_DOWN_SAMPLES = 8;
+
+struct Count {
+    long errors = 0;
+    long false_ones = 0;  // data high on a 0 bit
+
+    void add(bool sent, bool received) {
+        if (sent == received) return;
+        ++errors;
+        if (received) ++false_ones;
+    }
+};
+
+struct Options {
+    long steady_bits = -1;
+    long wakeups = -1;
+    long bit_seed = -1;
+};
+
+[[noreturn]] void usage(const char* message) {
+    std::fprintf(stderr, "petwake_model: %s\n", message);
+    std::fprintf(stderr, "usage: petwake_model --steady-bits N --wakeups N --bit-seed S +name=value ...\n");
+    std::exit(2);
+}
+
+long count_argument(const char* text) {
+    char* end = nullptr;
+    long value = std::strtol(text, &end, 10);
+    if (*text == '\0' || *end != '\0' || value < 0) usage("counts and seeds are non-negative integers");
+    return value;
+}
+
+Options parse(int argc, char** argv) {
+    Options options;
+    for (int i = 1; i < argc; ++i) {
+        std::string name = argv[i];
+        if (name.rfind("+", 0) == 0) continue;
+        if (i + 1 >= argc) usage("an option lacks its value");
+        if (name == "--steady-bits") options.steady_bits = count_argument(argv[++i]);
+        else if (name == "--wakeups") options.wakeups = count_argument(argv[++i]);
+        else if (name == "--bit-seed") options.bit_seed = count_argument(argv[++i]);
+        else usage(("unknown option " + name).c_str());
+    }
+    if (options.steady_bits < 0 || options.wakeups < 0 || options.bit_seed < 0) usage("an option is missing");
+    return options;
+}
+
+class Chain {
+  public:
+    explicit Chain(VerilatedContext* context) : model_(new Vpetwake_model(context)) {
+        model_->clk = 0;
+        model_->en = 0;
+        model_->rf_on = 0;
+        model_->eval();
+    }
+
+    ~Chain() { model_->final(); }
+
+    // Time of the sample that the next rising edge takes
+    double next_time() const { return model_->time_s + model_->period_s; }
+
+    void sample(bool enable, bool rf) {
+        model_->en = enable;
+        model_->rf_on = rf;
+        model_->clk = 1;
+        model_->eval();
+        model_->clk = 0;
+        model_->eval();
+        ++samples_;
+    }
+
+    double time() const { return model_->time_s; }
+    bool data() const { return model_->data; }
+    std::uint64_t samples() const { return samples_; }
+
+  private:
+    std::unique_ptr<Vpetwake_model> model_;
+    std::uint64_t samples_ = 0;
+};
+
+void power_down(Chain& chain) {
+    for (int i = 0; i < POWER_DOWN_SAMPLES; ++i) chain.sample(false, false);
+}
+
+// STEADY BITS
+// Bits run from the enable edge. Each is read at the first sample at or after its centre, and those centred
+// after the valid time are counted.
+Count steady(Chain& chain, std::mt19937_64& pattern, long bits) {
+    const double bit_time = 1.0 / BIT_RATE;
+    power_down(chain);
+    const double enable_time = chain.next_time();
+    const long first_counted = static_cast<long>(std::ceil(VALID_AFTER_ENABLE / bit_time - 0.5));
+
+    Count count;
+    for (long index = 0; index < first_counted + bits; ++index) {
+        const bool value = pattern() >> 63;
+        const double centre = enable_time + (static_cast<double>(index) + 0.5) * bit_time;
+        const double end = enable_time + static_cast<double>(index + 1) * bit_time;
+
+        while (chain.next_time() < centre) chain.sample(true, value);
+        chain.sample(true, value);
+        if (index >= first_counted) count.add(value, chain.data());
+        while (chain.next_time() < end) chain.sample(true, value);
+    }
+    return count;
+}
+
+// WAKE-UPS
+// Each wake-up starts from power-down. The first bit is centred on the valid time, and the bit before it
+// is random too, so the chain's memory of it reaches the first decision.
+Count wakeups(Chain& chain, std::mt19937_64& pattern, long count) {
+    const double bit_time = 1.0 / BIT_RATE;
+    Count result;
+    for (long w = 0; w < count; ++w) {
+        power_down(chain);
+        const double enable_time = chain.next_time();
+        const double first_start = VALID_AFTER_ENABLE - 0.5 * bit_time;
+        const bool before = pattern() >> 63;
+        const bool first = pattern() >> 63;
+
+        while (chain.next_time() - enable_time < VALID_AFTER_ENABLE) {
+            const bool value = (chain.next_time() - enable_time) < first_start ? before : first;
+            chain.sample(true, value);
+        }
+        chain.sample(true, first);
+        result.add(first, chain.data());
+    }
+    return result;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    const Options options = parse(argc, argv);
+    auto context = std::make_unique<VerilatedContext>();
+    context->commandArgs(argc, argv);
+
+    const std::clock_t start = std::clock();
+    Count steady_count;
+    Count wake_count;
+    std::uint64_t samples = 0;
+    {
+        Chain chain(context.get());
+        std::mt19937_64 pattern(static_cast<std::uint64_t>(options.bit_seed));
+        steady_count = steady(chain, pattern, options.steady_bits);
+        wake_count = wakeups(chain, pattern, options.wakeups);
+        samples = chain.samples();
+    }
+    const double cpu = static_cast<double>(std::clock() - start) / CLOCKS_PER_SEC;
+
+    std::printf("steady_errors = %ld\n", steady_count.errors);
+    std::printf("steady_false_ones = %ld\n", steady_count.false_ones);
+    std::printf("steady_bits = %ld\n", options.steady_bits);
+    std::printf("wake_errors = %ld\n", wake_count.errors);
+    std::printf("wake_false_ones = %ld\n", wake_count.false_ones);
+    std::printf("wake_bits = %ld\n", options.wakeups);
+    std::printf("samples = %llu\n", static_cast<unsigned long long>(samples));
+    std::printf("cpu_s = %.2f\n", cpu);
+    return 0;
+}

@@ -1,0 +1,239 @@
+#!/usr/bin/env python3
+
+import argparse
+import math
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+RF_MHZ = (902, 915, 928)
+FS_MHZ = (192, 195, 198)
+SIGNS = {"plus": 1.0, "minus": -1.0}
+CONFIDENCE = 0.95
+COUNT_KEYS = ("steady_errors", "steady_false_ones", "steady_bits", "wake_errors", "wake_false_ones", "wake_bits")
+BIT_SEED = 1
+
+
+# CONFIDENCE BOUND
+
+def _incomplete_beta_fraction(a, b, x):
+    # Continued fraction of the regularized incomplete beta function, modified Lentz method
+    tiny = 1e-300
+    c = 1.0
+    d = 1.0 - (a + b) * x / (a + 1.0)
+    d = 1.0 / (d if abs(d) > tiny else tiny)
+    fraction = d
+    for m in range(1, 10000):
+        for numerator in (m * (b - m) * x / ((a + 2 * m - 1) * (a + 2 * m)),
+                          -(a + m) * (a + b + m) * x / ((a + 2 * m) * (a + 2 * m + 1))):
+            d = 1.0 + numerator * d
+            d = 1.0 / (d if abs(d) > tiny else tiny)
+            c = 1.0 + numerator / c
+            c = c if abs(c) > tiny else tiny
+            fraction *= c * d
+        if abs(c * d - 1.0) < 1e-15:
+            return fraction
+    raise ArithmeticError(f"incomplete beta did not converge at a={a} b={b} x={x}")
+
+
+def incomplete_beta(a, b, x):
+    if x <= 0.0:
+        return 0.0
+    if x >= 1.0:
+        return 1.0
+    front = math.exp(math.lgamma(a + b) - math.lgamma(a) - math.lgamma(b) + a * math.log(x) + b * math.log1p(-x))
+    if x < (a + 1.0) / (a + b + 2.0):
+        return front * _incomplete_beta_fraction(a, b, x) / a
+    return 1.0 - front * _incomplete_beta_fraction(b, a, 1.0 - x) / b
+
+
+def binomial_cdf(errors, bits, rate):
+    """P(X <= errors) for X binomial over `bits` trials at `rate`."""
+    if errors >= bits:
+        return 1.0
+    return incomplete_beta(bits - errors, errors + 1, 1.0 - rate)
+
+
+def upper_bound(errors, bits, confidence=CONFIDENCE):
+    """One-sided Clopper-Pearson upper bound of an error rate."""
+    if not (isinstance(errors, int) and isinstance(bits, int)) or bits <= 0 or not 0 <= errors <= bits:
+        raise ValueError(f"no error rate from {errors} errors in {bits} bits")
+    if errors == bits:
+        return 1.0
+    alpha = 1.0 - confidence
+    low, high = 0.0, 1.0
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if binomial_cdf(errors, bits, middle) > alpha:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
+# HARNESS OUTPUT
+
+def parse_counts(text, source="harness output"):
+    counts = {}
+    for line in text.splitlines():
+        if " = " not in line:
+            continue
+        key, value = (part.strip() for part in line.split(" = ", 1))
+        if key not in COUNT_KEYS:
+            continue
+        if key in counts:
+            raise ValueError(f"{source}: {key} appears twice")
+        if not value.isdigit():
+            raise ValueError(f"{source}: {key} = {value!r} is not a count")
+        counts[key] = int(value)
+    missing = [key for key in COUNT_KEYS if key not in counts]
+    if missing:
+        raise ValueError(f"{source}: missing {', '.join(missing)}")
+    for kind in ("steady", "wake"):
+        bits = counts[f"{kind}_bits"]
+        if bits <= 0 or counts[f"{kind}_errors"] > bits or counts[f"{kind}_false_ones"] > counts[f"{kind}_errors"]:
+            raise ValueError(f"{source}: {kind} counts do not add up")
+    return counts
+
+
+def bounds(counts):
+    return {
+        "steady": upper_bound(counts["steady_errors"], counts["steady_bits"]),
+        "first bit": upper_bound(counts["wake_errors"], counts["wake_bits"]),
+    }
+
+
+def worst(rows):
+    """rows: (name, counts). The largest bound and where it is, first such row on a tie."""
+    found = None
+    for name, counts in rows:
+        for kind, bound in bounds(counts).items():
+            if found is None or bound > found[0]:
+                found = (bound, name, kind)
+    if found is None:
+        raise ValueError("no harness output to judge")
+    return found
+
+
+# PARAMETERS
+
+def load_parameters(path):
+    with open(path, "rb") as handle:
+        parameters = tomllib.load(handle)
+    if "offset_3sigma_v" not in parameters:
+        raise ValueError(f"{path}: offset_3sigma_v is missing")
+    return parameters
+
+
+def plusargs(parameters, rf_mhz, fs_mhz, sign, overrides=()):
+    values = dict(parameters)
+    offset = values.pop("offset_3sigma_v")
+    values["offset_v"] = SIGNS[sign] * offset
+    amplitude = values.get("rf_amplitude_v")
+    if isinstance(amplitude, dict):
+        # The match passes each band edge at its own level.
+        if str(rf_mhz) not in amplitude:
+            raise ValueError(f"rf_amplitude_v has no level at {rf_mhz} MHz")
+        values["rf_amplitude_v"] = amplitude[str(rf_mhz)]
+    values["rf_hz"] = rf_mhz * 1e6
+    values["fs_hz"] = fs_mhz * 1e6
+    for item in overrides:
+        name, _, value = item.partition("=")
+        if not value:
+            raise ValueError(f"override {item!r} is not name=value")
+        values[name] = float(value)
+    # $value$plusargs takes the first match, so each name is given once.
+    return [f"+{name}={value!r}" if isinstance(value, float) else f"+{name}={value}" for name, value in values.items()]
+
+
+def run_pair(harness, parameters, rf_mhz, fs_mhz, sign, steady_bits, wakeups, overrides=()):
+    command = [str(harness), "--steady-bits", str(steady_bits), "--wakeups", str(wakeups), "--bit-seed", str(BIT_SEED)]
+    command += plusargs(parameters, rf_mhz, fs_mhz, sign, overrides)
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(f"{' '.join(command)} exited with {result.returncode}\n{result.stdout}{result.stderr}")
+    return result.stdout
+
+
+def log_name(rf_mhz, fs_mhz, sign):
+    return f"rf{rf_mhz}_fs{fs_mhz}_offset_{sign}.log"
+
+
+def pairs(signs):
+    return [(rf, fs, sign) for rf in RF_MHZ for fs in FS_MHZ for sign in signs]
+
+
+def read_folder(folder, signs):
+    rows = []
+    for rf, fs, sign in pairs(signs):
+        path = Path(folder) / log_name(rf, fs, sign)
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} is missing")
+        rows.append(((rf, fs, sign), parse_counts(path.read_text(), str(path))))
+    return rows
+
+
+def report(rows):
+    print(f"{'RF MHz':>6} {'fs MHz':>6} {'offset':>6} {'steady':>13} {'bound':>9} {'first bit':>13} {'bound':>9}")
+    for (rf, fs, sign), counts in rows:
+        limits = bounds(counts)
+        print(f"{rf:>6} {fs:>6} {sign:>6} "
+              f"{counts['steady_errors']:>6}/{counts['steady_bits']:<6} {limits['steady']:9.3e} "
+              f"{counts['wake_errors']:>6}/{counts['wake_bits']:<6} {limits['first bit']:9.3e}")
+    bound, (rf, fs, sign), kind = worst(rows)
+    print(f"worst: {kind} at {rf} MHz RF, {fs} MHz clock, offset {sign} 3 sigma")
+    print(f"ber = {bound:.4e}")
+    return bound
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Bit error rate of the petwake model over the nine pairs of RF and clock frequency")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    run = commands.add_parser("run", help="run the harness for every pair, then report")
+    run.add_argument("--harness", required=True)
+    run.add_argument("--params", required=True)
+    run.add_argument("--out", required=True)
+    run.add_argument("--steady-bits", type=int, default=20000)
+    run.add_argument("--wakeups", type=int, default=20000)
+    run.add_argument("--jobs", type=int, default=2)
+    run.add_argument("--set", action="append", default=[], metavar="NAME=VALUE")
+
+    read = commands.add_parser("read", help="report from the harness outputs of an earlier run")
+    read.add_argument("folder")
+
+    for sub in (run, read):
+        sub.add_argument("--signs", default="plus,minus", help="offset signs, from plus and minus")
+
+    args = parser.parse_args(argv)
+    signs = [sign for sign in args.signs.split(",") if sign]
+    if not signs or any(sign not in SIGNS for sign in signs):
+        parser.error(f"--signs takes plus, minus or both, not {args.signs!r}")
+
+    try:
+        if args.command == "run":
+            parameters = load_parameters(args.params)
+            folder = Path(args.out)
+            folder.mkdir(parents=True, exist_ok=True)
+
+            def one(pair):
+                rf, fs, sign = pair
+                text = run_pair(args.harness, parameters, rf, fs, sign, args.steady_bits, args.wakeups, args.set)
+                (folder / log_name(rf, fs, sign)).write_text(text)
+
+            with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+                list(pool.map(one, pairs(signs)))
+            rows = read_folder(folder, signs)
+        else:
+            rows = read_folder(args.folder, signs)
+        report(rows)
+    except (OSError, ValueError, RuntimeError, ArithmeticError) as error:
+        print(f"ber: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,106 @@
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "model"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import ber  # noqa: E402
+
+
+def counts(steady_errors, wake_errors, bits=20000):
+    return {"steady_errors": steady_errors, "steady_false_ones": 0, "steady_bits": bits,
+            "wake_errors": wake_errors, "wake_false_ones": 0, "wake_bits": bits}
+
+
+# CONFIDENCE BOUND
+
+def test_no_errors_in_20000():
+    # 1 - 0.05 ** (1 / n)
+    assert ber.upper_bound(0, 20000) == pytest.approx(1.4978e-4, rel=1e-4)
+
+
+def test_bounds_with_errors():
+    # Published one-sided 95% Clopper-Pearson bounds: 1 in 10 and 5 in 10
+    assert ber.upper_bound(1, 10) == pytest.approx(0.3942, abs=1e-4)
+    assert ber.upper_bound(5, 10) == pytest.approx(0.7776, abs=1e-4)
+    # 10 in 20000 is close to the Poisson bound of 16.96 events
+    assert ber.upper_bound(10, 20000) == pytest.approx(16.96 / 20000, rel=2e-3)
+
+
+def test_bound_rises_with_errors():
+    assert ber.upper_bound(0, 20000) < ber.upper_bound(1, 20000) < ber.upper_bound(2, 20000)
+    assert ber.upper_bound(20000, 20000) == 1.0
+
+
+@pytest.mark.parametrize("errors, bits", [(-1, 100), (101, 100), (0, 0), (1.0, 100)])
+def test_impossible_counts_fail(errors, bits):
+    with pytest.raises(ValueError):
+        ber.upper_bound(errors, bits)
+
+
+# WORST PAIR
+
+def test_worst_in_both_orders():
+    clean = ((902, 192, "plus"), counts(0, 0))
+    bad_first_bit = ((928, 198, "minus"), counts(0, 7))
+    for rows in ([clean, bad_first_bit], [bad_first_bit, clean]):
+        bound, name, kind = ber.worst(rows)
+        assert name == (928, 198, "minus")
+        assert kind == "first bit"
+        assert bound == pytest.approx(ber.upper_bound(7, 20000))
+
+
+def test_worst_steady_against_first_bit():
+    steady = ((915, 195, "plus"), counts(4, 1))
+    first = ((915, 192, "plus"), counts(1, 3))
+    for rows in ([steady, first], [first, steady]):
+        bound, name, kind = ber.worst(rows)
+        assert (name, kind) == ((915, 195, "plus"), "steady")
+
+
+def test_no_rows_fail():
+    with pytest.raises(ValueError):
+        ber.worst([])
+
+
+# HARNESS OUTPUT
+
+def test_parse_known_output():
+    parsed = ber.parse_counts((CASES / "harness_output.txt").read_text())
+    assert parsed["steady_errors"] == 3
+    assert parsed["wake_bits"] == 20000
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("wake_errors = 0\n", ""),
+    lambda text: text.replace("steady_bits = 20000", "steady_bits = 2e4"),
+    lambda text: text.replace("steady_errors = 3", "steady_errors = 30000"),
+    lambda text: text + "wake_errors = 1\n",
+    lambda text: "",
+])
+def test_garbled_output_fails(edit):
+    text = edit((CASES / "harness_output.txt").read_text())
+    with pytest.raises(ValueError):
+        ber.parse_counts(text)
+
+
+def fill(folder, skip=None):
+    for rf, fs, sign in ber.pairs(["plus", "minus"]):
+        if (rf, fs, sign) != skip:
+            shutil.copy(CASES / "harness_output.txt", folder / ber.log_name(rf, fs, sign))
+
+
+def test_read_folder_reports(tmp_path, capsys):
+    fill(tmp_path)
+    assert ber.main(["read", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-1] == f"ber = {ber.upper_bound(3, 20000):.4e}"
+
+
+def test_missing_pair_fails(tmp_path):
+    fill(tmp_path, skip=(915, 198, "minus"))
+    assert ber.main(["read", str(tmp_path)]) == 1
