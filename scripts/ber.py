@@ -129,6 +129,11 @@ def load_parameters(path):
 
 def plusargs(parameters, rf_mhz, fs_mhz, sign, overrides=()):
     values = dict(parameters)
+    for item in overrides:
+        name, _, value = item.partition("=")
+        if not value:
+            raise ValueError(f"override {item!r} is not name=value")
+        values[name] = float(value)
     offset = values.pop("offset_3sigma_v")
     values["offset_v"] = SIGNS[sign] * offset
     amplitude = values.get("rf_amplitude_v")
@@ -139,11 +144,6 @@ def plusargs(parameters, rf_mhz, fs_mhz, sign, overrides=()):
         values["rf_amplitude_v"] = amplitude[str(rf_mhz)]
     values["rf_hz"] = rf_mhz * 1e6
     values["fs_hz"] = fs_mhz * 1e6
-    for item in overrides:
-        name, _, value = item.partition("=")
-        if not value:
-            raise ValueError(f"override {item!r} is not name=value")
-        values[name] = float(value)
     # $value$plusargs takes the first match, so each name is given once.
     return [f"+{name}={value!r}" if isinstance(value, float) else f"+{name}={value}" for name, value in values.items()]
 

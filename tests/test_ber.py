@@ -104,3 +104,20 @@ def test_read_folder_reports(tmp_path, capsys):
 def test_missing_pair_fails(tmp_path):
     fill(tmp_path, skip=(915, 198, "minus"))
     assert ber.main(["read", str(tmp_path)]) == 1
+
+
+# PARAMETERS
+
+def test_plusargs_take_sign_level_and_override():
+    parameters = {"rf_amplitude_v": {"902": 1.8e-3, "915": 2.0e-3, "928": 2.2e-3}, "offset_3sigma_v": 4e-3}
+    args = ber.plusargs(parameters, 928, 192, "minus", ["offset_3sigma_v=5e-3"])
+    assert "+rf_amplitude_v=0.0022" in args
+    assert "+offset_v=-0.005" in args
+    assert "+fs_hz=192000000.0" in args and "+rf_hz=928000000.0" in args
+    assert not any(arg.startswith("+offset_3sigma_v") for arg in args)
+
+
+def test_level_missing_at_a_frequency_fails():
+    parameters = {"rf_amplitude_v": {"902": 1.8e-3}, "offset_3sigma_v": 4e-3}
+    with pytest.raises(ValueError):
+        ber.plusargs(parameters, 915, 195, "plus")

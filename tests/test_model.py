@@ -1,0 +1,80 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CHAIN = ROOT / "tests" / "cases" / "model" / "chain.toml"
+HARNESS = ROOT / "build" / "model" / "petwake_model"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import ber  # noqa: E402
+
+STEADY_BITS = 2000
+WAKEUPS = 500
+
+
+@pytest.fixture(scope="module")
+def harness():
+    subprocess.run(["make", "-C", str(ROOT), "model"], check=True, capture_output=True, text=True)
+    return HARNESS
+
+
+def run(harness, sign="plus", rf_mhz=915, fs_mhz=195, **settings):
+    parameters = ber.load_parameters(CHAIN)
+    overrides = [f"{name}={value}" for name, value in settings.items()]
+    text = ber.run_pair(harness, parameters, rf_mhz, fs_mhz, sign, STEADY_BITS, WAKEUPS, overrides)
+    return ber.parse_counts(text)
+
+
+@pytest.mark.parametrize("sign", ["plus", "minus"])
+@pytest.mark.parametrize("rf_mhz, fs_mhz", [(902, 198), (928, 192)])
+def test_strong_input_gives_no_errors(harness, sign, rf_mhz, fs_mhz):
+    # -50 dBm at the sampler input, the level of the response bench
+    counts = run(harness, sign, rf_mhz, fs_mhz, rf_amplitude_v=6.3e-3)
+    assert counts["steady_errors"] == 0
+    assert counts["wake_errors"] == 0
+
+
+def test_no_rf_gives_no_false_ones(harness):
+    counts = run(harness, "plus", rf_amplitude_v=0.0)
+    assert counts["steady_false_ones"] == 0
+    assert counts["wake_false_ones"] == 0
+    # Every 1 bit is missed, so about half the bits err.
+    assert 0.4 * STEADY_BITS < counts["steady_errors"] < 0.6 * STEADY_BITS
+
+
+def test_no_threshold_gives_false_ones(harness):
+    counts = run(harness, "plus", threshold_v=0.0)
+    assert counts["steady_false_ones"] > 0.4 * STEADY_BITS
+    assert counts["wake_false_ones"] > 0.4 * WAKEUPS
+
+
+def test_offset_sign(harness):
+    # Without RF this case detects about 2.5 mV of noise, so a 9 mV offset against a 10 mV threshold
+    # crosses it only when the offset adds to the signal.
+    raised = run(harness, "plus", rf_amplitude_v=0.0, threshold_v=0.010, offset_3sigma_v=0.009)
+    lowered = run(harness, "minus", rf_amplitude_v=0.0, threshold_v=0.010, offset_3sigma_v=0.009)
+    assert raised["steady_false_ones"] > 0.4 * STEADY_BITS
+    assert lowered["steady_false_ones"] == 0
+
+
+def test_late_ready_loses_first_bit(harness):
+    # With ready at 4.5 us the 13-cycle hold-off ends after 5 us, so every first 1 bit reads 0.
+    counts = run(harness, "plus", ready_delay_s=4.5e-6)
+    assert counts["steady_errors"] == 0
+    assert counts["wake_false_ones"] == 0
+    assert 0.4 * WAKEUPS < counts["wake_errors"] < 0.6 * WAKEUPS
+
+
+def test_missing_parameter_fails(harness):
+    parameters = ber.load_parameters(CHAIN)
+    del parameters["threshold_v"]
+    with pytest.raises(RuntimeError, match="threshold_v"):
+        ber.run_pair(harness, parameters, 915, 195, "plus", 10, 1)
+
+
+def test_missing_count_option_fails(harness):
+    result = subprocess.run([str(harness), "--steady-bits", "10"], capture_output=True, text=True)
+    assert result.returncode != 0
