@@ -33,7 +33,7 @@ module petwake_model (
 
     // COEFFICIENTS
     real track_gain, track_phase, track_memory, window_cycles, rf_cycles_per_sample;
-    real stage_gain, highpass_pole, lowpass_pole;
+    real stage_gain, highpass_pole, highpass_mid, lowpass_pole;
     real detector_pole, bbamp_pole, start_decay;
     real sampler_sigma, if_sigma, feedthrough_power;
 
@@ -75,6 +75,7 @@ module petwake_model (
         // Step-invariant poles, exact for the held staircase that the IF stages see
         stage_gain    = 10.0 ** (if_stage_gain_db / 20.0);
         highpass_pole = $exp(-2.0 * PI * if_highpass_hz * period_s);
+        highpass_mid  = $exp(-PI * if_highpass_hz * period_s);
         lowpass_pole  = $exp(-2.0 * PI * if_lowpass_hz * period_s);
         detector_pole = $exp(-2.0 * PI * detector_bandwidth_hz * period_s);
         bbamp_pole    = $exp(-2.0 * PI * bbamp_bandwidth_hz * period_s);
@@ -179,10 +180,13 @@ module petwake_model (
 
             // IF CHAIN
             if_in = bias * (held + sampler_sigma * normal()) + if_sigma * normal();
+            // The coupling output is taken half a period after each step of the held input. Read at the end of
+            // the period it would lose about 0.3 dB a stage at a 2 MHz corner, which the continuous stage does not.
             for (int i = 0; i < STAGES; i++) begin
-                stage_hp[i]  = highpass_pole * (stage_hp[i] + if_in - stage_in[i]);
+                stage_hp[i]  = highpass_pole * stage_hp[i] + if_in - stage_in[i];
                 stage_in[i]  = if_in;
-                stage_out[i] = lowpass_pole * stage_out[i] + (1.0 - lowpass_pole) * stage_gain * stage_hp[i];
+                stage_out[i] = lowpass_pole * stage_out[i]
+                             + (1.0 - lowpass_pole) * stage_gain * highpass_mid * stage_hp[i];
                 if_in        = stage_out[i];
             end
 

@@ -78,3 +78,13 @@ def test_missing_parameter_fails(harness):
 def test_missing_count_option_fails(harness):
     result = subprocess.run([str(harness), "--steady-bits", "10"], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_sensitivity_edge(harness):
+    # The case puts 0.61 x 46 dB on the IF, so 1.0 mV gives about 120 mV peak at IF4 and detects close to
+    # the 15 mV threshold. Half or twice the chain gain moves one of these two levels across it.
+    above = run(harness, "plus", rf_amplitude_v=1.6e-3, offset_3sigma_v=0.0)
+    below = run(harness, "plus", rf_amplitude_v=0.7e-3, offset_3sigma_v=0.0)
+    assert above["steady_errors"] == 0
+    assert below["steady_false_ones"] == 0
+    assert below["steady_errors"] > 0.4 * STEADY_BITS
