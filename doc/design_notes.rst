@@ -620,3 +620,54 @@ Failures met while drawing
 - DRC NW.e1 and TGO.a: the NWell tie of a thick-oxide PMOS needs 0.62 um of NWell and 0.27 um of ThickGateOx around it. The well and oxide boxes now cover the tie.
 - DRC Gat.b: a poly notch at the 0.15 um dogbone pull-up, whose channel the PCell insets from its contact heads. The gate extension now starts from the middle of the finger.
 - DRC M2.b: a gate via beside a strip pad on devices narrower than 0.9 um, where strip pads sit mid-finger. The gate via now keeps clear of every strip on such devices.
+
+Real-number model
+-----------------
+
+``model/petwake_model.sv`` is the receive chain as real-number SystemVerilog, evaluated on every rising edge of the sampling clock, with the control block ``rtl/petwake_ctrl.sv`` instantiated as it is and clocked at fs. ``make model`` builds it with its C++ harness (``model/harness.cpp``) under Verilator into ``build/model/petwake_model``. Every figure of the chain comes in as a plusarg, and the model stops when one is missing, so no block figure is written into the code.
+
+Equations
+~~~~~~~~~
+
+Sample k is taken at t_k = k / fs. The tone at the sampler input is A cos(2 pi f_RF t) while the OOK envelope is on. Sampling at fs aliases it to 5 fs - f_RF, which the model gets by taking the phase f_RF t_k modulo one cycle.
+
+- Track-and-hold. The switch and Cs form a first-order RC of bandwidth f_T, closed for a window w of each period. With a = exp(-2 pi f_T w / fs) and x(t) the tone through that RC (gain 1 / sqrt(1 + (f_RF / f_T)^2) and its phase), the held value is y_k = a y_(k-1) + x(t_k) - a x(t_k - w / fs). This is exact for a first-order switch, and it gives the alias gain and the window's effect without a separate figure.
+- IF stages. Each of the four stages has a first-order high-pass (the AC coupling, corner f_HP), a gain G and a first-order low-pass (f_LP). Both are discretised step-invariant, which is exact for the held staircase the stages see. The coupling is read half a period after each step, because read at the end of the period it loses about 0.3 dB a stage at 2 MHz that the continuous stage does not lose.
+- Detector. The detected level is k_d p / (1 + sqrt(p) / V_knee), with p = v_IF4^2 + V_ft^2 / 2, followed by one pole at f_D. V_ft is the fs tone at IF4, which is constant in the sample sequence, so it enters as its mean square.
+- Baseband amplifier. Two poles at f_BB and a gain A_BB.
+- Decision. The comparator input is A_BB (detected level filtered) - A_BB (b V_th - V_os), decided on each rising edge of clk_cmp from the control block. V_th and V_os are referred to the detector output. The caller enters V_os as plus and minus 3 sigma, which is an estimate from device areas and not a mismatch run.
+- Start-up. While en is low every state is cleared and the comparator output is low. After en rises the bias factor b = 1 - exp(-t / tau_start) scales the signal into the IF stages and the threshold, and ready rises after t_ready.
+
+Noise is an estimate, since ngspice has no periodic noise analysis and its devices are silent in transient. Each held sample gets a normal deviate of variance 2 kT / Cs + e_s^2 (pi / 2) f_T, which is the kT/Cs of both hold capacitors spread over 0 to fs/2 and the source noise density at the sampler input folded from the tracking noise bandwidth. The IF input gets e_IF^2 fs / 2 from an IF input noise density. The generator is xorshift64* with a fixed seed and Box-Muller.
+
+Error count
+~~~~~~~~~~~
+
+The harness runs one pair of f_RF and fs at a time. It sends a fixed-seed random 200 kbps pattern from an enable edge and compares data at the first sample at or after each bit centre, counting the bits centred after 5 us. It then runs the wake-ups. Each starts from power-down, sends a random bit over the first 2.5 us and a random first bit centred on 5 us after enable, and compares data at 5 us. It prints both error counts, their false ones and the bit totals.
+
+``scripts/ber.py run`` drives the harness for the nine pairs (902, 915 and 928 MHz by 192, 195 and 198 MHz) and both signs of the offset, two at a time, and ``scripts/ber.py read`` takes a folder of its outputs again. For every steady and first-bit count it gives the one-sided 95% Clopper-Pearson upper bound, and ``ber`` is the largest of them, named with its pair. No error in 20,000 bits gives 1.50e-4.
+
+What was run
+~~~~~~~~~~~~
+
+Only a test parameter set has been run, ``tests/cases/model/chain.toml``, whose figures are plausible levels from the architecture's budget and come from no transistor run. The figures below are from that case, not from the design.
+
+.. list-table:: ``scripts/ber.py run`` on the test case, model only, commit f75b625
+   :header-rows: 1
+
+   * - Level at the sampler input
+     - Errors, offset +3 sigma
+     - Errors, offset -3 sigma
+     - ber
+   * - 2.0 mV (the case as written)
+     - none in any of the 18 counts
+     - none in any of the 18 counts
+     - 1.50e-4
+   * - 1.0 mV (``--set rf_amplitude_v=1.0e-3``)
+     - none in any of the 18 counts
+     - every 1 bit missed, 10,006 to 10,034 of 20,000 in each count
+     - 0.51 (first bit, 915 MHz at 195 MHz)
+
+One pair of 20,000 steady bits and 20,000 wake-ups takes about 39 million samples and 11.8 to 13.5 s of CPU, and the 18 runs of one sweep took 232 s of CPU (117 s on two cores). The pytest tests (``tests/test_model.py``) run the same case for shorter counts. They check that -50 dBm gives no error, that no RF gives no false one and no threshold gives false ones, the sign of the offset, that a ready later than 3.9 us loses the first bit, and that the case detects between 0.7 and 1.6 mV.
+
+The parameters from block runs at each corner, the command bench ``model`` in ``signoff/petwake.toml``, the IF gain against if_gain (``gain_error_db``), the count at -66 dBm (``ber_66``) and a make target for the full sweep are not built yet, and stand in ``signoff/pending``.

@@ -16,9 +16,9 @@ The figures below come from one run of `bash .ci/run` on a clean clone of commit
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| ber | at most 1e-3 | not measured | | the model is not built yet |
-| ber_66 (stretch) | at most 1e-3 | not measured | | the model is not built yet |
-| model_gain | at most 1.5 dB | not measured | | the model is not built yet |
+| ber | at most 1e-3 | not measured | | the model runs on a test parameter set only; its parameters from block runs and its command bench are not built yet |
+| ber_66 (stretch) | at most 1e-3 | not measured | | as ber |
+| model_gain | at most 1.5 dB | not measured | | the model does not print its IF gain yet |
 | rise | at most 0.8 us | 0.140 / 0.222 / 0.140 us | tt / ss_cold / ff_hot | CI run, extracted |
 | fall | at most 0.8 us | 0.371 / 0.371 / 0.289 us | tt / ss_cold / ff_hot | CI run, extracted |
 | if_gain | at least 34 dB | 36.09 / 35.08 / 34.87 dB | tt / ss_cold / ff_hot (90 MHz) | CI run, extracted, both configurations |
@@ -66,7 +66,7 @@ The project adds rows of its own. Over the drift row's 20 mismatch samples at ev
 
 ## Running
 
-The project needs the tools of the machine image: ngspice with its Icarus co-simulation (`d_cosim`), Icarus Verilog, Yosys (with read_slang), KLayout's Python module in `$PYTHON_EXE`, Python 3 with pytest, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+The project needs the tools of the machine image: Verilator 5, ngspice with its Icarus co-simulation (`d_cosim`), Icarus Verilog, Yosys (with read_slang), KLayout's Python module in `$PYTHON_EXE`, Python 3 with pytest, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 On a fresh machine these two commands do all the set-up:
 
@@ -74,6 +74,8 @@ On a fresh machine these two commands do all the set-up:
 make sim     # main job: the wake bench at tt, printing the received bits (about 45 CPU-minutes)
 make test    # builds the logic views and the core's GDS, runs the pytest tests and signoff run on every configuration in signoff/
 ```
+
+`make model` builds the real-number model of the chain with its control logic under Verilator into `build/model/petwake_model`, and `python3 scripts/ber.py run --harness build/model/petwake_model --params FILE --out DIR` counts its errors over the nine pairs of RF and clock frequency (see the design notes, Real-number model). The only parameter file so far is the test case `tests/cases/model/chain.toml`.
 
 `make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and passives against transistors) from `sims/crossings.toml`, and records every figure in `sims/crossings.csv`. `make layout` draws `build/gds/ifcore.gds`, and `make layout-image` renders `doc/ifcore_layout.png` from it.
 
