@@ -652,7 +652,7 @@ What was run
 
 Only a test parameter set has been run, ``tests/cases/model/chain.toml``, whose figures are plausible levels from the architecture's budget and come from no transistor run. The figures below are from that case, not from the design.
 
-.. list-table:: ``scripts/ber.py run`` on the test case, model only, commit f75b625
+.. list-table:: ``scripts/ber.py run`` on the test case, model only, commit 1f730aa
    :header-rows: 1
 
    * - Level at the sampler input
@@ -668,6 +668,6 @@ Only a test parameter set has been run, ``tests/cases/model/chain.toml``, whose 
      - every 1 bit missed, 10,006 to 10,034 of 20,000 in each count
      - 0.51 (first bit, 915 MHz at 195 MHz)
 
-One pair of 20,000 steady bits and 20,000 wake-ups takes about 39 million samples and 11.8 to 13.5 s of CPU, and the 18 runs of one sweep took 232 s of CPU (117 s on two cores). The pytest tests (``tests/test_model.py``) run the same case for shorter counts. They check that -50 dBm gives no error, that no RF gives no false one and no threshold gives false ones, the sign of the offset, that a ready later than 3.9 us loses the first bit, and that the case detects between 0.7 and 1.6 mV.
+One pair of 20,000 steady bits and 20,000 wake-ups takes about 39 million samples and 11.8 to 13.5 s of CPU, and the 18 runs of one sweep took 232 s of CPU (117 s on two cores). The pytest tests (``tests/test_model.py``) run the same case for shorter counts. They check that -50 dBm gives no error, that no RF gives no false one and no threshold gives false ones, the sign of the offset, that a ready at 4.5 us loses the first bit, and that the case detects between 0.7 and 1.6 mV.
 
 The parameters from block runs at each corner, the command bench ``model`` in ``signoff/petwake.toml``, the IF gain against if_gain (``gain_error_db``), the count at -66 dBm (``ber_66``) and a make target for the full sweep are not built yet, and stand in ``signoff/pending``.
