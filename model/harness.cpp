@@ -33,11 +33,13 @@ struct Options {
     long steady_bits = -1;
     long wakeups = -1;
     long bit_seed = -1;
+    double if_hz = -1.0;  // IF gain only
 };
 
 [[noreturn]] void usage(const char* message) {
     std::fprintf(stderr, "petwake_model: %s\n", message);
     std::fprintf(stderr, "usage: petwake_model --steady-bits N --wakeups N --bit-seed S +name=value ...\n");
+    std::fprintf(stderr, "       petwake_model --if-hz F +name=value ...\n");
     std::exit(2);
 }
 
@@ -57,7 +59,16 @@ Options parse(int argc, char** argv) {
         if (name == "--steady-bits") options.steady_bits = count_argument(argv[++i]);
         else if (name == "--wakeups") options.wakeups = count_argument(argv[++i]);
         else if (name == "--bit-seed") options.bit_seed = count_argument(argv[++i]);
+        else if (name == "--if-hz") {
+            char* end = nullptr;
+            options.if_hz = std::strtod(argv[++i], &end);
+            if (*end != '\0' || !(options.if_hz > 0.0)) usage("--if-hz takes a positive frequency");
+        }
         else usage(("unknown option " + name).c_str());
+    }
+    if (options.if_hz > 0.0) {
+        if (options.steady_bits >= 0 || options.wakeups >= 0 || options.bit_seed >= 0) usage("--if-hz runs alone");
+        return options;
     }
     if (options.steady_bits < 0 || options.wakeups < 0 || options.bit_seed < 0) usage("an option is missing");
     return options;
@@ -88,6 +99,8 @@ class Chain {
     }
 
     double time() const { return model_->time_s; }
+    double if_v() const { return model_->if_v; }
+    double rf_level() const { return model_->rf_level_v; }
     bool data() const { return model_->data; }
     std::uint64_t samples() const { return samples_; }
 
@@ -146,12 +159,48 @@ Count wakeups(Chain& chain, std::mt19937_64& pattern, long count) {
     return result;
 }
 
+// IF GAIN
+// A steady tone from settled bias. The IF4 component at if_hz over the window, against the tone at the
+// sampler input. The window holds thousands of IF cycles, so leakage and noise stay far below 0.1 dB.
+constexpr double GAIN_SETTLE = 10e-6;
+constexpr double GAIN_WINDOW = 40e-6;
+
+double if_gain_db(Chain& chain, double if_hz) {
+    power_down(chain);
+    const double enable_time = chain.next_time();
+    while (chain.next_time() - enable_time < GAIN_SETTLE) chain.sample(true, true);
+
+    double in_phase = 0.0;
+    double quadrature = 0.0;
+    long samples = 0;
+    while (chain.next_time() - enable_time < GAIN_SETTLE + GAIN_WINDOW) {
+        chain.sample(true, true);
+        const double angle = 2.0 * M_PI * if_hz * chain.time();
+        in_phase += chain.if_v() * std::cos(angle);
+        quadrature += chain.if_v() * std::sin(angle);
+        ++samples;
+    }
+    const double amplitude = 2.0 * std::hypot(in_phase, quadrature) / static_cast<double>(samples);
+    if (!(chain.rf_level() > 0.0) || !(amplitude > 0.0)) {
+        std::fprintf(stderr, "petwake_model: no IF gain without a tone and an IF output\n");
+        std::exit(1);
+    }
+    return 20.0 * std::log10(amplitude / chain.rf_level());
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
     const Options options = parse(argc, argv);
     auto context = std::make_unique<VerilatedContext>();
     context->commandArgs(argc, argv);
+
+    if (options.if_hz > 0.0) {
+        Chain chain(context.get());
+        std::printf("if_hz = %.6g\n", options.if_hz);
+        std::printf("if_gain_db = %.3f\n", if_gain_db(chain, options.if_hz));
+        return 0;
+    }
 
     const std::clock_t start = std::clock();
     Count steady_count;

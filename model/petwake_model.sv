@@ -6,7 +6,9 @@ module petwake_model (
     output logic data,
     output logic clk_cmp,
     output real  time_s,     // time of the latest sample
-    output real  period_s
+    output real  period_s,
+    output real  if_v,       // IF4, differential
+    output real  rf_level_v  // tone amplitude at the sampler input
 );
 
     localparam real PI        = 3.14159265358979;
@@ -63,7 +65,8 @@ module petwake_model (
         if (!$value$plusargs("noise_seed=%d", noise_seed))
             $fatal(1, "petwake_model: +noise_seed=<value> is missing");
 
-        period_s = 1.0 / fs_hz;
+        period_s   = 1.0 / fs_hz;
+        rf_level_v = rf_amplitude_v;
 
         // Track-and-hold: first-order RC of bandwidth track_bandwidth_hz, open for track_window of each period.
         track_gain    = 1.0 / $sqrt(1.0 + (rf_hz / track_bandwidth_hz) ** 2);
@@ -159,6 +162,7 @@ module petwake_model (
                 stage_hp[i]  = 0.0;
                 stage_out[i] = 0.0;
             end
+            if_v          = 0.0;
             detector      = 0.0;
             bbamp_first   = 0.0;
             bbamp_out     = 0.0;
@@ -189,6 +193,8 @@ module petwake_model (
                              + (1.0 - lowpass_pole) * stage_gain * highpass_mid * stage_hp[i];
                 if_in        = stage_out[i];
             end
+
+            if_v = if_in;
 
             // DETECTOR
             // Square law that turns towards linear above the knee

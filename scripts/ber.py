@@ -157,6 +157,36 @@ def run_pair(harness, parameters, rf_mhz, fs_mhz, sign, steady_bits, wakeups, ov
     return result.stdout
 
 
+# IF GAIN
+# Tones of the if_gain bench, 5 fs - f_IF at 195 MHz
+
+def parse_gain(text, source="harness output"):
+    found = [line.split(" = ", 1)[1].strip() for line in text.splitlines() if line.startswith("if_gain_db = ")]
+    if len(found) != 1:
+        raise ValueError(f"{source}: expected one if_gain_db line, found {len(found)}")
+    try:
+        gain = float(found[0])
+    except ValueError:
+        raise ValueError(f"{source}: if_gain_db = {found[0]!r} is not a number") from None
+    if not math.isfinite(gain):
+        raise ValueError(f"{source}: if_gain_db is {gain}")
+    return gain
+
+
+def if_gain_db(harness, parameters, if_mhz, fs_mhz=195, overrides=()):
+    rf_mhz = 5 * fs_mhz - if_mhz
+    command = [str(harness), "--if-hz", repr(if_mhz * 1e6)]
+    # The level table is keyed by the band's frequencies, so the tone's level is given here.
+    values = dict(parameters)
+    if isinstance(values.get("rf_amplitude_v"), dict):
+        values["rf_amplitude_v"] = values["rf_amplitude_v"]["915"]
+    command += plusargs(values, rf_mhz, fs_mhz, "plus", overrides)
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(f"{' '.join(command)} exited with {result.returncode}\n{result.stdout}{result.stderr}")
+    return parse_gain(result.stdout)
+
+
 def log_name(rf_mhz, fs_mhz, sign):
     return f"rf{rf_mhz}_fs{fs_mhz}_offset_{sign}.log"
 

@@ -1,3 +1,5 @@
+import cmath
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -88,3 +90,43 @@ def test_sensitivity_edge(harness):
     assert above["steady_errors"] == 0
     assert below["steady_false_ones"] == 0
     assert below["steady_errors"] > 0.4 * STEADY_BITS
+
+
+# IF GAIN
+
+def expected_gain_db(parameters, if_hz, fs_hz=195e6):
+    # The model's equations in the frequency domain: alias gain of the first-order track-and-hold,
+    # then four stages of mid-period high-pass, gain and low-pass.
+    rf_hz = 5 * fs_hz - if_hz
+    delay = cmath.exp(-2j * math.pi * if_hz / fs_hz)
+    track = parameters["track_bandwidth_hz"]
+    window = parameters["track_window"] / fs_hz
+    memory = math.exp(-2 * math.pi * track * window)
+    alias = abs(1 - memory * cmath.exp(-2j * math.pi * rf_hz * window)) / abs(1 - memory * delay)
+    alias /= math.sqrt(1 + (rf_hz / track) ** 2)
+    coupling = math.exp(-2 * math.pi * parameters["if_highpass_hz"] / fs_hz)
+    pole = math.exp(-2 * math.pi * parameters["if_lowpass_hz"] / fs_hz)
+    stage = math.sqrt(coupling) * abs((1 - delay) / (1 - coupling * delay))
+    stage *= 10 ** (parameters["if_stage_gain_db"] / 20) * (1 - pole) / abs(1 - pole * delay)
+    return 20 * math.log10(alias * stage ** 4)
+
+
+@pytest.mark.parametrize("if_mhz", [30, 90])
+def test_if_gain_follows_equations(harness, if_mhz):
+    parameters = ber.load_parameters(CHAIN)
+    expected = expected_gain_db(parameters, if_mhz * 1e6)
+    assert 40 < expected < 43
+    assert ber.if_gain_db(harness, parameters, if_mhz) == pytest.approx(expected, abs=0.1)
+
+
+def test_if_gain_tracks_stage_gain(harness):
+    parameters = ber.load_parameters(CHAIN)
+    low = ber.if_gain_db(harness, parameters, 60, overrides=["if_stage_gain_db=10.0"])
+    high = ber.if_gain_db(harness, parameters, 60)
+    assert high - low == pytest.approx(6.0, abs=0.1)
+
+
+@pytest.mark.parametrize("text", ["", "if_gain_db = nan\n", "if_gain_db = 41.2\nif_gain_db = 41.3\n", "if_gain_db = 4l.2\n"])
+def test_garbled_gain_fails(text):
+    with pytest.raises(ValueError):
+        ber.parse_gain(text)

@@ -18,7 +18,7 @@ The figures below come from one run of `bash .ci/run` on a clean clone of commit
 |---|---|---|---|---|
 | ber | at most 1e-3 | not measured | | the model runs on a test parameter set only; its parameters from block runs and its command bench are not built yet |
 | ber_66 (stretch) | at most 1e-3 | not measured | | as ber |
-| model_gain | at most 1.5 dB | not measured | | the model does not print its IF gain yet |
+| model_gain | at most 1.5 dB | not measured | | the model gives its IF gain on the test case only; the comparison with if_gain is not built yet |
 | rise | at most 0.8 us | 0.140 / 0.222 / 0.140 us | tt / ss_cold / ff_hot | CI run, extracted |
 | fall | at most 0.8 us | 0.371 / 0.371 / 0.289 us | tt / ss_cold / ff_hot | CI run, extracted |
 | if_gain | at least 34 dB | 36.09 / 35.08 / 34.87 dB | tt / ss_cold / ff_hot (90 MHz) | CI run, extracted, both configurations |
