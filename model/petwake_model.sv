@@ -68,7 +68,7 @@ module petwake_model (
         period_s   = 1.0 / fs_hz;
         rf_level_v = rf_amplitude_v;
 
-        // Track-and-hold: first-order RC of bandwidth track_bandwidth_hz, open for track_window of each period.
+        // Track-and-hold as a first-order RC of bandwidth track_bandwidth_hz, closed for track_window of each period
         track_gain    = 1.0 / $sqrt(1.0 + (rf_hz / track_bandwidth_hz) ** 2);
         track_phase   = $atan(rf_hz / track_bandwidth_hz);
         track_memory  = $exp(-2.0 * PI * track_bandwidth_hz * track_window * period_s);
@@ -85,10 +85,9 @@ module petwake_model (
         start_decay   = $exp(-period_s / start_time_s);
 
         // NOISE ESTIMATE
-        // ngspice devices are silent in transient and it has no periodic noise analysis, so these are estimates:
-        // kT/Cs of both hold capacitors, white over 0 to fs/2 in the sample sequence;
-        // the source noise density at the sampler input, folded from the tracking noise bandwidth (pi/2 f_track);
-        // the IF input noise density, white over 0 to fs/2.
+        // This is an estimate, because ngspice devices are silent in transient and it has no periodic noise analysis.
+        // Each held sample carries the kT/Cs of both hold capacitors and the source noise density folded from the
+        // tracking noise bandwidth (pi/2 f_track). The IF input noise density is white over 0 to fs/2.
         sampler_sigma = $sqrt(2.0 * BOLTZMANN * temperature_k / sample_cap_f
                               + source_noise_vhz ** 2 * PI / 2.0 * track_bandwidth_hz);
         if_sigma      = if_noise_vhz * $sqrt(fs_hz / 2.0);
