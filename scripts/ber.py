@@ -119,9 +119,21 @@ def worst(rows):
 
 # PARAMETERS
 
+# The model stops on a missing plusarg but cannot see one that it does not know, so names are checked here.
+PARAMETERS = {
+    "rf_amplitude_v", "track_window", "track_bandwidth_hz", "if_stage_gain_db", "if_highpass_hz", "if_lowpass_hz",
+    "feedthrough_v", "detector_gain", "detector_knee_v", "detector_bandwidth_hz", "bbamp_gain", "bbamp_bandwidth_hz",
+    "threshold_v", "offset_3sigma_v", "start_time_s", "ready_delay_s", "temperature_k", "sample_cap_f",
+    "source_noise_vhz", "if_noise_vhz", "noise_seed",
+}
+
+
 def load_parameters(path):
     with open(path, "rb") as handle:
         parameters = tomllib.load(handle)
+    unknown = sorted(set(parameters) - PARAMETERS)
+    if unknown:
+        raise ValueError(f"{path}: unknown parameters {', '.join(unknown)}")
     if "offset_3sigma_v" not in parameters:
         raise ValueError(f"{path}: offset_3sigma_v is missing")
     return parameters
@@ -131,8 +143,8 @@ def plusargs(parameters, rf_mhz, fs_mhz, sign, overrides=()):
     values = dict(parameters)
     for item in overrides:
         name, _, value = item.partition("=")
-        if not value:
-            raise ValueError(f"override {item!r} is not name=value")
+        if not value or name not in PARAMETERS:
+            raise ValueError(f"override {item!r} is not name=value with a known name")
         values[name] = float(value)
     offset = values.pop("offset_3sigma_v")
     values["offset_v"] = SIGNS[sign] * offset

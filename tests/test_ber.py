@@ -121,3 +121,16 @@ def test_level_missing_at_a_frequency_fails():
     parameters = {"rf_amplitude_v": {"902": 1.8e-3}, "offset_3sigma_v": 4e-3}
     with pytest.raises(ValueError):
         ber.plusargs(parameters, 915, 195, "plus")
+
+
+def test_unknown_parameter_fails(tmp_path):
+    text = (CASES / "chain.toml").read_text().replace("detector_gain =", "detector_gian =")
+    (tmp_path / "chain.toml").write_text(text)
+    with pytest.raises(ValueError, match="detector_gian"):
+        ber.load_parameters(tmp_path / "chain.toml")
+    with pytest.raises(ValueError):
+        ber.plusargs(ber.load_parameters(CASES / "chain.toml"), 915, 195, "plus", ["threshold=0.01"])
+
+
+def test_test_case_names_every_parameter():
+    assert set(ber.load_parameters(CASES / "chain.toml")) == ber.PARAMETERS
