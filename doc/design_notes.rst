@@ -670,6 +670,6 @@ Only a test parameter set has been run, ``tests/cases/model/chain.toml``, whose 
 
 With ``--if-hz`` the harness gives the IF gain instead. It holds a tone on from 10 us after enable and takes the IF4 component over the next 40 us against the tone at the sampler input. The tones are those of the if_gain bench (945, 915 and 885 MHz at 195 MHz for 30, 60 and 90 MHz IF). On the test case it reads 41.44 / 41.61 / 41.81 dB, and the equations above give 41.42 / 41.62 / 41.78 dB. The model takes one value a sample, so its gain is that of the sample sequence, while if_gain reads the continuous IF4 output. How far the two differ is what the row ``model_gain`` will show.
 
-One pair of 20,000 steady bits and 20,000 wake-ups takes about 39 million samples and 11.8 to 13.5 s of CPU, and the 18 runs of one sweep took 232 s of CPU (117 s on two cores). The pytest tests (``tests/test_model.py``) run the same case for shorter counts. They check that -50 dBm gives no error, that no RF gives no false one and no threshold gives false ones, the sign of the offset, that a ready at 4.5 us loses the first bit, that the case detects between 0.7 and 1.6 mV, and that the IF gain follows the equations within 0.1 dB.
+One pair of 20,000 steady bits and 20,000 wake-ups takes 38.6 to 39.8 million samples and 11.7 to 14.5 s of CPU, and the 18 runs of one sweep took 232 s of CPU (117 s on two cores). The pytest tests (``tests/test_model.py``) run the same case for shorter counts. They check that -50 dBm gives no error, that no RF gives no false one and no threshold gives false ones, the sign of the offset, that a ready at 4.5 us loses the first bit, that the case detects between 0.7 and 1.6 mV, and that the IF gain follows the equations within 0.1 dB.
 
 The parameters from block runs at each corner, the command bench ``model`` in ``signoff/petwake.toml``, the IF gain against if_gain (``gain_error_db``), the count at -66 dBm (``ber_66``) and a make target for the full sweep are not built yet, and stand in ``signoff/pending``.
