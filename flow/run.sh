@@ -4,6 +4,7 @@ set -euo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 work=${SIGNOFF_DIR:-$root/build}/flow
 jobs=${NUM_CORES:-2}
+FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 
 rm -rf "$work"
 mkdir -p "$work"
