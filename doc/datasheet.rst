@@ -3,7 +3,7 @@ petwake datasheet
 
 petwake is a hard macro for IHP SG13G2 that receives 200 kbps OOK in the 902 to 928 MHz band and gives a data bit. A track-and-hold clocked at fs = 192 to 198 MHz aliases the RF with n = 5 to an IF of 5 fs - f_RF, between 32 and 88 MHz, so the receiver needs no LO and no calibration. Four AC-coupled differential stages amplify the IF, a square-law detector recovers the envelope, and a two-stage baseband amplifier with a current-set threshold feeds a latched comparator. A current-mode bandgap biases every block and reports when its current is good. A small synthesised control block divides the clock for the comparator, retimes the bit and holds it low while the chain starts.
 
-The macro is meant for the always-on domain of a sensor chip. It runs from one supply of 1.08 to 1.32 V from -40 to 85 C and draws about 0.6 mW while receiving.
+The macro is meant for the always-on domain of a sensor chip. It runs from one supply of 1.08 to 1.32 V from -40 to 85 C and draws about 0.67 mW while receiving.
 
 Block diagram
 -------------
@@ -60,7 +60,7 @@ Receive
 
 With en high and the bias good, the chain runs continuously. The comparator decides on the rising edge of clk_cmp (fs / 16, about 12 MHz) and the logic takes the decision into data on the falling edge, half a clk_cmp period later. A -50 dBm burst at 915 MHz sets data high 0.14 to 0.22 us after the burst starts, and data falls 0.29 to 0.37 us after the burst ends (extracted core in the chain, every corner). At 200 kbps a bit lasts 5 us, so data should be read at the bit centre.
 
-The RF level at the sampler pins is about 3 mV peak at -60 dBm through the match, and the chain gives 34.8 to 36.3 dB from there to IF4. The threshold sits between the -60 dBm detector level and the no-signal level, with the clock feedthrough and the offset of envdet, bbamp and the comparator included in the latter.
+The RF level at the sampler pins is about 3 mV peak at -60 dBm through the match, and the chain gives 34.9 to 36.2 dB from there to IF4. The threshold sits between the -60 dBm detector level and the no-signal level, with the clock feedthrough and the offset of envdet, bbamp and the comparator included in the latter.
 
 Power-down
 ~~~~~~~~~~
@@ -116,10 +116,10 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives and HBT worst
      - CI run of commit b3b2ccf, extracted
    * - if_gain, sampler input to IF4
      - at least 34 dB
-     - 34.83 dB
-     - 0.83 dB
+     - 34.89 dB
+     - 0.89 dB
      - ff_hot, 90 MHz IF
-     - ``signoff run signoff/ifcore.toml`` on commit 4f9c022, extracted
+     - CI run of commit 8435278, extracted
    * - receive, one bit at -60 dBm
      - 0 errors
      - 0 errors
@@ -134,16 +134,16 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives and HBT worst
      - CI run of commit b3b2ccf, extracted
    * - active_power
      - at most 750 uW
-     - 608.6 uW
-     - 141 uW
+     - 665.0 uW
+     - 85 uW
      - tt
-     - CI run of commit 8c11ded, schematic
+     - CI run of commit 8435278, extracted
    * - pd_current
      - at most 200 nA
-     - 64.2 nA
-     - 136 nA
+     - 83.9 nA
+     - 116 nA
      - ff_hot
-     - CI run of commit b3b2ccf, extracted
+     - CI run of commit 8435278, extracted
    * - vref_settle
      - at most 3 us
      - 1.45 us
@@ -217,14 +217,14 @@ Rows of the project
      - Run and source
    * - quiet, no-signal margin below the threshold, mean less 3 sigma over 10 samples
      - at least 0 mV
-     - 64.6 mV
-     - tt and ss_cold
-     - CI run of commit b3b2ccf, extracted
+     - 74.4 mV
+     - ss_cold
+     - CI run of commit 8435278, extracted
    * - fs_feedthrough, fs at IF4 below the -60 dBm IF
      - at least 22 dB
-     - 21.50 dB, missed
+     - 21.74 dB, missed
      - ff_hot
-     - ``signoff run signoff/ifcore.toml`` on commit 4f9c022, extracted
+     - CI run of commit 8435278, extracted
    * - ramp_data_low, data during a 2 us supply ramp
      - at most 0.1 V
      - 17.5 mV

@@ -12,7 +12,7 @@ petwake is a hard macro for IHP SG13G2: a 915 MHz subsampling wake-up receiver f
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of commit b3b2ccf ("CI run", 108 minutes on 8 cores), with the drawn core extracted in every chain bench ("extracted"), or from the schematic where the bench holds no part of the core. signoff's table calls the petwake rows "on the schematic" because the other blocks are schematics; the run folders' cells.spice show the extracted ifcore. That run ended SIGNOFF FAIL on fs_feedthrough, now listed in `signoff/pending`, and on active_power, which hit its former 50-minute limit. After it, wake moved to a looser tolerance, ramp ends 1 us after the supply ramp, and the limits of power, ramp and detect were raised; the landed configuration has not had a whole run yet.
+The figures below come from one run of `bash .ci/run` on a clean clone of commit 8435278 ("CI run", 73 minutes on 8 cores, 28,330 s of ngspice CPU), with the drawn core extracted in every chain bench ("extracted"), or from the schematic where the bench holds no part of the core. signoff's table calls the petwake rows "on the schematic" because the other blocks are schematics; the run folders' cells.spice show the extracted ifcore. That run ended SIGNOFF PASS for ifcore and SIGNOFF OPEN for petwake, open on the model rows and on fs_feedthrough, all listed in `signoff/pending`, with both planted faults of petwake caught.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
@@ -21,22 +21,22 @@ The figures below come from one run of `bash .ci/run` on a clean clone of commit
 | model_gain | at most 1.5 dB | not measured | | the model gives its IF gain on the test case only; the comparison with if_gain is not built yet |
 | rise | at most 0.8 us | 0.140 / 0.222 / 0.140 us | tt / ss_cold / ff_hot | CI run, extracted |
 | fall | at most 0.8 us | 0.371 / 0.371 / 0.289 us | tt / ss_cold / ff_hot | CI run, extracted |
-| if_gain | at least 34 dB | 36.09 / 35.08 / 34.87 dB | tt / ss_cold / ff_hot (90 MHz) | CI run, extracted, both configurations |
+| if_gain | at least 34 dB | 36.25 / 35.43 / 34.89 dB | tt / ss_cold / ff_hot (90 MHz) | CI run, extracted |
 | receive | 0 errors | 0 errors at every corner | tt / ss_cold / ff_hot | CI run, extracted |
-| wake_receive | 0 errors | 0 errors (received 1 then 0) | tt | CI run at reltol 1e-3, and `signoff sim signoff/petwake.toml wake --corner tt` of the committed deck at reltol 1e-2, both extracted |
-| active_power | at most 750 uW | not measured | tt | the CI run stopped power at its former 50-minute limit; the last figure, 608.6 uW, is from the schematic of commit 8c11ded |
-| pd_current | at most 200 nA | 64.2 nA | ff_hot | CI run, extracted |
-| pd_current_stretch (stretch) | at most 50 nA | 64.2 nA, missed | ff_hot | CI run, extracted |
+| wake_receive | 0 errors | 0 errors (received 1 then 0) | tt | CI run, extracted |
+| active_power | at most 750 uW | 665.0 uW | tt | CI run, extracted |
+| pd_current | at most 200 nA | 83.9 nA | ff_hot | CI run, extracted |
+| pd_current_stretch (stretch) | at most 50 nA | 83.9 nA, missed | ff_hot | CI run, extracted |
 | vref_settle | at most 3 us | 1.45 us | ss_cold | CI run, schematic |
 | drift | at most 150 ppm/C | 144.8 ppm/C | ff_hot, sample 19 of 20 | CI run, schematic |
 | bandgap_loop | at least 45 deg | 72.5 deg | ss_cold | CI run, schematic |
 | bandgap_startup | at most 5 us | 2.92 us | ss_cold | CI run, schematic |
-| logic_bench | 0 failures | 0 failures | 192, 195 and 198 MHz clocks | `signoff sim signoff/petwake.toml logic`, RTL |
-| logic_reset | 0 unknowns | 0 unknowns | 195 MHz clock | `signoff sim signoff/petwake.toml logic`, RTL and gate netlist |
-| flow_setup, flow_hold | at least 0 ns | 2.650 / 0.128 ns | worst of slow and fast, 5% derate | `signoff sim signoff/petwake.toml flow` of commit fdf7498, routed logic |
-| flow_violations | 0 | 0 | | the same run |
+| logic_bench | 0 failures | 0 failures | 192, 195 and 198 MHz clocks | CI run, RTL |
+| logic_reset | 0 unknowns | 0 unknowns | 195 MHz clock | CI run, RTL and gate netlist |
+| flow_setup, flow_hold | at least 0 ns | 2.650 / 0.128 ns | worst of slow and fast, 5% derate | CI run, routed logic |
+| flow_violations | 0 | 0 | | CI run, routed logic |
 
-The project adds rows of its own. Over the drift row's 20 mismatch samples at every corner, vref settles within 1.52 us of enable (`vref_settle_mismatch`) and within 2.99 us of the start of a supply ramp (`startup_mismatch`). The no-signal margin at the comparator input (`quiet`, 10 samples, mean less 3 sigma) is 64.6 / 64.6 / 65.6 mV at tt / ss_cold / ff_hot (extracted). The fs tone at IF4 (`fs_feedthrough`, at least 22 dB below the -60 dBm IF) is 28.4 / 26.5 / 21.6 dB and misses at ff_hot. Through a 2 us supply ramp with en high, data stays under 17.5 mV (`ramp_data_low`, at most 0.1 V, tt, 4 us run). The drawn core passes DRC and LVS, and `signoff run signoff/ifcore.toml` ends SIGNOFF PASS with its if_gain row at 36.09 / 35.07 / 34.86 dB. Open items, with their reasons, are in `signoff/pending`.
+The project adds rows of its own. Over the drift row's 20 mismatch samples at every corner, vref settles within 1.52 us of enable (`vref_settle_mismatch`) and within 2.99 us of the start of a supply ramp (`startup_mismatch`). The no-signal margin at the comparator input (`quiet`, 10 samples, mean less 3 sigma) is at least 74.4 mV (ss_cold, extracted).6 / 64.6 / 65.6 mV at tt / ss_cold / ff_hot (extracted). The fs tone at IF4 (`fs_feedthrough`, at least 22 dB below the -60 dBm IF) is at worst 21.74 dB and misses at ff_hot. Through a 2 us supply ramp with en high, data stays under 17.5 mV (`ramp_data_low`, at most 0.1 V, tt). The drawn core passes DRC and LVS, and `signoff run signoff/ifcore.toml` ends SIGNOFF PASS in the same CI run. Open items, with their reasons, are in `signoff/pending`.
 
 The datasheet is `doc/datasheet.rst`.
 
