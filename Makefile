@@ -10,7 +10,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 export TMPDIR := /tmp
 
-.PHONY: all layout layout-image sim crossings logic-bench model test pytest signoff deps clean
+.PHONY: all layout layout-image sim crossings logic-bench flow model test pytest signoff deps clean
 
 all: build/petwake_ctrl.spice build/petwake_ctrl.vvp build/gds/ifcore.gds
 
@@ -79,7 +79,6 @@ sim: all
 
 # CONTROL LOGIC FLOW
 # petwake_ctrl through the kit's stock OpenROAD flow to detailed routing, in build/flow.
-.PHONY: flow
 flow:
 	bash flow/run.sh
 
