@@ -18,7 +18,7 @@ Ven en_src 0 {vdd}
 
 .include benches/bits.spice
 .tran 1n {t_bit + 7.55u} 0 68p
-.options method=trap reltol=1e-3 klu acct
+.options method=trap reltol=1e-2 klu acct
 
 .control
 if failed eq 0

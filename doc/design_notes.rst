@@ -97,14 +97,22 @@ Each bench's options were compared with a run at a tenth of the tolerance. Gains
      - bits 1 then 0 (1.2 V, 80 nV)
      - 2,735 s
    * - detect, every corner, extracted core
-     - trap, reltol 1e-3, 68 ps maximum step (chosen)
+     - trap, reltol 1e-3, 68 ps maximum step
      - bits 1 then 0 at tt, ss_cold and ff_hot
      - 4,333 / 4,304 / 3,945 s
+   * - detect, tt / ss_cold / ff_hot, extracted core
+     - trap, reltol 1e-2, 68 ps maximum step (chosen)
+     - bits 1 then 0 at every corner (1.2 V and 58 nV, 1.08 V and 4 nV, 1.32 V and 4.6 uV)
+     - 663 / 658 / 698 s
+   * - response, tt / ss_cold / ff_hot, extracted core
+     - trap, reltol 1e-2, 68 ps maximum step (chosen)
+     - rise_us 0.13992 / 0.22222 / 0.13981, fall_us 0.37067 / 0.37091 / 0.28852
+     - 264 / 233 / 277 s
 
 - if_gain keeps trap at reltol 1e-4. Its gain and input level agree with reltol 1e-5 within 0.21 dB and 0.12 dB. Its feedthrough figure does not converge (5 dB apart), so the 22 dB ``fs_feedthrough`` row is read with that in mind. Gear at reltol 1e-4 reads the gain about 0.3 dB high here, because it damps the Q = 150 match.
-- response and detect run trap at reltol 1e-3 with a 68 ps maximum step. response agrees with reltol 1e-4 within 0.1 ns and its detector level within 0.07 dB, so the chain is converged there.
+- response and detect run trap at reltol 1e-2 with a 68 ps maximum step, as wake does. Their figures are times and bit decisions. At every corner the response times agree with the reltol 1e-3 runs of the CI run of commit 8435278 (rise 0.140 / 0.222 / 0.140 us, fall 0.371 / 0.371 / 0.289 us) within 1 ns, and detect reads the same bits, at a quarter to a fifth of the CPU. At reltol 1e-3, response agrees with reltol 1e-4 within 0.1 ns and its detector level within 0.07 dB, so the chain itself is converged there. The detector level reads up to 2.3 dB low at reltol 1e-2 (below), which is why neither bench prints an analog level besides the DC input common mode, and why the level rows (if_gain, quiet) keep their tighter options.
 - wake runs trap at reltol 1e-2 with the 68 ps maximum step, because at reltol 1e-3 it takes well over an hour of CPU on the extracted core and sets the length of the whole CI run. Its decisions agree with reltol 1e-3, and with the maximum step it ran through the bandgap's start-up on the extracted core, where reltol 1e-2 without it had stopped. It prints no analog level.
-- reltol 1e-2 would have cost 2.5 times less. Its times agree within 0.1 ns, but the detector level reads 0.52 dB low at -50 dBm and 2.3 dB low at -60 dBm, outside the rule for levels, although the bit decisions were the same. Without a maximum step it also stopped with "timestep too small" on the extracted core (response at 0.20 us, wake at 1.9 us in the bandgap's Q1a, and response at 1.3 us with ``xmu = 0.45``), so response and detect keep reltol 1e-3.
+- At reltol 1e-2 the detector level reads 0.52 dB low at -50 dBm and 2.3 dB low at -60 dBm, outside the rule for levels, although the times and bit decisions are the same. Without a maximum step reltol 1e-2 also stopped with "timestep too small" on the extracted core (response at 0.20 us, wake at 1.9 us in the bandgap's Q1a, and response at 1.3 us with ``xmu = 0.45``), so every receive bench keeps the 68 ps maximum step.
 - Trap also stopped with "timestep too small" in Q1a in the benches that keep the logic as transistors (power at 0.92 us, ramp at 2.2 us, both at reltol 1e-2 and 1e-3, and power from its operating point at 24 ns). power, ramp and pd_current therefore keep gear at reltol 1e-4 from ``[spice]``, as in the first circuit.
 - ramp, which keeps the transistor logic on gear, had run 63 minutes of CPU of its 4 us in the CI run of commit b3b2ccf without finishing when its length was changed, so it now ends at 3 us, 1 us after the ramp, when ready has risen and the hold-off holds data low.
 - wake at reltol 1e-3 in that CI run gave the same decisions as at 1e-2 on the extracted core (1.2 V and 48 nV, 4,839 s).
