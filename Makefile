@@ -115,17 +115,18 @@ deps:
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, each logging to its own file, because the receive benches
-# of petwake set the length of the whole run and the drawn core's checks fit beside them.
+# The configurations run one after the other, each on every core, so no more ngspice runs than cores
+# share the machine. Side by side, wake and if_gain took about 2.6 and 3 times the CPU of runs on a
+# machine with fewer runs than cores (doc/design_notes.rst, Simulation cost).
+CORES ?= $(shell nproc)
+
 signoff: all
-	@status=0; pids=""; \
+	@status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config > build/signoff-$$name.log 2>&1 & pids="$$pids $$!:$$config"; \
-	done; \
-	for entry in $$pids; do \
-	  wait $${entry%%:*} || status=1; \
-	  config=$${entry#*:}; echo "== signoff run $$config"; cat build/signoff-$$(basename $$config .toml).log; \
+	  echo "== signoff run $$config"; \
+	  signoff run -j $(CORES) $$config > build/signoff-$$name.log 2>&1 || status=1; \
+	  cat build/signoff-$$name.log; \
 	done; \
 	exit $$status
 

@@ -80,20 +80,39 @@ fourier 15e6 vin vout
 let in_mag = fourier11[1]
 let out_mag = fourier12[1]
 
+* CLOCK FEEDTHROUGH
+* The fs bin of the RF window also holds the products of each IF tone with its image (IF + (fs - IF) = fs),
+* which add to or cancel the feedthrough with the tones' phases. The clock's own component is therefore
+* read before the tones start, over 13 periods of fs.
+let fs = 195e6
+let t_quiet0 = 1u - 13 / fs
+let t_quiet1 = 1u
+let feed_cos = vout * cos(2 * pi * fs * time)
+let feed_sin = vout * sin(2 * pi * fs * time)
+let feed_re = 0
+let feed_im = 0
+meas tran feed_re integ feed_cos from=$&t_quiet0 to=$&t_quiet1
+meas tran feed_im integ feed_sin from=$&t_quiet0 to=$&t_quiet1
+let feed_mag = 2 * sqrt(feed_re * feed_re + feed_im * feed_im) * fs / 13
+
 * FIGURES
-if length(in_mag) = 64 and length(out_mag) = 64 and in_mag[61] > 0 and out_mag[13] > 0
+if length(in_mag) = 64 and length(out_mag) = 64 and in_mag[61] > 0 and feed_mag > 0
   let gain_30 = db(out_mag[2] / in_mag[63])
   let gain_60 = db(out_mag[4] / in_mag[61])
   let gain_90 = db(out_mag[6] / in_mag[59])
   let gain_least = min(gain_30, min(gain_60, gain_90))
   let if_least = min(out_mag[2], min(out_mag[4], out_mag[6]))
-  let fs_below = db(if_least / out_mag[13])
+  let fs_below = db(if_least / feed_mag)
+  let feed_mv = feed_mag * 1e3
+  let fs_rf_mv = out_mag[13] * 1e3
   let vin_mv = in_mag[61] * 1e3
   echo "gain_min_db = $&gain_least"
   echo "gain_30_db = $&gain_30"
   echo "gain_60_db = $&gain_60"
   echo "gain_90_db = $&gain_90"
   echo "fs_below_if_db = $&fs_below"
+  echo "fs_at_if4_mv = $&feed_mv"
+  echo "fs_bin_with_rf_mv = $&fs_rf_mv"
   echo "vin_915_mv = $&vin_mv"
 end
 if vin_cm > 0 and ireplica < 0

@@ -44,6 +44,8 @@ The same probe on the extracted 45-finger core (detect deck of the CI run of com
      - 90.1 s
 
 Without the maximum step the solver takes longer steps between edges and then rejects more of them, so the cost follows the device evaluations per Newton iteration. The ten-finger tail mirror, which halves the extracted core from 140 to 70 MOS, is the lever taken. The same 0.3 us probe on the cells of commit 4f9c022 took 79.8 s against 97.5 s for the 45-finger core, both run side by side under the same load (31,866 and 31,855 Newton iterations, 2.16 and 2.69 ms each), so every chain bench costs about 18% less. Twenty extra diode-connected npn13G2 or 1/1 um NMOS instances added 6.5 and 7.5 us per Newton iteration each, so an HBT costs about as much as a MOS device here.
+The CI run of commit 8435278 ran the two configurations side by side, each on every core, so twice as many ngspice runs as cores shared the machine. Its wake run took 2,432 s and its if_gain runs 450 to 499 s. The same wake deck took 925 s and if_gain 147 to 154 s (with only the feedthrough readout added) in ``signoff sim`` runs of one bench each, with four to eight runs on the eight cores. The configurations now run one after the other (``make signoff``), each on every core.
+
 Integration options
 ~~~~~~~~~~~~~~~~~~~
 
@@ -109,7 +111,7 @@ Each bench's options were compared with a run at a tenth of the tolerance. Gains
      - rise_us 0.13992 / 0.22222 / 0.13981, fall_us 0.37067 / 0.37091 / 0.28852
      - 264 / 233 / 277 s
 
-- if_gain keeps trap at reltol 1e-4. Its gain and input level agree with reltol 1e-5 within 0.21 dB and 0.12 dB. Its feedthrough figure does not converge (5 dB apart), so the 22 dB ``fs_feedthrough`` row is read with that in mind. Gear at reltol 1e-4 reads the gain about 0.3 dB high here, because it damps the Q = 150 match.
+- if_gain keeps trap at reltol 1e-4. Its gain and input level agree with reltol 1e-5 within 0.21 dB and 0.12 dB. Its feedthrough figure did not converge (5 dB apart) while it was read with the tones on, because the tones' own products fall on fs (see Clock feedthrough read without RF). Gear at reltol 1e-4 reads the gain about 0.3 dB high here, because it damps the Q = 150 match.
 - response and detect run trap at reltol 1e-2 with a 68 ps maximum step, as wake does. Their figures are times and bit decisions. At every corner the response times agree with the reltol 1e-3 runs of the CI run of commit 8435278 (rise 0.140 / 0.222 / 0.140 us, fall 0.371 / 0.371 / 0.289 us) within 1 ns, and detect reads the same bits, at a quarter to a fifth of the CPU. At reltol 1e-3, response agrees with reltol 1e-4 within 0.1 ns and its detector level within 0.07 dB, so the chain itself is converged there. The detector level reads up to 2.3 dB low at reltol 1e-2 (below), which is why neither bench prints an analog level besides the DC input common mode, and why the level rows (if_gain, quiet) keep their tighter options.
 - wake runs trap at reltol 1e-2 with the 68 ps maximum step, because at reltol 1e-3 it takes well over an hour of CPU on the extracted core and sets the length of the whole CI run. Its decisions agree with reltol 1e-3, and with the maximum step it ran through the bandgap's start-up on the extracted core, where reltol 1e-2 without it had stopped. It prints no analog level.
 - At reltol 1e-2 the detector level reads 0.52 dB low at -50 dBm and 2.3 dB low at -60 dBm, outside the rule for levels, although the times and bit decisions are the same. Without a maximum step reltol 1e-2 also stopped with "timestep too small" on the extracted core (response at 0.20 us, wake at 1.9 us in the bandgap's Q1a, and response at 1.3 us with ``xmu = 0.45``), so every receive bench keeps the 68 ps maximum step.
@@ -679,8 +681,61 @@ The signoff run of commit 222cc28 ended SIGNOFF PASS (drc, lvs, pex, spec and th
 - With the 45-finger tails the extracted if_gain cost about 1.5 times the CPU of the schematic at tt (711 s against 467 s), with 140 extracted MOS devices in ifcore against 36 in the schematic. With ten tail fingers the core holds 70. The runs of commit acc7c5d took 315 to 436 s of analysis time, but other jobs shared the machine differently, so the gain in CPU was not measured against the old layout under the same load.
 - The 10 um tail brought the extracted gain within 0.2 dB of the 45-finger layout at every corner (36.26 / 35.47 / 34.83 dB against 36.44 / 35.41 / 34.96 dB at tt / ss_cold / ff_hot, commit acc7c5d against 222cc28).
 - Clock coupling from the extraction: 3.286 fF from trk to each of hold_p and hold_n, and 4.392 and 4.408 fF from trk_b, an imbalance under 0.02 fF. The vss shields beside the clock risers were not drawn.
-- The fs tone at IF4 lies 30.0 / 27.7 / 22.4 dB below the IF on the extracted chain at tt / ss_cold / ff_hot, just over the architecture's 22 dB at ff_hot. The schematic gives 20.1 dB there, so the margin comes from the circuit, not from the drawing. Sending one tail strip of each pair upwards and one downwards raised the extracted figure at ff_hot from 21.5 dB (commit 53240f9) to 22.4 dB, because outp and outn then see the same coupling to the tail. With the 10 um tail (commit acc7c5d) the figure fell at every corner, to 28.27 / 26.44 / 21.54 dB. Every tail gate contact then sat above the axis, so ib ran only in the channel beside outp. Bringing the gates of one tail half out downwards, as the two rows of the 45-finger tail did (commit f62b404), gave 28.26 / 26.46 / 21.56 dB, so ib is not the cause. The project row ``fs_feedthrough`` (at least 22 dB) is therefore missed at ff_hot by 0.44 dB and is listed in ``signoff/pending``. The schematic with the new bias was not run, so we do not know yet whether the loss comes from the bias or from the drawing.
+- (Read with the tones on, see Clock feedthrough read without RF.) The fs tone at IF4 lies 30.0 / 27.7 / 22.4 dB below the IF on the extracted chain at tt / ss_cold / ff_hot, just over the architecture's 22 dB at ff_hot. The schematic gives 20.1 dB there, so the margin comes from the circuit, not from the drawing. Sending one tail strip of each pair upwards and one downwards raised the extracted figure at ff_hot from 21.5 dB (commit 53240f9) to 22.4 dB, because outp and outn then see the same coupling to the tail. With the 10 um tail (commit acc7c5d) the figure fell at every corner, to 28.27 / 26.44 / 21.54 dB. Every tail gate contact then sat above the axis, so ib ran only in the channel beside outp. Bringing the gates of one tail half out downwards, as the two rows of the 45-finger tail did (commit f62b404), gave 28.26 / 26.46 / 21.56 dB, so ib is not the cause. The project row ``fs_feedthrough`` (at least 22 dB) is therefore missed at ff_hot by 0.44 dB and is listed in ``signoff/pending``. The schematic with the new bias was not run, so we do not know yet whether the loss comes from the bias or from the drawing.
 - Wiring loads of the two halves still differ by 2 to 4 fF at IF1's outputs, at each gate pair and at outp and outn. Each ABBA pair has four outn strips (with the dummy ties) against one outp strip.
+
+Clock feedthrough read without RF
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fs figures above were read from the fs bin of the Fourier window with the three tones on. That bin also holds the second-order product of each IF tone with its image (30 + 165, 60 + 135 and 90 + 105 MHz all fall on 195 MHz), which adds to or cancels the feedthrough with the tones' phases. This is why the figure did not converge. In a scratch copy of the extracted if_gain deck at ff_hot (tones from 1 us, 2 us run) IF4 carried 20.9 mV at fs before the tones and 8.6 mV in the fs bin with them, and starting the tones at 0.5 us instead of 1 us moved the committed figure from 21.7 to 10.8 dB with the gains unchanged within 0.03 dB. ``benches/if_gain.sp`` now reads the feedthrough over 13 clock periods just before the tones start and still reads the IF tones in the last window. On the cells of commit 0148666 this gave 21.31 / 30.47 / 14.10 dB at tt / ss_cold / ff_hot (extracted core, ``signoff sim`` of if_gain), and 12.09 dB at ff_hot on the schematic, so the row was missed by up to 8 dB, not 0.3 dB.
+
+The feedthrough comes from the sampler and the bench match together. In scratch copies of the schematic if_gain deck at ff_hot, 1 us without RF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source and sampler
+     - fs at IF4
+     - fs at IF1
+     - fs at the pins, difference / sum
+   * - lattice balun match (as in every bench)
+     - 28.6 mV
+     - 0.72 mV
+     - 0.058 / 2.04 mV
+   * - 84 ohm to ground through 1.57 pF at each pin
+     - 0.000 mV
+     - 0.000 mV
+     - 0.000 / 2.06 mV
+   * - lattice balun, with pin-side dummies
+     - 6.87 mV
+     - 0.17 mV
+     - 0.012 / 0.44 mV
+
+The switches release half their channel charge towards the pins, and only the hold side had dummies. The balun loads its two ends unequally for common mode, so the 2 mV common-mode kick at fs became a differential step at every clock edge. Making every capacitor of the extracted core symmetric (mean of each mirrored pair) lowered the fs at IF4 at ff_hot only from 20.9 to 18.4 mV, so the drawing was not the cause, and the earlier layout changes above could not mend it.
+
+The sampler now has half-size dummies on the pin side too (XENp, XEPp and their mirror, drawn beside the pin capacitor). ``signoff run signoff/ifcore.toml`` on the cells with them ended SIGNOFF PASS (drc, lvs, pex, if_gain at every corner, the layout fault) with the extracted chain at:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain_min_db
+     - fs at IF4
+     - fs_below_if_db
+   * - tt
+     - 36.46
+     - 3.71 mV
+     - 32.66
+   * - ss_cold
+     - 35.48
+     - 1.94 mV
+     - 38.74
+   * - ff_hot
+     - 34.84
+     - 5.57 mV
+     - 25.96
+
+The least gain moved by +0.21 / +0.05 / -0.05 dB against the CI run of commit 8435278.
 
 Failures met while drawing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

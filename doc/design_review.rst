@@ -120,7 +120,7 @@ The architecture was reviewed before any circuit work by reviewers who had no pa
    * - 17
      - serious
      - Gear damps the Q = 150 match, so if_gain read about 0.5 dB high.
-     - if_gain runs trap at reltol 1e-4, quiet, response and detect trap at 1e-3, and wake trap at 1e-2, each checked against a run at a tenth of the tolerance. power, ramp and pd_current keep gear at 1e-4, because trap stopped in the bandgap there.
+     - if_gain runs trap at reltol 1e-4, quiet trap at 1e-3, and response, detect and wake trap at 1e-2 with a 68 ps maximum step, each checked against a run at a tenth of the tolerance (times and decisions for the receive benches, whose detector level reads low at 1e-2 and is not printed). power, ramp and pd_current keep gear at 1e-4, because trap stopped in the bandgap there.
      - The convergence tables in ``doc/design_notes.rst``.
    * - 18
      - serious
@@ -140,7 +140,7 @@ The architecture was reviewed before any circuit work by reviewers who had no pa
    * - 21
      - serious
      - trk and trk_b drawn side by side along the axis couple unequally to hold_p and hold_n, and the step detects above the threshold with 3 sigma of offset.
-     - trk and trk_b each cross the axis as one Metal4 riser between mirror-image Metal3 tracks. The extraction gives under 0.02 fF of clock-coupling imbalance between the hold nodes. The vss shields beside the risers were not drawn.
+     - trk and trk_b each cross the axis as one Metal4 riser between mirror-image Metal3 tracks. The extraction gives under 0.02 fF of clock-coupling imbalance between the hold nodes. The vss shields beside the risers were not drawn. The larger source of feedthrough proved to be the switches' common-mode kick at the pins, which the bench's lattice balun turns differential. Half-size dummies on the pin side cut the fs at IF4 from 28.6 to 6.9 mV at ff_hot on the schematic. if_gain reads the feedthrough before the tones start, because the tones' own products fall on fs.
      - Project rows ``fs_feedthrough`` (at least 22 dB at every corner) and ``quiet`` (every corner, extracted core).
    * - 22
      - serious

@@ -310,9 +310,13 @@ def cap_array(x, unit, plates):
 
 
 def sampler(x_half, x_center):
-    # pin capacitor, switches and input bias of the positive half
+    # pin capacitor, pin-side dummies, switches, hold-side dummies and input bias of the positive half
     x = mim(half, x_half, 3.5, PIN_CAP, "rf_p", "vss", "down") + 3.0
     x = ptap(half, x, 1.0, "up") + 2.0
+    x = mos(half, "nmos", x, DUMMY_N, ["rf_p", "rf_p"], ["trk_b"],
+            outer_sides("rf_p", "trk_b"), y=1.0) + 2.0
+    x = mos(half, "pmos", x, DUMMY_P, ["rf_p", "rf_p"], ["trk"],
+            outer_sides("rf_p", "trk", "vdd"), y=1.0, tap=("vdd", "up")) + 2.0
     x = mos(half, "nmos", x, SWITCH_N, ["rf_p", "hold_p", "rf_p"], ["trk", "trk"],
             outer_sides("rf_p", "hold_p", "trk"), y=1.0) + 2.0
     x = mos(half, "pmos", x, SWITCH_P, ["rf_p", "hold_p"], ["trk_b"],
