@@ -10,7 +10,8 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 export TMPDIR := /tmp
 
-.PHONY: all layout layout-image sim crossings logic-bench flow model test pytest signoff deps clean
+.PHONY: all layout layout-image sim crossings logic-bench flow model test pytest signoff deps clean \
+	plots plot-corners plot-vref plot-if-gain plot-response plot-ber
 
 all: build/petwake_ctrl.spice build/petwake_ctrl.vvp build/gds/ifcore.gds
 
@@ -108,9 +109,40 @@ build/model/petwake_model: $(MODEL_SOURCES)
 	  -CFLAGS -O2 -Mdir build/model -o petwake_model $(MODEL_SOURCES) > build/verilator.log 2>&1 \
 	  || { cat build/verilator.log; exit 1; }
 
+# PLOTS
+# The datasheet's figures in doc/, each made from its own runs in build/plots.
+# The IF sweep runs PLOT_JOBS corners at once, so make plots is run without -j.
+# plot-ber reads sims/ber_sweep.csv from make ber-sweep, and fails when the file is missing.
+PLOT_CORNERS := tt,ss_cold,ff_hot
+PLOT_JOBS    := 2
+
+plots: plot-vref plot-if-gain plot-response plot-ber
+
+# The nominal drift runs give the vref sweeps and the corner headers of the IF sweep.
+plot-corners: all deps
+	signoff sim signoff/petwake.toml drift --corner $(PLOT_CORNERS) --samples 0 --out build/plots/drift
+
+plot-vref: plot-corners
+	$(PYTHON) scripts/plot_vref.py --runs build/plots/drift --corners $(PLOT_CORNERS) -o doc/vref_temperature.png
+
+# The curve is the plot deck's, and the points at 30, 60 and 90 MHz are those of the if_gain bench.
+plot-if-gain: plot-corners
+	signoff sim signoff/petwake.toml if_gain --corner $(PLOT_CORNERS) -j $(PLOT_JOBS) --out build/plots/if_gain \
+	  || echo "plots: signoff sim if_gain missed a row or a run; plot_if_gain.py reads each run's log and fails on a broken one"
+	signoff extract signoff/petwake.toml ifcore --to build/plots/extract
+	$(PYTHON) scripts/plot_if_gain.py --runs build/plots/drift --bench build/plots/if_gain --ifcore build/plots/extract/ifcore.spice \
+	  --corners $(PLOT_CORNERS) -j $(PLOT_JOBS) -o doc/if_gain.png
+
+plot-response: all deps
+	signoff sim signoff/petwake.toml response --corner tt --out build/plots/response
+	$(PYTHON) scripts/plot_response.py --run build/plots/response/spec/response/tt --init build/plots/response -o doc/response.png
+
+plot-ber: deps
+	$(PYTHON) scripts/plot_ber.py sims/ber_sweep.csv -o doc/ber.png
+
 # TESTS
 deps:
-	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q pytest
+	$(PYTHON) -c "import pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
