@@ -18,8 +18,10 @@ Block diagram
 
 The sampler, IF1 and IF2 form the drawn core ``ifcore`` (388 x 161 um), laid out from the kit's PCells with mirror symmetry about the signal axis.
 
-.. image:: ifcore_layout.png
+.. figure:: ifcore_layout.png
    :alt: layout of ifcore
+
+   The drawn core, rendered from the GDS that ``layout/ifcore.py`` draws (``make layout-image``). This is the layout that signoff extracts for every chain bench.
 
 Ports
 -----
@@ -60,7 +62,19 @@ Receive
 
 With en high and the bias good, the chain runs continuously. The comparator decides on the rising edge of clk_cmp (fs / 16, about 12 MHz) and the logic takes the decision into data on the falling edge, half a clk_cmp period later. A -50 dBm burst at 915 MHz sets data high 0.14 to 0.22 us after the burst starts, and data falls 0.29 to 0.37 us after the burst ends (extracted core in the chain, every corner). At 200 kbps a bit lasts 5 us, so data should be read at the bit centre.
 
-The RF level at the sampler pins is about 3 mV peak at -60 dBm through the match, and the chain gives 34.9 to 36.2 dB from there to IF4. The threshold sits between the -60 dBm detector level and the no-signal level, with the clock feedthrough and the offset of envdet, bbamp and the comparator included in the latter.
+.. figure:: response.png
+   :alt: RF at the sampler, detector output, baseband output and data around a 1 us burst
+
+   Response to a 1 us burst of -50 dBm at 915 MHz at tt, from settled bias with the control logic co-simulated in Icarus. The run is ``benches/response.sp`` from ``signoff sim signoff/petwake.toml response --corner tt``, repeated from a copy of its run folder to write the waveforms (``make plot-response``, cells of commit 0148666), with the extracted ifcore and the other blocks as schematics. The top trace is the largest value of rf_p - rf_n in each 10 ns. data rises 0.140 us after the burst starts and falls 0.371 us after it ends, as the bench itself measures.
+
+The RF level at the sampler pins is about 3 mV peak at -60 dBm through the match, and with three -60 dBm tones at once the chain gives 34.9 to 36.2 dB from there to IF4 at 90 MHz IF (if_gain). The threshold sits between the -60 dBm detector level and the no-signal level, with the clock feedthrough and the offset of envdet, bbamp and the comparator included in the latter.
+
+.. figure:: if_gain.png
+   :alt: gain from the sampler input to IF4 against IF at tt, ss_cold and ff_hot
+
+   Gain from the sampler input (rf_p - rf_n) to IF4 (if_p - if_n) at tt, ss_cold and ff_hot, with the extracted ifcore and the other blocks as schematics. The curves come from ``benches/plots/if_sweep.sp``, the circuit of the if_gain bench driven by 18 tones of -78 dBm each from 880 to 965 MHz and read by a Fourier transform over the last 200 ns of a 1.5 us transient (``make plot-if-gain``, cells of commit 0148666). The squares are the if_gain bench itself at the same corners (``signoff sim signoff/petwake.toml if_gain``, three tones of -60 dBm), the run that the if_gain row judges. The shaded band is the IF range of 902 to 928 MHz with clocks of 192 to 198 MHz.
+
+The curves lie 1.2 to 3.0 dB above the bench's points, because the gain of the chain falls with level. At tt the if_gain bench reads 43.89 / 41.87 / 38.93 dB at 30 / 60 / 90 MHz with its tones at -72 dBm, and the plot deck reads 43.95 / 41.99 / 39.12 dB with its tones at -84 dBm (scratch copies of both decks). The if_gain row is therefore a large-signal figure. Within that range the small-signal gain is lowest at 85 MHz, the last point inside it: 39.6, 39.0 and 37.6 dB at tt, ss_cold and ff_hot.
 
 Power-down
 ~~~~~~~~~~
@@ -169,7 +183,17 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives and HBT worst
      - ss_cold
      - CI run of commit b3b2ccf, schematic
 
-The bit error rate rows (ber at -60 dBm, ber_66 at -66 dBm) and the model's gain agreement are judged on the real-number model, which is not part of this release yet.
+The bit error rate rows (ber at -60 dBm, ber_66 at -66 dBm) and the model's gain agreement are judged on the real-number model, which is not part of this release yet. No curve of bit error rate against input level is given for the same reason. ``make plot-ber`` draws it from the model's sweep (``sims/ber_sweep.csv``) once that has been run.
+
+Reference over temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: vref_temperature.png
+   :alt: vref against temperature at tt, ss_cold and ff_hot
+
+   vref from -40 to 85 C at the process, supply and passives of each corner, without mismatch. The curves are the temperature sweeps of ``benches/drift.sp`` from ``signoff sim signoff/petwake.toml drift --corner tt,ss_cold,ff_hot --samples 0``, repeated from copies of the run folders to write them (``make plot-vref``, cells of commit 0148666), on the bandgap schematic.
+
+Without mismatch the box-method drift is 3.4, 6.9 and 16.0 ppm/C at tt, ss_cold and ff_hot. The drift row is judged over 20 mismatch samples, where the worst sample reaches 144.8 ppm/C (table above), so the curves show the shape of the nominal reference and not its spread.
 
 Control logic
 ~~~~~~~~~~~~~

@@ -19,27 +19,28 @@ xclkbuf clk_s clk_stim vdd_stim 0 sg13g2_buf_4
 xenbuf en en_stim vdd_stim 0 sg13g2_buf_1
 
 * RF TONES
-* 880 to 965 MHz fall on 95 to 10 MHz IF at 195 MHz. Each tone is -72 dBm, so the 18 tones together
-* carry the power of one -60 dBm tone. The match passes the whole band within about 4 dB, and the gain
-* of the chain already falls with the three -60 dBm tones of if_gain. Schroeder phases keep the peak of the sum low.
-Vtone1 tone1 0 sin(0 0.158m 880e6 1u 0 0)
-Vtone2 tone2 tone1 sin(0 0.158m 885e6 1u 0 340)
-Vtone3 tone3 tone2 sin(0 0.158m 890e6 1u 0 300)
-Vtone4 tone4 tone3 sin(0 0.158m 895e6 1u 0 240)
-Vtone5 tone5 tone4 sin(0 0.158m 900e6 1u 0 160)
-Vtone6 tone6 tone5 sin(0 0.158m 905e6 1u 0 60)
-Vtone7 tone7 tone6 sin(0 0.158m 910e6 1u 0 300)
-Vtone8 tone8 tone7 sin(0 0.158m 915e6 1u 0 160)
-Vtone9 tone9 tone8 sin(0 0.158m 920e6 1u 0 0)
-Vtone10 tone10 tone9 sin(0 0.158m 925e6 1u 0 180)
-Vtone11 tone11 tone10 sin(0 0.158m 930e6 1u 0 340)
-Vtone12 tone12 tone11 sin(0 0.158m 935e6 1u 0 120)
-Vtone13 tone13 tone12 sin(0 0.158m 940e6 1u 0 240)
-Vtone14 tone14 tone13 sin(0 0.158m 945e6 1u 0 340)
-Vtone15 tone15 tone14 sin(0 0.158m 950e6 1u 0 60)
-Vtone16 tone16 tone15 sin(0 0.158m 955e6 1u 0 120)
-Vtone17 tone17 tone16 sin(0 0.158m 960e6 1u 0 160)
-Vtone18 tone18 tone17 sin(0 0.158m 965e6 1u 0 180)
+* 880 to 965 MHz fall on 95 to 10 MHz IF at 195 MHz. Each tone is -78 dBm, so the 18 tones together
+* carry about the power of one -65.5 dBm tone. The match passes the whole band within about 4 dB, and
+* the gain already falls with level above that: at -72 dBm a tone, ss_cold read up to 0.7 dB lower.
+* Schroeder phases keep the peak of the sum low.
+Vtone1 tone1 0 sin(0 0.0796m 880e6 1u 0 0)
+Vtone2 tone2 tone1 sin(0 0.0796m 885e6 1u 0 340)
+Vtone3 tone3 tone2 sin(0 0.0796m 890e6 1u 0 300)
+Vtone4 tone4 tone3 sin(0 0.0796m 895e6 1u 0 240)
+Vtone5 tone5 tone4 sin(0 0.0796m 900e6 1u 0 160)
+Vtone6 tone6 tone5 sin(0 0.0796m 905e6 1u 0 60)
+Vtone7 tone7 tone6 sin(0 0.0796m 910e6 1u 0 300)
+Vtone8 tone8 tone7 sin(0 0.0796m 915e6 1u 0 160)
+Vtone9 tone9 tone8 sin(0 0.0796m 920e6 1u 0 0)
+Vtone10 tone10 tone9 sin(0 0.0796m 925e6 1u 0 180)
+Vtone11 tone11 tone10 sin(0 0.0796m 930e6 1u 0 340)
+Vtone12 tone12 tone11 sin(0 0.0796m 935e6 1u 0 120)
+Vtone13 tone13 tone12 sin(0 0.0796m 940e6 1u 0 240)
+Vtone14 tone14 tone13 sin(0 0.0796m 945e6 1u 0 340)
+Vtone15 tone15 tone14 sin(0 0.0796m 950e6 1u 0 60)
+Vtone16 tone16 tone15 sin(0 0.0796m 955e6 1u 0 120)
+Vtone17 tone17 tone16 sin(0 0.0796m 960e6 1u 0 160)
+Vtone18 tone18 tone17 sin(0 0.0796m 965e6 1u 0 180)
 Rsource tone18 in 50
 xmatch in rf_p rf_n rfmatch
 

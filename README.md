@@ -58,9 +58,9 @@ The datasheet is `doc/datasheet.rst`.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top level `petwake` |
 | rtl/ | `petwake_ctrl.sv`, the control logic |
-| benches/ | ngspice testbenches, the bench match, the shared stimulus and the co-simulated view of the logic |
+| benches/ | ngspice testbenches, the bench match, the shared stimulus and the co-simulated view of the logic; in benches/plots/, decks that only draw figures |
 | flow/ | the configuration, constraints and scripts that take `petwake_ctrl` through the kit's stock OpenROAD flow |
-| scripts/ | the netlister from Yosys JSON to SPICE on the kit's cells, and the CPU report of the ngspice runs |
+| scripts/ | the netlister from Yosys JSON to SPICE on the kit's cells, the CPU report of the ngspice runs, and the scripts of the datasheet's figures |
 | layout/ | the KLayout script that draws ifcore from the kit's PCells, and the script of its picture in doc/ |
 | signoff/ | the configurations, the locked limits and the list of open items |
 | sims/ | the crossing corners and their recorded figures |
@@ -82,5 +82,7 @@ make test    # builds the logic views and the core's GDS, runs the pytest tests 
 `make model` builds the real-number model of the chain with its control logic under Verilator into `build/model/petwake_model`, and `python3 scripts/ber.py run --harness build/model/petwake_model --params FILE --out DIR` counts its errors over the nine pairs of RF and clock frequency (see the design notes, Real-number model). The only parameter file so far is the test case `tests/cases/model/chain.toml`.
 
 `make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and passives against transistors) from `sims/crossings.toml`, and records every figure in `sims/crossings.csv`. `make logic-bench` runs the control logic's self-checking testbench and its reset test in Icarus (a few seconds). `make flow` takes the control logic through the kit's stock OpenROAD flow to detailed routing in `build/flow` and prints its worst slack and violation count (about 2.5 CPU-minutes). `make layout` draws `build/gds/ifcore.gds`, and `make layout-image` renders `doc/ifcore_layout.png` from it.
+
+`make plots` draws the datasheet's figures into doc/ from their own runs in `build/plots` (see the datasheet for each run). Its last step, `make plot-ber`, reads `sims/ber_sweep.csv` from `make ber-sweep` and fails while that file is missing. The figures are not part of CI.
 
 CI runs `bash .ci/run`, which installs what it uses, runs `make test`, and prints `signoff/pending` and the CPU seconds of every ngspice run with their sum.
