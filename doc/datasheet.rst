@@ -16,7 +16,7 @@ Block diagram
     clk_s --> clkbuf (gate, track pulse) ---+                                if_p/if_n (test)           |             +-----------+
     en -----> clkbuf, bandgap, ctrl         bandgap -> PTAT currents, vcm, ithr = vref/R_T, vref (pin), ready -> ctrl
 
-The sampler, IF1 and IF2 form the drawn core ``ifcore`` (388 x 161 um), laid out from the kit's PCells with mirror symmetry about the signal axis.
+The sampler, IF1 and IF2 form the drawn core ``ifcore`` (396 x 161 um), laid out from the kit's PCells with mirror symmetry about the signal axis.
 
 .. figure:: ifcore_layout.png
    :alt: layout of ifcore
@@ -289,6 +289,10 @@ Each cell carries the reason for each size beside the device in ``cells/``. The 
      - pin capacitor
      - 1 pF a side
      - keeps charge injection common mode and sets the match's load
+   * - sampler
+     - dummy switches, hold side and pin side
+     - 4/0.13 um NMOS and 1/0.13 um PMOS at each end of each switch
+     - take back the channel charge of the switches, so no common-mode kick reaches a match that loads the pins unequally
    * - if_stage
      - input pair
      - 12/0.25 um a side in two fingers
