@@ -25,6 +25,8 @@ Venv rf_env 0 0
 .meas tran ready_us param='t_ready * 1e6'
 .meas tran vref_v find v(vref) at={t_end}
 
+* Gear at reltol 5e-4 reads data_max_v and ready_us of 1e-4 within 0.1 uV and 0.1 ns. At 1e-3 it stops with
+* "timestep too small" in the bandgap's Q1a at 2.21 us, just after ready rises (design notes).
 * KLU solves the whole macro about 1.7 times faster than the default solver; no .noise runs here.
-.options acct klu
+.options method=gear reltol=5e-4 acct klu
 .end

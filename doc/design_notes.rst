@@ -105,10 +105,101 @@ Each bench's options were compared with a run at a tenth of the tolerance. Gains
 - response and detect run trap at reltol 1e-3 with a 68 ps maximum step. response agrees with reltol 1e-4 within 0.1 ns and its detector level within 0.07 dB, so the chain is converged there.
 - wake runs trap at reltol 1e-2 with the 68 ps maximum step, because at reltol 1e-3 it takes well over an hour of CPU on the extracted core and sets the length of the whole CI run. Its decisions agree with reltol 1e-3, and with the maximum step it ran through the bandgap's start-up on the extracted core, where reltol 1e-2 without it had stopped. It prints no analog level.
 - reltol 1e-2 would have cost 2.5 times less. Its times agree within 0.1 ns, but the detector level reads 0.52 dB low at -50 dBm and 2.3 dB low at -60 dBm, outside the rule for levels, although the bit decisions were the same. Without a maximum step it also stopped with "timestep too small" on the extracted core (response at 0.20 us, wake at 1.9 us in the bandgap's Q1a, and response at 1.3 us with ``xmu = 0.45``), so response and detect keep reltol 1e-3.
-- Trap also stopped with "timestep too small" in Q1a in the benches that keep the logic as transistors (power at 0.92 us, ramp at 2.2 us, both at reltol 1e-2 and 1e-3, and power from its operating point at 24 ns). power, ramp and pd_current therefore keep gear at reltol 1e-4 from ``[spice]``, as in the first circuit.
+- Trap also stopped with "timestep too small" in Q1a in the benches that keep the logic as transistors (power at 0.92 us, ramp at 2.2 us, both at reltol 1e-2 and 1e-3, and power from its operating point at 24 ns). pd_current therefore keeps gear at reltol 1e-4 from ``[spice]``, as in the first circuit, and power and ramp run gear at a looser tolerance (see Benches with transistor logic).
 - ramp, which keeps the transistor logic on gear, had run 63 minutes of CPU of its 4 us in the CI run of commit b3b2ccf without finishing when its length was changed, so it now ends at 3 us, 1 us after the ramp, when ready has risen and the hold-off holds data low.
 - wake at reltol 1e-3 in that CI run gave the same decisions as at 1e-2 on the extracted core (1.2 V and 48 nV, 4,839 s).
 - The detector levels in this table come from copies of the benches that printed ``det_sig - det_ref``. The committed benches print no analog level besides the input common mode.
+
+Benches with transistor logic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+power, ramp and pd_current keep the logic as transistors and took 3,799, 2,645 and 826 s in the CI run of commit 8435278, about two of the 3.5 CPU-hours of the whole run. The runs below are ``signoff sim`` of each bench on the extracted core, or ngspice on a copy of such a run's folder with the ``.options`` or ``.tran`` line changed, all on commit 0148666 with the deck changes described here. Other jobs shared the machine and its load changed from run to run, so CPU per Newton iteration ranged from 3.4 to 5.0 ms in the same deck. The Newton iterations compare runs better than the CPU does, and CPU seconds from the CI run compare only with each other (the unchanged pd_current took 320 s here against 826 s there).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Run
+     - Figures
+     - Newton iterations
+     - CPU
+   * - power, tt
+     - en rises at 0.1 us, window from 2.2 us, gear 1e-4 (CI run)
+     - 665.0 uW
+     -
+     - 3,799 s
+   * - power, tt
+     - operating point with en high, to 1.19 us, gear 1e-4
+     - 666.2 / 666.2 / 666.4 / 666.4 / 666.3 / 665.8 uW from 0.05 / 0.1 / 0.2 / 0.3 / 0.5 / 0.7 us
+     - 234,194
+     - 857 s
+   * - power, tt
+     - operating point, window from 0.1 us, gear 1e-4
+     - 666.18 uW, stimulus 6.90 uW
+     - 116,266
+     - 401 s
+   * - power, tt
+     - as above, gear 1e-3 (chosen)
+     - 665.92 uW, stimulus 6.82 uW
+     - 52,208
+     - 180 s, 220 s
+   * - power, tt
+     - as above, gear 1e-2
+     - stopped at 10.8 ns in the bandgap's Q3a
+     -
+     - 6 s
+   * - power, tt
+     - as above, trap 1e-3
+     - stopped at 23.7 ns at node clk_s
+     -
+     - 12 s
+   * - power, tt
+     - as above, trap 1e-3, 50 ps maximum step
+     - 666.03 uW, stimulus 7.17 uW
+     - 51,370
+     - 187 s
+   * - pd_current, ff_hot
+     - operating point with en low, window from 0.2 us, 10 ps maximum step (as before)
+     - 83.88 nA, and 84.10 / 83.96 / 83.90 / 83.88 nA from 0.02 / 0.05 / 0.1 / 0.15 us
+     - 92,900
+     - 320 s
+   * - pd_current, ff_hot
+     - window from 0.05 us, 20 ps maximum step
+     - 92.06 nA
+     - 35,565
+     - 147 s
+   * - pd_current, ff_hot
+     - window from 0.05 us, 10 ps maximum step (chosen)
+     - 83.96 nA
+     - 58,222
+     - 288 s
+   * - ramp, tt
+     - gear 1e-4 (as before)
+     - data_max_v 17.4648 mV, ready_us 2.19887
+     - 365,124
+     - 1,549 s
+   * - ramp, tt
+     - gear 1e-3
+     - stopped at 2.213 us in Q1a
+     -
+     - 377 s
+   * - ramp, tt
+     - gear 3e-4
+     - data_max_v 17.4649 mV, ready_us 2.19887
+     - 255,720
+     - 1,323 s
+   * - ramp, tt
+     - gear 5e-4 (chosen)
+     - data_max_v 17.4649 mV, ready_us 2.19886
+     - 217,095
+     - 1,024 s
+
+- power now starts from the operating point with en high, as response and detect do, and its window of 96 clock periods (six periods of clk_cmp) opens 0.1 us later. The operating point puts every flip-flop of the transistor netlist at 0 with rst_n low, so the synchroniser releases on the second clk_g edge and the window falls inside the hold-off. The bench does not rely on that state, because the divider toggles in every state and the hold-off counter moves once per clk_cmp period. Windows opening from 0.05 to 0.7 us read within 0.1% of each other and within 0.25% of the CI run, whose window opened 2.1 us after enable.
+- Gear at reltol 1e-3 reads the power of gear at 1e-4 within 0.04% at 45% of its Newton iterations. Trap at 1e-3 stopped at 24 ns as before and ran only with a 50 ps maximum step, at the same cost as gear, so power runs gear at 1e-3. Gear at 1e-2 stopped at 11 ns. The stimulus figure moves by 1.2% with gear at 1e-3 and by 3.9% with trap. It is printed for reference and judged by no row. The two CPU figures of the chosen run are the copy with the changed line and the ``signoff sim`` of the committed deck, with the same iterations under different load.
+- ramp must start from a zero supply, so only its options could change. Gear at 1e-3 stopped with "timestep too small" in Q1a at 2.213 us, 14 ns after ready rose, as trap had at 2.2 us. Gear at 3e-4 and 5e-4 read data_max_v within 0.2 uV and ready_us within 0.01 ns of gear at 1e-4, so ramp runs gear at 5e-4 with 59% of the Newton iterations. The margin to the stop is only a factor of two in tolerance, so a circuit change in the bandgap may need the tolerance set again.
+- ramp's ``vref_v`` prints no value, because ngspice finds no point at exactly 3 us ("out of interval"), in every ramp run above. No row reads it.
+- pd_current's window now opens 0.05 us after the operating point instead of 0.2 us, which saves 37% of the Newton iterations. Windows from 0.02 to 0.15 us read within 0.3% of the one from 0.2 us. The 10 ps step stays, because a 20 ps step reads 9.7% high.
+- A 5 ps step read 89.24 nA (108,116 iterations, 503 s), 6.3% above the 10 ps figure, so the figure is not converged in the step within the 3% rule, and 20 ps, 10 ps and 5 ps do not move it in one direction.
 
 Bandgap
 -------

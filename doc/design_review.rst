@@ -120,7 +120,7 @@ The architecture was reviewed before any circuit work by reviewers who had no pa
    * - 17
      - serious
      - Gear damps the Q = 150 match, so if_gain read about 0.5 dB high.
-     - if_gain runs trap at reltol 1e-4, quiet, response and detect trap at 1e-3, and wake trap at 1e-2, each checked against a run at a tenth of the tolerance. power, ramp and pd_current keep gear at 1e-4, because trap stopped in the bandgap there.
+     - if_gain runs trap at reltol 1e-4, quiet, response and detect trap at 1e-3, and wake trap at 1e-2, each checked against a run at a tenth of the tolerance. Trap stopped in the bandgap in the benches with transistor logic, so power runs gear at 1e-3 from its operating point, ramp gear at 3e-4, and pd_current gear at 1e-4.
      - The convergence tables in ``doc/design_notes.rst``.
    * - 18
      - serious
