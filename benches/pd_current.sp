@@ -20,7 +20,7 @@ Venv rf_env 0 0
 
 * READOUT
 * The clock's charging currents reach microamperes, so the window is a whole number of periods at a fine step.
-* A 20 ps step reads about 10% high.
+* The figure is not converged in the step (20 / 10 / 5 / 2.5 ps read 92 / 84 / 89 / 98 nA, design notes).
 .meas tran idd_avg avg i(Vdd) from={t_start} to={t_end}
 .meas tran idd_na param='-idd_avg * 1e9'
 .meas tran istim_avg avg i(Vstim) from={t_start} to={t_end}

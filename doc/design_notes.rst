@@ -173,6 +173,16 @@ power, ramp and pd_current keep the logic as transistors and took 3,799, 2,645 a
      - 83.96 nA
      - 58,222
      - 288 s
+   * - pd_current, ff_hot
+     - window from 0.05 us, 5 ps maximum step
+     - 89.24 nA
+     - 108,116
+     - 503 s
+   * - pd_current, ff_hot
+     - window from 0.05 us, 2.5 ps maximum step
+     - 98.31 nA
+     - 210,860
+     - 1,018 s
    * - ramp, tt
      - gear 1e-4 (as before)
      - data_max_v 17.4648 mV, ready_us 2.19887
@@ -192,14 +202,15 @@ power, ramp and pd_current keep the logic as transistors and took 3,799, 2,645 a
      - gear 5e-4 (chosen)
      - data_max_v 17.4649 mV, ready_us 2.19886
      - 217,095
-     - 1,024 s
+     - 1,024 s, 1,030 s
 
 - power now starts from the operating point with en high, as response and detect do, and its window of 96 clock periods (six periods of clk_cmp) opens 0.1 us later. The operating point puts every flip-flop of the transistor netlist at 0 with rst_n low, so the synchroniser releases on the second clk_g edge and the window falls inside the hold-off. The bench does not rely on that state, because the divider toggles in every state and the hold-off counter moves once per clk_cmp period. Windows opening from 0.05 to 0.7 us read within 0.1% of each other and within 0.25% of the CI run, whose window opened 2.1 us after enable.
-- Gear at reltol 1e-3 reads the power of gear at 1e-4 within 0.04% at 45% of its Newton iterations. Trap at 1e-3 stopped at 24 ns as before and ran only with a 50 ps maximum step, at the same cost as gear, so power runs gear at 1e-3. Gear at 1e-2 stopped at 11 ns. The stimulus figure moves by 1.2% with gear at 1e-3 and by 3.9% with trap. It is printed for reference and judged by no row. The two CPU figures of the chosen run are the copy with the changed line and the ``signoff sim`` of the committed deck, with the same iterations under different load.
+- Gear at reltol 1e-3 reads the power of gear at 1e-4 within 0.04% at 45% of its Newton iterations. Trap at 1e-3 stopped at 24 ns as before and ran only with a 50 ps maximum step, at the same cost as gear, so power runs gear at 1e-3. Gear at 1e-2 stopped at 11 ns. The stimulus figure moves by 1.2% with gear at 1e-3 and by 3.9% with trap. It is printed for reference and judged by no row. Where a chosen run shows two CPU figures, the first is the copy with the changed line and the second the ``signoff sim`` of the committed deck, with the same iterations.
 - ramp must start from a zero supply, so only its options could change. Gear at 1e-3 stopped with "timestep too small" in Q1a at 2.213 us, 14 ns after ready rose, as trap had at 2.2 us. Gear at 3e-4 and 5e-4 read data_max_v within 0.2 uV and ready_us within 0.01 ns of gear at 1e-4, so ramp runs gear at 5e-4 with 59% of the Newton iterations. The margin to the stop is only a factor of two in tolerance, so a circuit change in the bandgap may need the tolerance set again.
+- Scaled by their Newton iterations from the CI run's CPU, ramp and pd_current should take about 1,570 and 520 s in CI. power cannot be scaled so, because its old run was not repeated here, but its new run took 180 to 220 s here against 3,799 s in CI. These are estimates until the next CI run.
 - ramp's ``vref_v`` prints no value, because ngspice finds no point at exactly 3 us ("out of interval"), in every ramp run above. No row reads it.
-- pd_current's window now opens 0.05 us after the operating point instead of 0.2 us, which saves 37% of the Newton iterations. Windows from 0.02 to 0.15 us read within 0.3% of the one from 0.2 us. The 10 ps step stays, because a 20 ps step reads 9.7% high.
-- A 5 ps step read 89.24 nA (108,116 iterations, 503 s), 6.3% above the 10 ps figure, so the figure is not converged in the step within the 3% rule, and 20 ps, 10 ps and 5 ps do not move it in one direction.
+- pd_current's window now opens 0.05 us after the operating point instead of 0.2 us, which saves 37% of the Newton iterations. Windows from 0.02 to 0.15 us read within 0.3% of the one from 0.2 us.
+- pd_current is not converged in its maximum step. A 20 ps step reads 9.7% above 10 ps, but 5 ps and 2.5 ps read 6.3% and 17% above it, so no step within reach satisfies the 3% rule. The step stays at 10 ps, as in the CI run, and the row keeps a wide margin (98.3 nA at 2.5 ps against 200 nA), but the figure itself is open (``signoff/pending``).
 
 Bandgap
 -------
