@@ -121,7 +121,7 @@ def worst(rows):
 
 # The model stops on a missing plusarg but cannot see one that it does not know, so names are checked here.
 PARAMETERS = {
-    "rf_amplitude_v", "track_window", "track_bandwidth_hz", "if_stage_gain_db", "if_highpass_hz", "if_lowpass_hz",
+    "rf_amplitude_v", "track_window", "track_bandwidth_hz", "aperture_gain", "if_stage_gain_db", "if_highpass_hz", "if_lowpass_hz",
     "feedthrough_v", "detector_gain", "detector_knee_v", "detector_bandwidth_hz", "bbamp_gain", "bbamp_bandwidth_hz",
     "threshold_v", "offset_3sigma_v", "start_time_s", "ready_delay_s", "temperature_k", "sample_cap_f",
     "source_noise_vhz", "if_noise_vhz", "noise_seed",
@@ -154,6 +154,12 @@ def plusargs(parameters, rf_mhz, fs_mhz, sign, overrides=()):
         if str(rf_mhz) not in amplitude:
             raise ValueError(f"rf_amplitude_v has no level at {rf_mhz} MHz")
         values["rf_amplitude_v"] = amplitude[str(rf_mhz)]
+    aperture = values.get("aperture_gain")
+    if isinstance(aperture, dict):
+        # The hold's aperture and the stages' roll-off depend on the IF, so each pair has its own.
+        if f"{rf_mhz}_{fs_mhz}" not in aperture:
+            raise ValueError(f"aperture_gain has no value for {rf_mhz} MHz at {fs_mhz} MHz")
+        values["aperture_gain"] = aperture[f"{rf_mhz}_{fs_mhz}"]
     values["rf_hz"] = rf_mhz * 1e6
     values["fs_hz"] = fs_mhz * 1e6
     # $value$plusargs takes the first match, so each name is given once.

@@ -108,7 +108,7 @@ def expected_gain_db(parameters, if_hz, fs_hz=195e6):
     pole = math.exp(-2 * math.pi * parameters["if_lowpass_hz"] / fs_hz)
     stage = math.sqrt(coupling) * abs((1 - delay) / (1 - coupling * delay))
     stage *= 10 ** (parameters["if_stage_gain_db"] / 20) * (1 - pole) / abs(1 - pole * delay)
-    return 20 * math.log10(alias * stage ** 4)
+    return 20 * math.log10(parameters["aperture_gain"] * alias * stage ** 4)
 
 
 @pytest.mark.parametrize("if_mhz", [30, 90])

@@ -1,0 +1,65 @@
+* model smallsignal: bbamp gain, bandwidth and the threshold referred to the detector output
+* Run by scripts/model_bench.py after the corner's header, the cells and the kit's standard cells.
+* envdet at rest sets the common mode of sig and ref; two behavioural sources add a differential input d
+* between envdet and bbamp. The threshold is the d at which bbamp's outputs cross, the gain is the slope there,
+* and the bandwidth comes from .ac at d = 0. The comparator loads bbamp as in the chain, in precharge.
+* The operating point also gives gm/Id of the devices whose mismatch the offset estimate weighs.
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vclk clk 0 0
+
+* DETECTOR AT REST
+Vif if_x 0 {vdd - 0.4}
+xbg vdd 0 en vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb ithr bandgap
+xenv vdd 0 if_x if_x ib_env sig ref envdet
+
+* DIFFERENTIAL INPUT
+Vd d 0 dc 0 ac 1
+Bsig bsig 0 V = v(sig) + 0.5 * v(d)
+Bref bref 0 V = v(ref) - 0.5 * v(d)
+
+* BASEBAND AMPLIFIER AND COMPARATOR
+xbb vdd 0 bsig bref ib_bb ithr bb_p bb_n bbamp
+xcmp vdd 0 bb_p bb_n clk q comparator
+Cq q 0 5f
+Rvref vref 0 10meg
+Cvref vref 0 1p
+Cready ready 0 5f
+xd1 ib_if1 ib_if1 0 0 sg13_lv_nmos w=10u l=1u
+xd2 ib_if2 ib_if2 0 0 sg13_lv_nmos w=10u l=1u
+xd3 ib_if3 ib_if3 0 0 sg13_lv_nmos w=10u l=1u
+xd4 ib_if4 ib_if4 0 0 sg13_lv_nmos w=10u l=1u
+Rcm vcm 0 100meg
+
+.control
+op
+let detector_gm_id = @n.xenv.xmdet1.nsg13_lv_nmos[gm] / @n.xenv.xmdet1.nsg13_lv_nmos[ids]
+echo "detector_gm_id = $&detector_gm_id"
+let sink_gm_id = @n.xenv.xmsink1.nsg13_lv_nmos[gm] / @n.xenv.xmsink1.nsg13_lv_nmos[ids]
+let thr_gm_id = @n.xbb.xmthr2.nsg13_lv_nmos[gm] / @n.xbb.xmthr2.nsg13_lv_nmos[ids]
+let first_gm = @n.xbb.xm1a.nsg13_lv_nmos[gm]
+let first_gm_id = first_gm / @n.xbb.xm1a.nsg13_lv_nmos[ids]
+let tail_gm_id = @n.xbb.xmtail1a.nsg13_lv_nmos[gm] / @n.xbb.xmtail1a.nsg13_lv_nmos[ids]
+echo "sink_gm_id = $&sink_gm_id"
+echo "threshold_mirror_gm_id = $&thr_gm_id"
+echo "first_stage_gm_s = $&first_gm"
+echo "first_stage_gm_id = $&first_gm_id"
+echo "first_tail_gm_id = $&tail_gm_id"
+dc Vd -40m 80m 0.1m
+let out = v(bb_p) - v(bb_n)
+meas dc threshold_v when out=0 cross=1
+let slope = deriv(out)
+meas dc bbamp_gain find slope at=threshold_v
+ac dec 40 1e3 1e9
+let gain_db = db(v(bb_p, bb_n))
+let low_db = gain_db[0]
+let edge_db = low_db - 3
+meas ac bbamp_total_hz when gain_db=edge_db cross=1
+let first_stage = db(v(xbb.mid1p, xbb.mid1n))
+let first_low = first_stage[0]
+let first_db = first_low
+echo "first_stage_gain_db = $&first_db"
+.endc
+.end
