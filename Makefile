@@ -10,7 +10,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 export TMPDIR := /tmp
 
-.PHONY: all layout layout-image sim crossings logic-bench flow model test pytest signoff deps clean
+.PHONY: all layout layout-image sim crossings logic-bench flow model ber-sweep test pytest signoff deps clean
 
 all: build/petwake_ctrl.spice build/petwake_ctrl.vvp build/gds/ifcore.gds
 
@@ -107,6 +107,20 @@ build/model/petwake_model: $(MODEL_SOURCES)
 	verilator --cc --exe --build -j 2 -O3 -Wno-fatal --top-module petwake_model \
 	  -CFLAGS -O2 -Mdir build/model -o petwake_model $(MODEL_SOURCES) > build/verilator.log 2>&1 \
 	  || { cat build/verilator.log; exit 1; }
+
+# BIT ERROR RATE AGAINST INPUT LEVEL
+# The model bench at each corner writes its parameter set from its block runs; the sweep then counts the model
+# from -72 to -56 dBm on each set and records the worst 95% bound per level in sims/ber_sweep.csv.
+# signoff sim fails where a row misses, and the sweep still runs on what the bench wrote.
+BER_SWEEP_CORNERS ?= tt ss_cold ff_hot
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+ber-sweep: all model
+	-signoff sim signoff/petwake.toml model --corner $(subst $(space),$(comma),$(strip $(BER_SWEEP_CORNERS))) -j 1 --out build/ber_sweep/runs
+	$(PYTHON) scripts/ber_sweep.py $(foreach corner,$(BER_SWEEP_CORNERS),--params $(corner)=build/ber_sweep/runs/spec/model/$(corner)/parameters.toml) \
+	  --work build/ber_sweep/counts --out sims/ber_sweep.csv
 
 # TESTS
 deps:

@@ -160,11 +160,35 @@ def integrate(frequencies, densities_squared):
 # FITS
 
 def stage_poles(highpass_total_hz, lowpass_total_hz, stages=STAGES):
-    """Per-stage first-order corners of a cascade of identical stages from its -3 dB edges."""
-    shrink = math.sqrt(2 ** (1 / stages) - 1)
+    """Per-stage first-order corners of a cascade of identical stages whose -3 dB edges (from its peak) are given.
+    Each corner starts from the edge of its own kind alone and is then corrected for the other's loss at the peak."""
     if not 0 < highpass_total_hz < lowpass_total_hz:
         raise BenchError(f"band edges {highpass_total_hz} and {lowpass_total_hz} Hz are not a band")
-    return highpass_total_hz * shrink, lowpass_total_hz / shrink
+    shrink = math.sqrt(2 ** (1 / stages) - 1)
+    highpass, lowpass = highpass_total_hz * shrink, lowpass_total_hz / shrink
+    for _ in range(40):
+        low, high = cascade_edges(highpass, lowpass, stages)
+        highpass *= highpass_total_hz / low
+        lowpass *= lowpass_total_hz / high
+    return highpass, lowpass
+
+
+def cascade_edges(highpass_hz, lowpass_hz, stages=STAGES):
+    """The -3 dB edges, from the peak, of `stages` identical stages."""
+    def loss_db(f_hz):
+        return -stages * 20 * math.log10(abs(ct_stage(f_hz, highpass_hz, lowpass_hz)))
+    centre = math.sqrt(highpass_hz * lowpass_hz)
+    level = loss_db(centre) + 3
+
+    def crossing(inside, outside):
+        for _ in range(100):
+            middle = math.sqrt(inside * outside)
+            if loss_db(middle) < level:
+                inside = middle
+            else:
+                outside = middle
+        return math.sqrt(inside * outside)
+    return crossing(centre, centre / 1e6), crossing(centre, centre * 1e6)
 
 
 def ct_stage(f_hz, highpass_hz, lowpass_hz):

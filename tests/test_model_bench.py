@@ -1,0 +1,244 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "model_bench"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import ber  # noqa: E402
+import ber_sweep  # noqa: E402
+import model_bench as bench  # noqa: E402
+
+KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+
+
+# READING DECKS
+
+def test_values_are_read_with_and_without_measure_columns():
+    text = (CASES / "chain.log").read_text()
+    values = bench.parse_values(text, ["vin_915_v", "out_60_v", "threshold_v"], "case")
+    assert values == {"vin_915_v": 0.000972305, "out_60_v": 0.119597, "threshold_v": 1.317576e-02}
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("out_60_v = 0.119597", ""),                      # missing
+    lambda text: text.replace("out_60_v = 0.119597", "out_60_v = 0.1l9597"),   # garbled
+    lambda text: text.replace("out_60_v = 0.119597", "out_60_v = nan"),        # not finite
+    lambda text: text + "out_60_v = 0.2\n",                                    # twice
+])
+def test_bad_values_fail(edit):
+    text = edit((CASES / "chain.log").read_text())
+    with pytest.raises(bench.BenchError):
+        bench.parse_values(text, ["vin_915_v", "out_60_v"], "case")
+
+
+def test_errors_in_a_log_are_found():
+    assert bench.log_errors((CASES / "chain.log").read_text()) == []
+    assert bench.log_errors("Error: unknown subckt: xmatch\n")
+    assert bench.log_errors(" meas ac cs_y find cs_admittance at=1e6 failed!\n")
+    assert bench.log_errors("doAnalyses: TRAN:  Timestep too small\n")
+
+
+def test_deck_gets_header_cells_and_kit_cells():
+    text = bench.deck_text(CASES / "deck.sp", "/h/header.spice", "/h/cells.spice", "/k/stdcell.spice", {"r_side": "2k"})
+    lines = text.splitlines()
+    assert lines[:5] == ["* title of a small deck", '.include "/h/header.spice"', '.include "/h/cells.spice"',
+                         '.include "/k/stdcell.spice"', ".param r_side=2k"]
+    assert ".include cells/bbamp.spice" not in text and ".include sg13g2_stdcell.spice" not in text
+    assert f".include {ROOT}/benches/match.spice" in text
+
+
+def test_noise_spectrum_integrates():
+    rows = bench.read_columns(CASES / "noise.txt", 2)
+    power = bench.integrate([row[0] for row in rows], [row[1] ** 2 for row in rows])
+    assert power == pytest.approx(1e-16 * 10e6)
+
+
+def test_short_or_garbled_spectrum_fails(tmp_path):
+    (tmp_path / "short.txt").write_text(" 1e6 1e-8\n 2e6 1e-8\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_columns(tmp_path / "short.txt", 2)
+    text = (CASES / "noise.txt").read_text().replace("1.0000000000e-08", "nan", 1)
+    (tmp_path / "nan.txt").write_text(text)
+    with pytest.raises(bench.BenchError):
+        bench.read_columns(tmp_path / "nan.txt", 2)
+
+
+# FITS
+
+def cascade_db(f_hz, gain_db, highpass_hz, lowpass_hz):
+    return bench.STAGES * (gain_db + 20 * math.log10(abs(bench.ct_stage(f_hz, highpass_hz, lowpass_hz))))
+
+
+def edge(function, low, high, level):
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if (function(middle) - level) * (function(low) - level) > 0:
+            low = middle
+        else:
+            high = middle
+    return middle
+
+
+def test_stage_corners_from_cascade_edges():
+    highpass, lowpass = 1.5e6, 220e6
+    response = lambda f: cascade_db(f, 12.0, highpass, lowpass)  # noqa: E731
+    peak = response(math.sqrt(highpass * lowpass))
+    low_edge = edge(response, 1e4, 1e7, peak - 3)
+    high_edge = edge(response, 3e7, 1e10, peak - 3)
+    fitted = bench.stage_poles(low_edge, high_edge)
+    assert fitted[0] == pytest.approx(highpass, rel=0.01)
+    assert fitted[1] == pytest.approx(lowpass, rel=0.01)
+    gains = {f: cascade_db(f * 1e6, 12.0, highpass, lowpass) for f in (30, 60, 90)}
+    assert bench.stage_gain_db(gains, *fitted) == pytest.approx(12.0, abs=0.02)
+
+
+def test_band_edges_must_make_a_band():
+    with pytest.raises(bench.BenchError):
+        bench.stage_poles(100e6, 3e6)
+
+
+def test_hold_aperture():
+    assert bench.hold_aperture(0.0, 195e6) == pytest.approx(0.75)
+    x = math.pi * 60e6 * 0.75 / 195e6
+    assert bench.hold_aperture(60e6, 195e6) == pytest.approx(0.75 * math.sin(x) / x)
+
+
+def test_track_bandwidth_round_trip():
+    for track_hz in (400e6, 740e6, 2e9):
+        target = bench.alias_gain(915e6, 195e6, track_hz) * bench.hold_aperture(60e6, 195e6)
+        assert bench.fit_track_bandwidth(target, 915e6, 195e6) == pytest.approx(track_hz, rel=1e-6)
+
+
+def test_track_bandwidth_out_of_reach_fails():
+    with pytest.raises(bench.BenchError):
+        bench.fit_track_bandwidth(0.9, 915e6, 195e6)
+
+
+def test_aperture_gain_falls_with_the_if():
+    gains = [bench.aperture_gain(f * 1e6, 195e6, 220e6) for f in (30, 60, 90)]
+    assert 0.75 > gains[0] > gains[1] > gains[2] > 0.4
+    # without roll-off it is the hold's aperture alone
+    assert bench.aperture_gain(60e6, 195e6, 1e15) == pytest.approx(bench.hold_aperture(60e6, 195e6), rel=1e-6)
+
+
+def test_sequence_noise_gain_scales_with_stage_gain():
+    parameters = {"if_stage_gain_db": 0.0, "if_highpass_hz": 1.5e6, "if_lowpass_hz": 220e6}
+    unity = bench.sequence_noise_gain(parameters, 195e6)
+    assert 0.5 < unity < 1.0
+    parameters["if_stage_gain_db"] = 20.0
+    assert bench.sequence_noise_gain(parameters, 195e6) == pytest.approx(1e4 * unity, rel=1e-9)
+
+
+def test_detector_law_round_trip():
+    gain, knee = 2.8, 0.33
+    levels = {a * 1e-3: bench.detector_mean(a * 1e-3, gain, knee) for a in bench.DETECTOR_LEVELS_MV}
+    fitted_gain, fitted_knee, error = bench.fit_detector(levels)
+    assert fitted_gain == pytest.approx(gain, rel=1e-3)
+    assert fitted_knee == pytest.approx(knee, rel=1e-3)
+    assert error < 1e-4
+
+
+def test_small_signal_detector_is_square_law():
+    # far below the knee the mean of g x^2 over a sine is g A^2 / 2
+    assert bench.detector_mean(1e-3, 2.0, 1e3) == pytest.approx(1e-6, rel=1e-5)
+
+
+@pytest.mark.parametrize("levels", [{0.1: 0.01, 0.2: 0.005}, {0.1: 0.01, 0.2: -0.02}])
+def test_detector_levels_that_do_not_rise_fail(levels):
+    with pytest.raises(bench.BenchError):
+        bench.fit_detector(levels)
+
+
+# OFFSET ESTIMATE
+
+OPERATING_POINT = {"first_stage_gain_db": 7.37, "sink_gm_id": 8.6, "detector_gm_id": 25.0, "first_stage_gm_id": 26.0,
+                   "threshold_v": 0.0132, "threshold_mirror_gm_id": 13.7, "bbamp_gain": 7.3}
+COEFFICIENTS = {"a_vt": 3.9e-3, "a_beta": 0.005, "a_r": 0.015}
+
+
+def test_offset_terms_follow_pelgrom():
+    terms = bench.offset_terms(ROOT / "cells", COEFFICIENTS, OPERATING_POINT)
+    # two 16 um x 1 um detector devices against two replica devices of the same size
+    assert terms["detector pair against replica"] == pytest.approx(3.9e-3 * math.sqrt(2 / 32))
+    # bbamp's 16 um x 2 um input pair, with the current-factor term carried through gm/Id
+    assert terms["bbamp input pair"] == pytest.approx(math.hypot(3.9e-3 * math.sqrt(2 / 32), 0.005 * math.sqrt(2 / 32) / 26.0))
+    total = 3 * math.sqrt(sum(value ** 2 for value in terms.values()))
+    assert 3e-3 < total < 6e-3
+
+
+def test_offset_estimate_follows_the_cells(tmp_path):
+    for name in ("envdet", "bbamp", "comparator"):
+        (tmp_path / f"{name}.spice").write_text((ROOT / "cells" / f"{name}.spice").read_text())
+    text = (tmp_path / "bbamp.spice").read_text().replace("XM1a mid1n sig tail1 vss sg13_lv_nmos w=16u l=2u",
+                                                            "XM1a mid1n sig tail1 vss sg13_lv_nmos w=4u l=2u")
+    (tmp_path / "bbamp.spice").write_text(text)
+    smaller = bench.offset_terms(tmp_path, COEFFICIENTS, OPERATING_POINT)["bbamp input pair"]
+    assert smaller > bench.offset_terms(ROOT / "cells", COEFFICIENTS, OPERATING_POINT)["bbamp input pair"]
+
+
+def test_missing_device_fails(tmp_path):
+    for name in ("envdet", "bbamp", "comparator"):
+        (tmp_path / f"{name}.spice").write_text((ROOT / "cells" / f"{name}.spice").read_text())
+    (tmp_path / "comparator.spice").write_text("* no devices\n")
+    with pytest.raises(bench.BenchError):
+        bench.offset_terms(tmp_path, COEFFICIENTS, OPERATING_POINT)
+
+
+@pytest.mark.skipif(not KIT_MODELS.is_dir(), reason="needs the kit's ngspice models")
+def test_kit_coefficients():
+    coefficients = bench.matching_coefficients(KIT_MODELS)
+    assert coefficients["a_vt"] == pytest.approx(3.9e-3)
+    assert coefficients["a_beta"] == pytest.approx(0.005)
+    assert 0 < coefficients["a_r"] < 0.1
+
+
+# PARAMETER SET
+
+def test_parameter_set_round_trip(tmp_path):
+    parameters = ber.load_parameters(ROOT / "tests" / "cases" / "model" / "chain.toml")
+    parameters["rf_amplitude_v"] = {"902": 2.7e-3, "915": 3.0e-3, "928": 3.1e-3}
+    parameters["aperture_gain"] = {f"{rf}_{fs}": 0.6 for rf in ber.RF_MHZ for fs in ber.FS_MHZ}
+    bench.write_parameters(tmp_path / "parameters.toml", parameters)
+    read = ber.load_parameters(tmp_path / "parameters.toml")
+    assert read == parameters
+    args = ber.plusargs(read, 902, 198, "minus")
+    assert "+aperture_gain=0.6" in args and "+rf_amplitude_v=0.0027" in args
+    with pytest.raises(ValueError):
+        ber.plusargs(read, 902, 196, "plus")
+
+
+# SWEEP
+
+def counts(steady_errors=0, wake_errors=0, false_ones=0, bits=20000):
+    return {"steady_errors": steady_errors, "steady_false_ones": false_ones, "steady_bits": bits,
+            "wake_errors": wake_errors, "wake_false_ones": 0, "wake_bits": bits}
+
+
+def test_sweep_row_keeps_the_worst_pair():
+    rows = [((902, 192, "plus"), counts()), ((928, 198, "minus"), counts(wake_errors=30)), ((915, 195, "plus"), counts(5, 0, 5))]
+    entry = ber_sweep.row("tt", -66.0, rows)
+    assert entry["worst_rf_mhz"] == 928 and entry["worst_fs_mhz"] == 198 and entry["worst_offset"] == "minus"
+    assert entry["worst_kind"] == "first_bit"
+    assert entry["errors"] == 35 and entry["false_ones"] == 5 and entry["bits"] == 120000
+    assert float(entry["ber_bound"]) == pytest.approx(ber.upper_bound(30, 20000), rel=1e-3)
+
+
+def test_sweep_csv_says_it_is_generated(tmp_path):
+    rows = [ber_sweep.row("tt", -60.0, [((902, 192, "plus"), counts())])]
+    ber_sweep.write_csv(tmp_path / "sweep.csv", ber_sweep.header_line(["tt: x.toml"]), rows)
+    lines = (tmp_path / "sweep.csv").read_text().splitlines()
+    assert lines[0].startswith("# generated by make ber-sweep (scripts/ber_sweep.py)")
+    assert lines[1] == ",".join(ber_sweep.COLUMNS)
+    assert lines[2] == f"tt,-60,{ber.upper_bound(0, 20000):.4e},steady,902,192,plus,0,0,40000"
+
+
+def test_sweep_levels():
+    assert ber_sweep.parse_levels("-72,-70") == [-72.0, -70.0]
+    assert ber_sweep.LEVELS_DBM[0] == -72 and ber_sweep.LEVELS_DBM[-1] == -56
+    with pytest.raises(ValueError):
+        ber_sweep.parse_levels(",")
