@@ -18,7 +18,7 @@ module petwake_model (
     // PARAMETERS
     // Every figure comes in as a plusarg and none has a default, so a run without a complete parameter set stops.
     real fs_hz, rf_hz, rf_amplitude_v;
-    real track_window, track_bandwidth_hz, aperture_gain;
+    real track_window, track_bandwidth_hz, aperture_gain, hold_noise_gain;
     real if_stage_gain_db, if_highpass_hz, if_lowpass_hz;
     real feedthrough_v;
     real detector_gain, detector_knee_v, detector_bandwidth_hz;
@@ -46,6 +46,7 @@ module petwake_model (
         require("track_window", track_window);
         require("track_bandwidth_hz", track_bandwidth_hz);
         require("aperture_gain", aperture_gain);
+        require("hold_noise_gain", hold_noise_gain);
         require("if_stage_gain_db", if_stage_gain_db);
         require("if_highpass_hz", if_highpass_hz);
         require("if_lowpass_hz", if_lowpass_hz);
@@ -185,9 +186,11 @@ module petwake_model (
             // IF CHAIN
             // The model reads IF4 once per sample, at the end of each hold, where the held staircase shows neither
             // the hold's aperture (the IF component of a (1 - track_window) T pulse, sin(x)/x) nor the stages'
-            // roll-off at the IF. aperture_gain, given per run for its IF, scales the held sample and its kT/C so
-            // that the IF4 samples carry the amplitude of the continuous IF4 tone that the detector sees.
-            if_in = bias * aperture_gain * (held + sampler_sigma * normal()) + if_sigma * normal();
+            // roll-off at the IF. aperture_gain, given per run for its IF, scales the held sample so that the IF4
+            // samples carry the amplitude of the continuous IF4 tone that the detector sees. The held noise is white
+            // over all frequencies, so hold_noise_gain scales it to the power of the continuous staircase through
+            // the stages instead, the same for every IF.
+            if_in = bias * (aperture_gain * held + hold_noise_gain * sampler_sigma * normal()) + if_sigma * normal();
             // The coupling output is taken half a period after each step of the held input. Read at the end of
             // the period it would lose about 0.3 dB a stage at a 2 MHz corner, which the continuous stage does not.
             for (int i = 0; i < STAGES; i++) begin

@@ -121,7 +121,7 @@ def worst(rows):
 
 # The model stops on a missing plusarg but cannot see one that it does not know, so names are checked here.
 PARAMETERS = {
-    "rf_amplitude_v", "track_window", "track_bandwidth_hz", "aperture_gain", "if_stage_gain_db", "if_highpass_hz", "if_lowpass_hz",
+    "rf_amplitude_v", "track_window", "track_bandwidth_hz", "aperture_gain", "hold_noise_gain", "if_stage_gain_db", "if_highpass_hz", "if_lowpass_hz",
     "feedthrough_v", "detector_gain", "detector_knee_v", "detector_bandwidth_hz", "bbamp_gain", "bbamp_bandwidth_hz",
     "threshold_v", "offset_3sigma_v", "start_time_s", "ready_delay_s", "temperature_k", "sample_cap_f",
     "source_noise_vhz", "if_noise_vhz", "noise_seed",

@@ -10,6 +10,8 @@ this prints on stdout. Tables and notes go to stderr, so no line of them reads a
 
 import argparse
 import cmath
+import contextlib
+import io
 import math
 import os
 import re
@@ -269,6 +271,26 @@ def sequence_noise_gain(parameters, fs_hz, samples=40000):
     return math.sqrt(total)
 
 
+def hold_noise_gain(parameters, fs_hz, window=TRACK_WINDOW):
+    """Factor on the held noise of the model so that its IF4 samples carry the power that the continuous
+    staircase of held noise has at IF4: white samples held for (1 - window) of the period, through the stages'
+    continuous response, against the same samples through the model's sampled chain."""
+    period = 1 / fs_hz
+    gain = 10 ** (parameters["if_stage_gain_db"] / 20)
+    highpass, lowpass = parameters["if_highpass_hz"], parameters["if_lowpass_hz"]
+
+    def density(f_hz):
+        x = math.pi * f_hz * (1 - window) * period
+        held = period * (1 - window) ** 2 * (math.sin(x) / x) ** 2
+        return 2 * held * abs(gain * ct_stage(f_hz, highpass, lowpass)) ** (2 * STAGES)
+
+    power = 0.0
+    for start, stop, step in ((0.0, 1e9, 0.1e6), (1e9, 50e9, 5e6)):
+        count = int(round((stop - start) / step))
+        power += sum(density(start + (k + 0.5) * step) for k in range(count)) * step
+    return math.sqrt(power) / sequence_noise_gain(parameters, fs_hz)
+
+
 def detector_mean(amplitude, gain, knee, points=720):
     """The model's detector law averaged over a sampled sine of this amplitude."""
     total = 0.0
@@ -401,6 +423,14 @@ def count_level(parameters, level_scale, folder, steady_bits, wakeups, jobs):
     return ber.read_folder(folder, list(ber.SIGNS))
 
 
+def quiet_report(rows):
+    """ber.report's table without its closing "ber = ..." line, which signoff would read as this bench's figure."""
+    text = io.StringIO()
+    with contextlib.redirect_stdout(text):
+        ber.report(rows)
+    return "\n".join(line for line in text.getvalue().splitlines() if not VALUE.match(line))
+
+
 def write_parameters(path, parameters):
     lines = ["# Model parameters at one corner, written by scripts/model_bench.py from the block runs beside it"]
     tables = {}
@@ -501,6 +531,7 @@ def parameters_from(results, corner_temp):
         "bbamp_bandwidth_hz": bbamp_pole,
         "threshold_v": small["threshold_v"],
         "offset_3sigma_v": 0.0,
+        "hold_noise_gain": 0.0,
         # bias as an exponential that is within 1% at the settling time of vref
         "start_time_s": startup["settle_us"] * 1e-6 / math.log(100),
         "ready_delay_s": startup["ready_us"] * 1e-6,
@@ -534,14 +565,14 @@ def noise_estimate(parameters, results, out):
     gain = sequence_noise_gain(parameters, CHAIN_FS_HZ)
     parameters["if_noise_vhz"] = math.sqrt(if_power) / (gain * math.sqrt(CHAIN_FS_HZ / 2))
 
+    parameters["hold_noise_gain"] = hold_noise_gain(parameters, CHAIN_FS_HZ)
     kt_c = 2 * BOLTZMANN * parameters["temperature_k"] / parameters["sample_cap_f"]
-    aperture = parameters["aperture_gain"]["915_195"]
-    sampled = math.sqrt(kt_c + pins) * aperture * gain
+    sampled = math.sqrt(kt_c + pins) * parameters["hold_noise_gain"] * gain
     at_if4 = math.hypot(sampled, math.sqrt(if_power))
     return {"noise_ktc_uv": math.sqrt(kt_c) * 1e6, "noise_pins_uv": math.sqrt(pins) * 1e6,
             "noise_if_chain_mv": math.sqrt(if_power) * 1e3, "noise_sampled_at_if4_mv": sampled * 1e3,
             "noise_if4_mv": at_if4 * 1e3, "noise_detected_mv": parameters["detector_gain"] * at_if4 ** 2 * 1e3,
-            "noise_gain_db": 20 * math.log10(gain)}
+            "noise_gain_db": 20 * math.log10(gain), "hold_noise_gain": parameters["hold_noise_gain"]}
 
 
 def main(argv=None):
@@ -610,13 +641,7 @@ def main(argv=None):
         for name, level in (("ber", LEVEL_DBM), ("ber_66", STRETCH_DBM)):
             rows = count_level(parameters, 10 ** ((level - LEVEL_DBM) / 20), out / f"counts_{name}", args.steady_bits, args.wakeups, args.jobs)
             note(f"error counts at {level:g} dBm (95% upper bounds, Clopper-Pearson):")
-            sys.stdout.flush()
-            real_stdout = sys.stdout
-            sys.stdout = sys.stderr
-            try:
-                ber.report(rows)
-            finally:
-                sys.stdout = real_stdout
+            note(quiet_report(rows))
             counted[name] = ber.worst(rows)
             falses = sum(counts["steady_false_ones"] + counts["wake_false_ones"] for _, counts in rows)
             errors_total = sum(counts["steady_errors"] + counts["wake_errors"] for _, counts in rows)

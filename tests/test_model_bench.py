@@ -242,3 +242,21 @@ def test_sweep_levels():
     assert ber_sweep.LEVELS_DBM[0] == -72 and ber_sweep.LEVELS_DBM[-1] == -56
     with pytest.raises(ValueError):
         ber_sweep.parse_levels(",")
+
+
+def test_report_prints_no_figure():
+    rows = [((902, 192, "plus"), counts()), ((928, 198, "minus"), counts(wake_errors=3))]
+    text = bench.quiet_report(rows)
+    assert "928" in text and "worst" in text
+    assert not any(bench.VALUE.match(line) for line in text.splitlines())
+
+
+def test_hold_noise_gain_without_filtering_is_the_held_fraction():
+    # a sample held for 3/4 of the period carries 3/4 of its power into a flat chain
+    flat = {"if_stage_gain_db": 0.0, "if_highpass_hz": 1.0, "if_lowpass_hz": 1e15}
+    assert bench.hold_noise_gain(flat, 195e6) == pytest.approx(math.sqrt(0.75), rel=2e-3)
+
+
+def test_hold_noise_gain_with_the_stages_roll_off():
+    stages = {"if_stage_gain_db": 12.63, "if_highpass_hz": 1.53e6, "if_lowpass_hz": 223.7e6}
+    assert 0.6 < bench.hold_noise_gain(stages, 195e6) < 0.75

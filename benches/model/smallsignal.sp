@@ -16,7 +16,7 @@ xbg vdd 0 en vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb ithr bandga
 xenv vdd 0 if_x if_x ib_env sig ref envdet
 
 * DIFFERENTIAL INPUT
-Vd d 0 dc 0 ac 1
+Vd d 0 dc 0 ac 1 pwl(0 -40m 40u 80m 80u -40m)
 Bsig bsig 0 V = v(sig) + 0.5 * v(d)
 Bref bref 0 V = v(ref) - 0.5 * v(d)
 
@@ -47,11 +47,28 @@ echo "threshold_mirror_gm_id = $&thr_gm_id"
 echo "first_stage_gm_s = $&first_gm"
 echo "first_stage_gm_id = $&first_gm_id"
 echo "first_tail_gm_id = $&tail_gm_id"
-dc Vd -40m 80m 0.1m
+* THRESHOLD AND GAIN
+* A slow ramp up and down in one transient, not a .dc sweep: at ss_cold the sweep's second point fell into the
+* bandgap's zero-current state. The threshold is the mean of the inputs at the up and down crossings, where
+* bbamp's lag cancels, and the gain is the output's slope over the input's at the up crossing.
+tran 20n 80u
 let out = v(bb_p) - v(bb_n)
-meas dc threshold_v when out=0 cross=1
+meas tran t_up when out=0 rise=1
+meas tran t_down when out=0 fall=1 from=40u
+meas tran vd_up find v(d) at=t_up
+meas tran vd_down find v(d) at=t_down
+let threshold_v = (vd_up + vd_down) / 2
+let lag_v = (vd_up - vd_down) / 2
 let slope = deriv(out)
-meas dc bbamp_gain find slope at=threshold_v
+meas tran slope_up find slope at=t_up
+let bbamp_gain = slope_up / 3e3
+meas tran vref_low min v(vref)
+if vref_low lt 0.4
+  echo "error: the bandgap was off during the ramp"
+end
+echo "threshold_v = $&threshold_v"
+echo "threshold_lag_v = $&lag_v"
+echo "bbamp_gain = $&bbamp_gain"
 ac dec 40 1e3 1e9
 let gain_db = db(v(bb_p, bb_n))
 let low_db = gain_db[0]

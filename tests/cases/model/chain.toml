@@ -6,6 +6,7 @@ rf_amplitude_v = 2.0e-3
 track_window = 0.25
 track_bandwidth_hz = 700e6
 aperture_gain = 1.0
+hold_noise_gain = 1.0
 if_stage_gain_db = 11.5
 if_highpass_hz = 2e6
 if_lowpass_hz = 300e6
