@@ -406,6 +406,11 @@ def harness_gain(parameters, if_mhz, fs_mhz=195):
     return ber.if_gain_db(HARNESS, parameters, if_mhz, fs_mhz)
 
 
+def pair_seed(seed, index):
+    """The fixed noise seed of the index-th count."""
+    return int(seed) + 1000 * index
+
+
 def count_level(parameters, level_scale, folder, steady_bits, wakeups, jobs):
     """Counts over the nine pairs at +-3 sigma of offset with the levels scaled; returns rows for ber.worst."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -413,13 +418,17 @@ def count_level(parameters, level_scale, folder, steady_bits, wakeups, jobs):
     scaled = dict(parameters)
     scaled["rf_amplitude_v"] = {key: value * level_scale for key, value in parameters["rf_amplitude_v"].items()}
 
+    every = ber.pairs(list(ber.SIGNS))
+
     def one(pair):
         rf, fs, sign = pair
-        text = ber.run_pair(HARNESS, scaled, rf, fs, sign, steady_bits, wakeups, overrides)
+        # Each count gets its own fixed noise seed, so that the 18 counts are 18 noise records, not one.
+        own = dict(scaled, noise_seed=pair_seed(parameters["noise_seed"], every.index(pair)))
+        text = ber.run_pair(HARNESS, own, rf, fs, sign, steady_bits, wakeups, overrides)
         (folder / ber.log_name(rf, fs, sign)).write_text(text)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        list(pool.map(one, ber.pairs(list(ber.SIGNS))))
+        list(pool.map(one, every))
     return ber.read_folder(folder, list(ber.SIGNS))
 
 
@@ -454,7 +463,8 @@ def block_runs(setup, jobs):
     sampler = device_sizes(ROOT / "cells" / "sampler.spice")
     cs_w, cs_l = sampler["xcsp1"]
     light = [
-        ("band", ["peak_db", "highpass_total_hz", "lowpass_total_hz", "gain_30_db", "gain_60_db", "gain_90_db"], None, None),
+        ("band", ["peak_db", "highpass_total_hz", "lowpass_total_hz", "gain_30_db", "gain_60_db", "gain_90_db", "gate_share_60"],
+         None, None),
         ("track", ["track_bandwidth_hz", "cs_unit_f"], {"cs_w": f"{cs_w}u", "cs_l": f"{cs_l}u"}, None),
         ("detector", [f"det_{level}_v" for level in (0, *DETECTOR_LEVELS_MV)] + ["rise_63_s"], None, None),
         ("smallsignal", ["threshold_v", "bbamp_gain", "bbamp_total_hz", "first_stage_gain_db", "detector_gm_id", "sink_gm_id",
@@ -561,7 +571,15 @@ def noise_estimate(parameters, results, out):
     parameters["source_noise_vhz"] = math.sqrt(pins / (math.pi / 2 * track_hz))
 
     rows = read_columns(results["band"][1] / "band_noise.txt", 4)
-    if_power = integrate([row[0] for row in rows], [row[1] ** 2 for row in rows])
+    if4_power = integrate([row[0] for row in rows], [row[1] ** 2 for row in rows])
+    # What the detector squares: the noise at its gates, behind its AC coupling, referred to IF4 by the gates'
+    # share of the IF tone. IF4 itself carries more below 2 MHz (1/f and the stages' couplings), which never
+    # reaches the detector.
+    rows = read_columns(results["band"][1] / "band_gate_noise.txt", 2)
+    share = results["band"][0]["gate_share_60"]
+    if not 0.1 < share <= 1.05:
+        raise BenchError(f"the detector's gates take {share} of the IF4 tone")
+    if_power = integrate([row[0] for row in rows], [row[1] ** 2 for row in rows]) / share ** 2
     gain = sequence_noise_gain(parameters, CHAIN_FS_HZ)
     parameters["if_noise_vhz"] = math.sqrt(if_power) / (gain * math.sqrt(CHAIN_FS_HZ / 2))
 
@@ -570,7 +588,8 @@ def noise_estimate(parameters, results, out):
     sampled = math.sqrt(kt_c + pins) * parameters["hold_noise_gain"] * gain
     at_if4 = math.hypot(sampled, math.sqrt(if_power))
     return {"noise_ktc_uv": math.sqrt(kt_c) * 1e6, "noise_pins_uv": math.sqrt(pins) * 1e6,
-            "noise_if_chain_mv": math.sqrt(if_power) * 1e3, "noise_sampled_at_if4_mv": sampled * 1e3,
+            "noise_if_chain_mv": math.sqrt(if_power) * 1e3, "noise_if4_node_mv": math.sqrt(if4_power) * 1e3,
+            "gate_share_60": share, "noise_sampled_at_if4_mv": sampled * 1e3,
             "noise_if4_mv": at_if4 * 1e3, "noise_detected_mv": parameters["detector_gain"] * at_if4 ** 2 * 1e3,
             "noise_gain_db": 20 * math.log10(gain), "hold_noise_gain": parameters["hold_noise_gain"]}
 

@@ -260,3 +260,8 @@ def test_hold_noise_gain_without_filtering_is_the_held_fraction():
 def test_hold_noise_gain_with_the_stages_roll_off():
     stages = {"if_stage_gain_db": 12.63, "if_highpass_hz": 1.53e6, "if_lowpass_hz": 223.7e6}
     assert 0.6 < bench.hold_noise_gain(stages, 195e6) < 0.75
+
+
+def test_counts_have_distinct_fixed_seeds():
+    seeds = [bench.pair_seed(1, index) for index in range(18)]
+    assert len(set(seeds)) == 18 and seeds[0] == 1

@@ -50,9 +50,16 @@ meas ac lowpass_total_hz when gain=edge_db cross=2
 meas ac gain_30_db find gain at=30e6
 meas ac gain_60_db find gain at=60e6
 meas ac gain_90_db find gain at=90e6
-* The spectrum of the output noise is written for scripts/model_bench.py, which integrates it.
+* envdet's gates sit behind its AC coupling (about 2 MHz), so the noise that the detector squares is read there,
+* and scripts/model_bench.py refers it to IF4 with the gates' share of the IF4 tone at 60 MHz.
+let gate_share = mag(v(xenv.g1, xenv.g2) / v(if_p, if_n))
+meas ac gate_share_60 find gate_share at=60e6
+* The spectra of the output noise are written for scripts/model_bench.py, which integrates them.
 noise v(if_p, if_n) Vs dec 40 1e5 1e10
 setplot noise1
 wrdata band_noise.txt onoise_spectrum inoise_spectrum
+noise v(xenv.g1, xenv.g2) Vs dec 40 1e5 1e10
+setplot noise3
+wrdata band_gate_noise.txt onoise_spectrum
 .endc
 .end

@@ -21,7 +21,5 @@ let pins = mag(v(rf_p, rf_n))
 meas ac level_902 find pins at=902e6
 meas ac level_915 find pins at=915e6
 meas ac level_928 find pins at=928e6
-meas ac peak max pins
-meas ac peak_hz when pins=peak
 .endc
 .end
