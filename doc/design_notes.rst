@@ -806,4 +806,201 @@ With ``--if-hz`` the harness gives the IF gain instead. It holds a tone on from 
 
 One pair of 20,000 steady bits and 20,000 wake-ups takes 38.6 to 39.8 million samples and 11.7 to 14.5 s of CPU, and the 18 runs of one sweep took 232 s of CPU (117 s on two cores). The pytest tests (``tests/test_model.py``) run the same case for shorter counts. They check that -50 dBm gives no error, that no RF gives no false one and no threshold gives false ones, the sign of the offset, that a ready at 4.5 us loses the first bit, that the case detects between 0.7 and 1.6 mV, and that the IF gain follows the equations within 0.1 dB.
 
-The parameters from block runs at each corner, the command bench ``model`` in ``signoff/petwake.toml``, the IF gain against if_gain (``gain_error_db``), the count at -66 dBm (``ber_66``) and a make target for the full sweep are not built yet, and stand in ``signoff/pending``.
+The parameters from block runs at each corner now come from the command bench ``model`` (next section), which also gives the IF gain against the transistors (``gain_error_db``) and the count at -66 dBm (``ber_66``). Since then the model takes two more plusargs, ``aperture_gain`` and ``hold_noise_gain`` (see the next section); the test case sets both to 1, which keeps the equations above.
+
+Model bench
+-----------
+
+The command bench ``model`` (``signoff/petwake.toml``) runs ``scripts/model_bench.py`` once a corner. It puts the corner's ``$SIGNOFF_HEADER``, the cells of ``$SIGNOFF_NETLIST`` (the drawn ifcore as extracted) and the kit's standard cells ahead of each deck of ``benches/model/``, runs the decks with ``ngspice -b`` on one thread each (the long chain deck beside the short ones, so two processes at most), reads their printed values and stops with the deck's name on any error line, failed measure, missing, repeated, garbled or non-finite value. It then writes ``parameters.toml`` in its run folder, builds the model (``make model``) and counts errors over the nine pairs of RF (902, 915, 928 MHz) and clock (192, 195, 198 MHz) at +3 and -3 sigma of offset, 20,000 steady bits and 20,000 wake-ups each, every count with its own fixed noise seed, two harness runs at a time. It prints ``ber`` (the largest of the 36 one-sided 95% Clopper-Pearson bounds at -60 dBm), ``ber_66`` (the same at -66 dBm), ``gain_error_db``, every model parameter, the noise terms, ``cpu_s`` (its own CPU and that of every child) and its tables on stderr, where no line reads as a figure.
+
+Block runs
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Circuit and analysis
+     - Gives
+   * - ``chain.sp``
+     - bandgap, clkbuf, ifcore, IF3, IF4, envdet as load, through the match; 885, 915 and 945 MHz at -70 dBm each (-60 dBm tones compress IF3 and IF4), clock 195 MHz, trap at reltol 1e-4, 0.4 us; fourier over the last 66.7 ns
+     - sampler input at 885, 915, 945 MHz, hold-node and IF4 tones at 30, 60, 90 MHz (the transistor IF gain as if_gain defines it), fs at IF4 (feedthrough), voltage and current at the pins at 915 MHz
+   * - ``match.sp``
+     - the match from 50 ohm onto each pin's load (R parallel C) taken from chain's pin admittance at 915 MHz, .ac 902 to 928 MHz
+     - levels at 902 and 928 MHz relative to 915 MHz, which scale chain's 915 MHz level (``match_check_db`` compares the deck's 915 MHz level with chain's)
+   * - ``band.sp``
+     - hold nodes driven by ideal sources about vcm, sampler holding, IF1 to IF4 with envdet; .ac and .noise (no KLU)
+     - hold-to-IF4 gain at 30, 60, 90 MHz and the -3 dB edges; the output noise at IF4 and at envdet's gates, behind its AC coupling
+   * - ``track.sp``
+     - sampler held in track, ideal drive at the pins; a second copy behind the match on 50 ohm; .ac and .noise; one unit of Cs
+     - the small-signal tracking bandwidth, the noise density at the pins, Cs at the corner
+   * - ``detector.sp``
+     - bandgap, envdet with bbamp as load, an ideal 60 MHz IF tone stepping 0 to 400 mV peak, then a step for speed
+     - detector law (sig - ref against amplitude), time to 63% of a step
+   * - ``smallsignal.sp``
+     - envdet at rest, a behavioural differential input between envdet and bbamp, comparator as load; operating point, a slow ramp up and down (80 us), .ac
+     - threshold referred to sig - ref (mean of the up and down crossings, where bbamp's lag cancels), bbamp gain at the crossing, bandwidth, gm/Id for the offset estimate
+   * - ``benches/enable.sp``
+     - the bandgap bench as it is
+     - vref settling and ready delay
+
+A .dc sweep first gave the threshold. At ss_cold its second point fell into the bandgap's zero-current state after gmin stepping (every later point read 0.9 nV at bbamp's output), so the deck now ramps in a transient that starts from the working operating point, and fails if vref drops under 0.4 V. At tt the ramp reads 13.176 mV and a gain of 7.3025 where the sweep read 13.176 mV and 7.3046.
+
+The chain deck was checked at tt against a run of 1.3 us with the tones from 1 us, as in if_gain: levels and gains agree within 0.01 dB (54 s against 154 s of CPU).
+
+Parameters
+~~~~~~~~~~
+
+- Level at the sampler input: chain's 915 MHz level times sqrt(10) for -60 dBm; 902 and 928 MHz from match.sp's ratios.
+- IF stages: per-stage corners from the cascade's -3 dB edges, four identical first-order stages, each corner corrected for the other's loss at the peak; the stage gain fits band.sp's gains at 30, 60 and 90 MHz in dB.
+- Tracking bandwidth: the model's first-order track-and-hold is fitted (bisection) so that its held tone, seen through the hold's aperture, gives chain's hold-node tone at 60 MHz IF. The small-signal bandwidth of the closed switch (track.sp) is two to three times higher, because the real switch is driven by a 25% pulse with finite edges; it is printed beside the fit.
+- Aperture: the model reads IF4 once a sample, at the end of each hold, where it shows neither the (1 - w) T hold's sin(x)/x nor the stages' continuous roll-off. ``aperture_gain`` = (1 - w) sinc(pi f_IF (1 - w) / fs) times (continuous / sampled low-pass)^4, given per pair for its IF, scales the held sample, so IF4's samples carry the continuous IF4 tone that the detector sees, and the harness's ``--if-hz`` gain is the model's continuous-time equivalent. This is what ``gain_error_db`` compares with chain's gain. (The earlier attempt compared the sampled IF4 and read 5.86 dB.) The images of the held staircase (at fs - f_IF, about 0.4 of the tone after the stages at 60 MHz) also reach the detector and are not counted, which leaves the model slightly pessimistic on signal.
+- Detector: gain and knee of the model's law fitted to detected levels at 25 to 400 mV peak in log terms (``detector_fit_rms`` about 3.5%); the pole from the time to 63%.
+- bbamp: gain at the threshold crossing; the model's two equal poles from the .ac -3 dB frequency over sqrt(sqrt(2) - 1).
+- Start-up: tau = vref settling to 1% / ln 100, ready from enable.sp.
+- Feedthrough: the fs tone at IF4 in chain.
+
+Noise estimate
+~~~~~~~~~~~~~~
+
+ngspice's devices are silent in transient and it has no periodic noise analysis, so noise is an estimate, made as follows.
+
+- Held noise: 2 kT / Cs of both hold capacitors (Cs from track.sp at the corner) plus the pins' noise from the source and match, which is the .noise density at the pins weighed by the fitted tracking response and integrated over 0.4 to 1.6 GHz. ``source_noise_vhz`` is then the density that the model's formula (folding over pi/2 of the tracking bandwidth) turns into that power. Folding the density at 915 MHz over the whole tracking band instead would take no account of the match, whose loaded Q of about 6 limits the source noise to a band of some 150 MHz.
+- The held noise is white in the sample sequence, so it does not see the aperture of one IF. ``hold_noise_gain`` scales it to the power that the continuous staircase of held noise (held for 3/4 of the period) has at IF4 through the stages' continuous response, against the same samples through the model's sampled chain: 0.63 to 0.70.
+- IF chain noise: the .noise output at envdet's gates, integrated over 0.1 MHz to 10 GHz and referred to IF4 by the gates' share of the IF tone (0.90 to 0.92), which is the noise that the detector squares. ``if_noise_vhz`` is set so that the model's white input noise, through the model's sampled chain (its RMS gain computed from the model's own recursion), gives that power at IF4. At IF4 itself the integral is 4% higher, with the part below 2 MHz that never reaches the detector.
+
+.. list-table:: Noise terms (model bench, commit e759b07)
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 2 kT / Cs, both capacitors
+     - 128 uV
+     - 108 uV
+     - 147 uV
+   * - pins, source and match
+     - 32 uV
+     - 23 uV
+     - 37 uV
+   * - held noise at IF4
+     - 29.0 mV
+     - 30.3 mV
+     - 24.7 mV
+   * - IF chain at the detector, referred to IF4
+     - 33.1 mV
+     - 36.5 mV
+     - 27.4 mV
+   * - total at IF4, rms
+     - 44.0 mV
+     - 47.5 mV
+     - 36.9 mV
+   * - detected (k_d sigma^2)
+     - 5.36 mV
+     - 8.70 mV
+     - 2.91 mV
+
+The earlier attempt estimated about 56 mV at IF4 at tt, detected to about 8 mV. This one gives 44 mV and 5.4 mV. The IF chain's own noise is the larger share, and it is a plain .noise integral of the continuous chain, which the detector sees as it is. Its input-referred density at 60 MHz is 7.6 nV/rtHz at tt (band.sp), of the order that IF1's pair at 45 uA a side and its rppd loads give by hand. The 56 mV of the earlier attempt cannot be traced, as its scripts are lost. We found nothing in this estimate that is far too pessimistic and could be taken out with reason.
+
+The transistor quiet bench cannot show noise, because its transient is noiseless, but it checks the rest of the no-signal budget. Its margin at tt (mean 93.8 mV, sigma 11.7 mV over ten samples, at bbamp's output) is 12.8 mV mean and 1.6 mV sigma referred to sig - ref through bbamp's gain of 7.3. The model's room without noise is the threshold, 13.18 mV, less the detected feedthrough, 0.2 mV, so 13.0 mV. Its 3 sigma offset estimate of 4.63 mV is close to the 4.8 mV that quiet's spread gives (which also holds the feedthrough's spread over mismatch). The threshold, the feedthrough and the offset of the model thus agree with quiet. What remains for noise at +3 sigma is about 8.4 mV at tt and ss_cold and 9.2 mV at ff_hot.
+
+Three limits of the model are known. It is linear, while -60 dBm tones compress IF3 and IF4 (which is why chain.sp runs at -70 dBm), so it overstates the -60 dBm signal by the compression. The errors it finds are false ones, which compression does not help. About 30% of the IF chain's noise power at the detector lies below 10 MHz (1/f noise and the stages' couplings near 1.6 MHz). The model spreads it white over 0 to fs/2, which keeps its detected mean but makes its fluctuations after bbamp's 2 MHz too small. It also takes the noise as Gaussian and independent of the signal.
+
+Decision offset estimate
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+This is an estimate, not a mismatch run. It uses Pelgrom's law with the kit's coefficients, read from ``sg13g2_moslv_mismatch.lib`` (A_VT 3.9 mV um, current factor 0.5% um) and ``resistors_mod_mismatch.lib`` (rppd 1.5% um), on the devices that set the decision. The sizes are read from the cells, and each term is carried to sig - ref with gm/Id and gains from smallsignal.sp's operating point. One sigma at tt:
+
+- detector pair against its replica (2 x 16 um2 a side): 0.975 mV
+- bbamp input pair (32 um2): 0.976 mV
+- bbamp second pair divided by the first stage's gain: 0.418 mV
+- threshold mirror (8 um2, current mismatch times the threshold): 0.354 mV
+- detector sinks (3 x 8 um2 a side, through the detector's gm/Id): 0.331 mV
+- comparator input pair divided by bbamp's gain: 0.267 mV
+- bbamp first-stage loads: 0.029 mV
+
+3 sigma is 4.63 mV at tt, 4.72 mV at ss_cold and 4.61 mV at ff_hot.
+
+Results
+~~~~~~~
+
+From ``make ber-sweep`` on commit e759b07 (its ``signoff sim signoff/petwake.toml model --corner tt,ss_cold,ff_hot -j 1``, run folders under ``build/ber_sweep/runs``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - sampler input at -60 dBm, 902 / 915 / 928 MHz
+     - 2.76 / 3.07 / 3.13 mV
+     - 2.92 / 2.94 / 2.67 mV
+     - 2.34 / 2.72 / 3.07 mV
+   * - tracking bandwidth, fitted (closed switch, .ac)
+     - 739 (1643) MHz
+     - 532 (729) MHz
+     - 766 (2329) MHz
+   * - IF stage gain, high-pass, low-pass
+     - 12.66 dB, 1.60 MHz, 214 MHz
+     - 13.26 dB, 1.01 MHz, 175 MHz
+     - 11.94 dB, 2.64 MHz, 258 MHz
+   * - fs at IF4
+     - 12.0 mV
+     - 5.1 mV
+     - 20.7 mV
+   * - detector gain, knee, bandwidth
+     - 2.77 /V, 331 mV, 13.9 MHz
+     - 3.86 /V, 216 mV, 13.7 MHz
+     - 2.13 /V, 472 mV, 14.1 MHz
+   * - bbamp gain, pole
+     - 7.30, 2.45 MHz
+     - 6.75, 2.04 MHz
+     - 7.03, 2.97 MHz
+   * - threshold at sig - ref
+     - 13.18 mV
+     - 13.16 mV
+     - 14.08 mV
+   * - bias time constant, ready
+     - 0.29 us, 0.83 us
+     - 0.31 us, 0.99 us
+     - 0.23 us, 0.72 us
+   * - Cs
+     - 0.506 pF
+     - 0.557 pF
+     - 0.456 pF
+   * - model minus transistor IF gain at 30 / 60 / 90 MHz
+     - -0.43 / +0.20 / +0.83 dB
+     - +0.20 / +0.36 / +0.44 dB
+     - -0.67 / +0.13 / +0.95 dB
+   * - ``gain_error_db`` (row model_gain, at most 1.5 dB)
+     - 0.83
+     - 0.44
+     - 0.95
+   * - ``ber`` (row ber, at most 1e-3)
+     - 3.9e-4 (11 false ones, all at +3 sigma)
+     - 2.7e-2 (8,015 false ones, all at +3 sigma)
+     - 1.5e-4 (no error)
+   * - ``ber_66`` (stretch)
+     - 1.5e-2 (902 MHz at 198 MHz, -3 sigma, ones missed)
+     - 2.7e-2 (false ones, as at -60 dBm)
+     - 0.51 (902 MHz at 198 MHz, every one missed)
+   * - CPU (wall)
+     - 337 s (186 s)
+     - 359 s (195 s)
+     - 357 s (199 s)
+
+ber misses at ss_cold. Every error there is a false one at +3 sigma, in every pair alike: the detected noise, 8.7 mV, is above the 8.4 mV that the threshold leaves after 3 sigma of estimated offset. The detector's square-law gain is 40% higher when cold (3.86 against 2.77 /V), and the IF chain is noisier. At -3 sigma, and at +3 sigma at the other corners, the 0 bits hold. No count at -60 dBm missed a one at any corner, so the fix lies on the side of the threshold or of the noise (a higher threshold current in bbamp, or less IF noise or bandwidth). That is a design change and is not made here. ber_66 shows that -66 dBm at the band edge with the highest IF (902 MHz at 198 MHz, 88 MHz IF) detects under the threshold at tt and ff_hot.
+
+CPU per corner is 337 to 359 s, within the aim of 600 s: 64 to 67 s of ngspice (chain takes 46 to 49 s) and about 270 s of Verilator harness for 36 counts. The bench's ``minutes = 12`` bounds its wall time, which is about 3.3 minutes on two cores.
+
+Planted model fault
+~~~~~~~~~~~~~~~~~~~
+
+``tests/faults/threshold_mirror_width.patch`` draws XMthr2 of bbamp's threshold mirror 0.2 um wide instead of 2 um. The threshold falls to 1.39 mV at tt, and the model reads every 0 bit as a one: ``ber`` 0.505, with 198,993 false ones (``signoff sim`` on a patched copy at tt, commit 1f4292a; the clean cells give 3.1e-4 there). The ``[[fault]]`` entry expects row ber to catch it. signoff judges the row over all corners, and ber already fails at ss_cold without the fault, so the catch stays pending until ber passes.
+
+Error rate against level
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make ber-sweep`` runs the model bench at the three corners (``BER_SWEEP_CORNERS``), then ``scripts/ber_sweep.py`` counts the model on each corner's ``parameters.toml`` from -72 to -56 dBm in 2 dB steps, with the same 36 counts a level, and writes ``sims/ber_sweep.csv``.
