@@ -1004,3 +1004,43 @@ Error rate against level
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make ber-sweep`` runs the model bench at the three corners (``BER_SWEEP_CORNERS``), then ``scripts/ber_sweep.py`` counts the model on each corner's ``parameters.toml`` from -72 to -56 dBm in 2 dB steps, with the same 36 counts a level, and writes ``sims/ber_sweep.csv``.
+
+The run behind ``sims/ber_sweep.csv`` started on commit e759b07; the CSV names f634375, the commit at its end, which changed only documentation. The worst bound per level:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - tt
+     - ss_cold
+     - ff_hot
+   * - -72 dBm
+     - 0.51
+     - 0.51
+     - 0.51
+   * - -70 dBm
+     - 0.51
+     - 0.49
+     - 0.51
+   * - -68 dBm
+     - 0.44
+     - 0.18
+     - 0.51
+   * - -66 dBm
+     - 1.5e-2
+     - 2.7e-2
+     - 0.51
+   * - -64 dBm
+     - 3.9e-4
+     - 2.7e-2
+     - 0.51
+   * - -62 dBm
+     - 3.9e-4
+     - 2.7e-2
+     - 0.12
+   * - -60 to -56 dBm
+     - 3.9e-4
+     - 2.7e-2
+     - 1.5e-4
+
+Below the sensitivity the worst count is always the first bit of 902 MHz at 192 to 198 MHz at -3 sigma, where ones are missed. At ss_cold the floor of 2.7e-2 is the false ones at +3 sigma, the same at every level. ff_hot holds at -60 dBm with no error but misses at -62 dBm (902 MHz at 198 MHz clock, 88 MHz IF, 2.34 mV at the sampler), so it has less than 2 dB of sensitivity margin at that band edge. tt has about 5 dB. The sweep took about 40 minutes of wall time on two cores after the three bench runs.
