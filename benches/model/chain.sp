@@ -51,7 +51,7 @@ Cref ref 0 100f
 
 .param tstop=0.4u
 .tran 66p {tstop} 0 66p
-.options klu method=trap reltol=1e-4
+.options klu method=trap reltol=1e-5
 .save v(rf_p) v(rf_n) v(if_p) v(if_n) v(xcore.hold_p) v(xcore.hold_n) i(Vpin_p) i(Vpin_n) v(vref)
 
 .control
