@@ -169,7 +169,7 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives and HBT worst
      - ss_cold
      - CI run of commit b3b2ccf, schematic
 
-The bit error rate rows (ber at -60 dBm, ber_66 at -66 dBm) and the model's gain agreement are judged on the real-number model, with parameters from block runs at each corner (design notes, Model bench). On commit e759b07 ber reads 3.9e-4 / 2.7e-2 / 1.5e-4 at tt / ss_cold / ff_hot, so it misses at ss_cold, and the model's IF gain lies within 0.95 dB of the transistors'. These are first figures, not yet from a CI run.
+The bit error rate rows (ber at -60 dBm, ber_66 at -66 dBm) and the model's gain agreement are judged on the real-number model, with parameters from block runs at each corner (design notes, Model bench). On commit 39e1ccf ber reads 3.9e-4 / 2.7e-2 / 1.5e-4 at tt / ss_cold / ff_hot, so it misses at ss_cold, and the model's IF gain lies within 0.93 dB of the transistors'. These are first figures, not yet from a CI run.
 
 Control logic
 ~~~~~~~~~~~~~

@@ -869,7 +869,7 @@ ngspice's devices are silent in transient and it has no periodic noise analysis,
 - The held noise is white in the sample sequence, so it does not see the aperture of one IF. ``hold_noise_gain`` scales it to the power that the continuous staircase of held noise (held for 3/4 of the period) has at IF4 through the stages' continuous response, against the same samples through the model's sampled chain: 0.63 to 0.70.
 - IF chain noise: the .noise output at envdet's gates, integrated over 0.1 MHz to 10 GHz and referred to IF4 by the gates' share of the IF tone (0.90 to 0.92), which is the noise that the detector squares. ``if_noise_vhz`` is set so that the model's white input noise, through the model's sampled chain (its RMS gain computed from the model's own recursion), gives that power at IF4. At IF4 itself the integral is 4% higher, with the part below 2 MHz that never reaches the detector.
 
-.. list-table:: Noise terms (model bench, commit e759b07)
+.. list-table:: Noise terms (model bench, commit e759b07; commit 39e1ccf within 1%)
    :header-rows: 1
 
    * - Term
@@ -925,7 +925,7 @@ This is an estimate, not a mismatch run. It uses Pelgrom's law with the kit's co
 Results
 ~~~~~~~
 
-From ``make ber-sweep`` on commit e759b07 (its ``signoff sim signoff/petwake.toml model --corner tt,ss_cold,ff_hot -j 1``, run folders under ``build/ber_sweep/runs``):
+From ``make ber-sweep`` on commit 39e1ccf, with chain.sp at reltol 1e-5 (its ``signoff sim signoff/petwake.toml model --corner tt,ss_cold,ff_hot -j 1``, run folders under ``build/ber_sweep/runs``):
 
 .. list-table::
    :header-rows: 1
@@ -935,21 +935,25 @@ From ``make ber-sweep`` on commit e759b07 (its ``signoff sim signoff/petwake.tom
      - ss_cold
      - ff_hot
    * - sampler input at -60 dBm, 902 / 915 / 928 MHz
-     - 2.76 / 3.07 / 3.13 mV
-     - 2.92 / 2.94 / 2.67 mV
-     - 2.34 / 2.72 / 3.07 mV
+     - 2.72 / 3.04 / 3.12 mV
+     - 2.98 / 3.03 / 2.77 mV
+     - 2.24 / 2.61 / 2.96 mV
+   * - ``match_check_db`` (match.sp against chain at 915 MHz)
+     - -0.03 dB
+     - +0.04 dB
+     - -0.08 dB
    * - tracking bandwidth, fitted (closed switch, .ac)
-     - 739 (1643) MHz
+     - 733 (1643) MHz
      - 532 (729) MHz
-     - 766 (2329) MHz
+     - 757 (2329) MHz
    * - IF stage gain, high-pass, low-pass
      - 12.66 dB, 1.60 MHz, 214 MHz
      - 13.26 dB, 1.01 MHz, 175 MHz
      - 11.94 dB, 2.64 MHz, 258 MHz
    * - fs at IF4
-     - 12.0 mV
-     - 5.1 mV
-     - 20.7 mV
+     - 12.1 mV
+     - 5.2 mV
+     - 21.3 mV
    * - detector gain, knee, bandwidth
      - 2.77 /V, 331 mV, 13.9 MHz
      - 3.86 /V, 216 mV, 13.7 MHz
@@ -971,29 +975,66 @@ From ``make ber-sweep`` on commit e759b07 (its ``signoff sim signoff/petwake.tom
      - 0.557 pF
      - 0.456 pF
    * - model minus transistor IF gain at 30 / 60 / 90 MHz
-     - -0.43 / +0.20 / +0.83 dB
-     - +0.20 / +0.36 / +0.44 dB
-     - -0.67 / +0.13 / +0.95 dB
+     - -0.43 / +0.20 / +0.85 dB
+     - +0.26 / +0.35 / +0.48 dB
+     - -0.68 / +0.13 / +0.93 dB
    * - ``gain_error_db`` (row model_gain, at most 1.5 dB)
-     - 0.83
-     - 0.44
-     - 0.95
+     - 0.85
+     - 0.48
+     - 0.93
    * - ``ber`` (row ber, at most 1e-3)
      - 3.9e-4 (11 false ones, all at +3 sigma)
-     - 2.7e-2 (8,015 false ones, all at +3 sigma)
+     - 2.7e-2 (8,041 false ones, all at +3 sigma)
      - 1.5e-4 (no error)
    * - ``ber_66`` (stretch)
-     - 1.5e-2 (902 MHz at 198 MHz, -3 sigma, ones missed)
+     - 2.9e-2 (902 MHz at 195 MHz, -3 sigma, ones missed)
      - 2.7e-2 (false ones, as at -60 dBm)
      - 0.51 (902 MHz at 198 MHz, every one missed)
    * - CPU (wall)
-     - 337 s (186 s)
-     - 359 s (195 s)
-     - 357 s (199 s)
+     - 484 s (312 s)
+     - 465 s (286 s)
+     - 463 s (291 s)
+
+The first run of the bench (commit e759b07, chain at reltol 1e-4) gave the same ber at every corner, ``gain_error_db`` 0.83 / 0.44 / 0.95 dB and ``ber_66`` 1.5e-2 at tt, at 337 to 359 s of CPU. The noise terms below came from that run; the second run reads them within 1%.
 
 ber misses at ss_cold. Every error there is a false one at +3 sigma, in every pair alike: the detected noise, 8.7 mV, is above the 8.4 mV that the threshold leaves after 3 sigma of estimated offset. The detector's square-law gain is 40% higher when cold (3.86 against 2.77 /V), and the IF chain is noisier. At -3 sigma, and at +3 sigma at the other corners, the 0 bits hold. No count at -60 dBm missed a one at any corner, so the fix lies on the side of the threshold or of the noise (a higher threshold current in bbamp, or less IF noise or bandwidth). That is a design change and is not made here. ber_66 shows that -66 dBm at the band edge with the highest IF (902 MHz at 198 MHz, 88 MHz IF) detects under the threshold at tt and ff_hot.
 
-CPU per corner is 337 to 359 s, within the aim of 600 s: 64 to 67 s of ngspice (chain takes 46 to 49 s) and about 270 s of Verilator harness for 36 counts. The bench's ``minutes = 12`` bounds its wall time, which is about 3.3 minutes on two cores.
+CPU per corner is 463 to 484 s, within the aim of 600 s: about 145 to 175 s of ngspice (chain takes 125 to 156 s at reltol 1e-5) and about 300 s of Verilator harness for 36 counts. The bench's ``minutes = 15`` bounds its wall time, which is about 5 minutes on two cores.
+
+Integration of the chain deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``chain.sp`` was run with trap at three tolerances (scratch copies of the deck, the cells of commit e759b07). The levels are the sampler input at 915 / 885 / 945 MHz for -70 dBm, the gains the IF4 tone against the input tone at 30 / 60 / 90 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Input levels (uV)
+     - Gains (dB)
+     - CPU
+   * - ss_cold, reltol 1e-4
+     - 929.2 / 860.6 / 652.5
+     - 43.50 / 41.41 / 38.34
+     - 50 s
+   * - ss_cold, reltol 1e-5
+     - 957.1 / 825.2 / 697.1
+     - 43.44 / 41.41 / 38.31
+     - 112 s
+   * - ss_cold, reltol 1e-6
+     - 961.6 / 817.7 / 706.6
+     - 43.44 / 41.41 / 38.30
+     - 255 s
+   * - tt, reltol 1e-4
+     - 972.3 / 725.2 / 804.1
+     - 43.81 / 41.80 / 38.86
+     - 54 s
+   * - tt, reltol 1e-5
+     - 962.7 / 695.7 / 854.1
+     - 43.76 / 41.75 / 38.79
+     - 148 s
+
+The gains hold within 0.06 dB at reltol 1e-4, and so does the hold-node ratio from which the tracking bandwidth is fitted. The Q = 150 match does not: at 1e-4 the 915 MHz level lies 0.30 dB under the run at 1e-6 at ss_cold, and the tones 30 MHz off resonance move by up to 0.7 dB. At 1e-5 it lies within 0.04 dB (0.12 dB for the side tones). The deck therefore runs at 1e-5, which adds about 60 to 95 s of CPU a corner. The results table above comes from the run at 1e-5 (commit 39e1ccf), the noise table from the run at 1e-4.
 
 Planted model fault
 ~~~~~~~~~~~~~~~~~~~

@@ -16,9 +16,9 @@ The figures below come from one run of `bash .ci/run` on a clean clone of commit
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| ber | at most 1e-3 | 3.9e-4 / 2.7e-2 / 1.5e-4 | tt / ss_cold / ff_hot | model bench (`make ber-sweep` on commit e759b07, not yet a CI run); misses at ss_cold on false ones at +3 sigma, see `signoff/pending` |
-| ber_66 (stretch) | at most 1e-3 | 1.5e-2 / 2.7e-2 / 0.51 | tt / ss_cold / ff_hot | as ber |
-| model_gain | at most 1.5 dB | 0.83 / 0.44 / 0.95 dB | tt / ss_cold / ff_hot | as ber |
+| ber | at most 1e-3 | 3.9e-4 / 2.7e-2 / 1.5e-4 | tt / ss_cold / ff_hot | model bench (`make ber-sweep` on commit 39e1ccf, not yet a CI run); misses at ss_cold on false ones at +3 sigma, see `signoff/pending` |
+| ber_66 (stretch) | at most 1e-3 | 2.9e-2 / 2.7e-2 / 0.51 | tt / ss_cold / ff_hot | as ber |
+| model_gain | at most 1.5 dB | 0.85 / 0.48 / 0.93 dB | tt / ss_cold / ff_hot | as ber |
 | rise | at most 0.8 us | 0.140 / 0.222 / 0.140 us | tt / ss_cold / ff_hot | CI run, extracted |
 | fall | at most 0.8 us | 0.371 / 0.371 / 0.289 us | tt / ss_cold / ff_hot | CI run, extracted |
 | if_gain | at least 34 dB | 36.25 / 35.43 / 34.89 dB | tt / ss_cold / ff_hot (90 MHz) | CI run, extracted |
@@ -79,7 +79,7 @@ make sim     # main job: the wake bench at tt, printing the received bits (about
 make test    # builds the logic views and the core's GDS, runs the pytest tests and signoff run on every configuration in signoff/
 ```
 
-`make model` builds the real-number model of the chain with its control logic under Verilator into `build/model/petwake_model`, and `python3 scripts/ber.py run --harness build/model/petwake_model --params FILE --out DIR` counts its errors over the nine pairs of RF and clock frequency (see the design notes, Real-number model). The command bench `model` (`scripts/model_bench.py`, decks in `benches/model/`) gives the model's parameters from block runs at each corner and counts its errors, about 6 CPU-minutes a corner (`signoff sim signoff/petwake.toml model --corner tt`). `make ber-sweep` runs it at the three corners and then counts the model from -72 to -56 dBm into `sims/ber_sweep.csv`.
+`make model` builds the real-number model of the chain with its control logic under Verilator into `build/model/petwake_model`, and `python3 scripts/ber.py run --harness build/model/petwake_model --params FILE --out DIR` counts its errors over the nine pairs of RF and clock frequency (see the design notes, Real-number model). The command bench `model` (`scripts/model_bench.py`, decks in `benches/model/`) gives the model's parameters from block runs at each corner and counts its errors, about 8 CPU-minutes a corner (`signoff sim signoff/petwake.toml model --corner tt`). `make ber-sweep` runs it at the three corners and then counts the model from -72 to -56 dBm into `sims/ber_sweep.csv`.
 
 `make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and passives against transistors) from `sims/crossings.toml`, and records every figure in `sims/crossings.csv`. `make logic-bench` runs the control logic's self-checking testbench and its reset test in Icarus (a few seconds). `make flow` takes the control logic through the kit's stock OpenROAD flow to detailed routing in `build/flow` and prints its worst slack and violation count (about 2.5 CPU-minutes). `make layout` draws `build/gds/ifcore.gds`, and `make layout-image` renders `doc/ifcore_layout.png` from it.
 
