@@ -1162,7 +1162,38 @@ From ``make ber-sweep`` on commit 39e1ccf, with chain.sp at reltol 1e-5 (its ``s
 
 The first run of the bench (commit e759b07, chain at reltol 1e-4) gave the same ber at every corner, ``gain_error_db`` 0.83 / 0.44 / 0.95 dB and ``ber_66`` 1.5e-2 at tt, at 337 to 359 s of CPU. The noise terms below came from that run; the second run reads them within 1%.
 
-ber misses at ss_cold. Every error there is a false one at +3 sigma, in every pair alike: the detected noise, 8.7 mV, is above the 8.4 mV that the threshold leaves after 3 sigma of estimated offset. The detector's square-law gain is 40% higher when cold (3.86 against 2.77 /V), and the IF chain is noisier. At -3 sigma, and at +3 sigma at the other corners, the 0 bits hold. No count at -60 dBm missed a one at any corner, so the fix lies on the side of the threshold or of the noise (a higher threshold current in bbamp, or less IF noise or bandwidth). That is a design change and is not made here. ber_66 shows that -66 dBm at the band edge with the highest IF (902 MHz at 198 MHz, 88 MHz IF) detects under the threshold at tt and ff_hot.
+ber misses at ss_cold. Every error there is a false one at +3 sigma, in every pair alike: the detected noise, 8.7 mV, is above the 8.4 mV that the threshold leaves after 3 sigma of estimated offset. The detector's square-law gain is 40% higher when cold (3.86 against 2.77 /V), and the IF chain is noisier. At -3 sigma, and at +3 sigma at the other corners, the 0 bits hold. No count at -60 dBm missed a one at any corner, so the fix lies on the side of the threshold or of the noise (a higher threshold current in bbamp, or less IF noise or bandwidth). Three thresholds were tried, below. ber_66 shows that -66 dBm at the band edge with the highest IF (902 MHz at 198 MHz, 88 MHz IF) detects under the threshold at tt and ff_hot.
+
+Threshold trials
+^^^^^^^^^^^^^^^^
+
+The threshold mirror XMthr2 of bbamp was widened in scratch copies of the cells of commit 8a5a38f, and the model bench was run on each (``signoff sim signoff/petwake.toml model --corner ss_cold`` and ``ff_hot``, old sampler without the pin-side dummies).
+
+.. list-table::
+   :header-rows: 1
+
+   * - XMthr2 (threshold)
+     - ber at ss_cold
+     - ber at ff_hot
+     - Errors
+   * - 2 um (1.0, as built)
+     - 2.7e-2
+     - 1.5e-4 (none)
+     - false ones at ss_cold, +3 sigma
+   * - 2.5 um (1.25)
+     - 1.5e-4 (none)
+     - 1.8e-2
+     - ones missed at ff_hot, 902 MHz with a 192 or 198 MHz clock, -3 sigma
+   * - 3 um (1.5)
+     - 1.5e-4 (none)
+     - 0.36
+     - ones missed at ff_hot, 902 MHz with a 195 or 198 MHz clock, -3 sigma
+   * - 4 um (2.0)
+     - no figure
+     - 0.51
+     - every one missed at ff_hot; at ss_cold the bbamp ramp deck found no crossing
+
+No flat threshold fits both corners. Cold, the detector's square-law gain is 3.86 /V and the estimated noise detects to 8.7 mV. Hot, the gain is 2.13 /V and the weakest -60 dBm tone (88 MHz IF, where the IF chain has lost about 5 dB against 30 MHz) detects only just above the threshold and its offset. Both ends scale with the detector's gain, which differs by a factor of 1.8 between the corners, while the threshold current is flat over temperature and supply. A threshold derived from a replica of the detector, or more gain at the upper IF edge at ff_hot, is the change the model asks for. The cells keep the 2 um mirror, and row ber stays open with its best worst-corner figure of 1.8e-2 (2.5 um) against 2.7e-2 as built.
 
 CPU per corner is 463 to 484 s, within the aim of 600 s: about 145 to 175 s of ngspice (chain takes 125 to 156 s at reltol 1e-5) and about 300 s of Verilator harness for 36 counts. The bench's ``minutes = 15`` bounds its wall time, which is about 5 minutes on two cores.
 
