@@ -185,6 +185,13 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives and HBT worst
 
 The bit error rate rows (ber at -60 dBm, ber_66 at -66 dBm) and the model's gain agreement are judged on the real-number model, with parameters from block runs at each corner (design notes, Model bench). On commit 39e1ccf ber reads 3.9e-4 / 2.7e-2 / 1.5e-4 at tt / ss_cold / ff_hot, so it misses at ss_cold, and the model's IF gain lies within 0.93 dB of the transistors'. These are first figures, not yet from a CI run.
 
+.. figure:: ber.png
+   :alt: bit error rate against input level at tt, ss_cold and ff_hot
+
+   Bit error rate of the model against the input level at tt, ss_cold and ff_hot (``sims/ber_sweep.csv`` from ``make ber-sweep`` on commit f634375, drawn by ``make plot-ber``). The triangles are the largest 95% upper bound over the nine pairs of RF and clock frequency, both offset signs, and steady bits and first bits after wake-up. The dots are all errors over all counts at that level. The parameter sets come from the cells before the sampler's pin-side dummies, whose lower feedthrough the sweep does not include.
+
+At ss_cold the floor of 2.7e-2 comes from false ones at +3 sigma of estimated offset, and at ff_hot the weakest pair (902 MHz RF at a 198 MHz clock) falls off below -60 dBm. The design notes (Threshold trials) show why no flat threshold serves both corners.
+
 Reference over temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 

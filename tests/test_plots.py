@@ -256,8 +256,8 @@ def test_missing_ber_sweep_fails(tmp_path, capsys):
     lambda text: text.replace("tt,915,-63,3,20000", "tt,915,-63,30000,20000"),
     lambda text: text.replace("tt,915,-63,3,20000,0.0003876", "tt,915,-63,3,20000,0.0001"),
     lambda text: text.replace("tt,915,-63,3,20000,0.0003876", "tt,915,-63,3,20000"),
-    lambda text: text.replace("upper_bound", "note"),
-    lambda text: text.replace("rf_mhz", "level"),
+    lambda text: text.replace("ber_bound", "note"),
+    lambda text: text.replace("rf_mhz", "level_dbm"),
     lambda text: text.split("tt,915,-66")[0],
 ])
 def test_garbled_ber_sweep_fails(tmp_path, edit):
