@@ -145,13 +145,13 @@ The architecture was reviewed before any circuit work by reviewers who had no pa
    * - 22
      - serious
      - ber pooled over the nine pairs of f_RF and fs hides a bad pair.
-     - ber is to be the largest of 18 bounds over 20,000 bits each.
-     - Not built yet (pending ``model``).
+     - ber is the largest of 36 bounds (nine pairs, both offset signs) over 20,000 steady bits and over the first bits of 20,000 wake-ups, each pair counted separately.
+     - Row ``ber`` on the model bench at every corner (``scripts/model_bench.py``, tests in ``tests/test_model_bench.py``).
    * - 23
      - serious
      - The model bench runs without mismatch, so it would take no decision offset.
-     - quiet checks the no-signal margin on transistors over mismatch. The model's plus and minus 3 sigma offset comes with the model.
-     - Project row ``quiet``. The model is not built yet (pending ``model``).
+     - quiet checks the no-signal margin on transistors over mismatch. The model bench estimates 3 sigma of decision offset from the areas of the devices that set it and the kit's matching coefficients, states it as an estimate, and counts at plus and minus that offset.
+     - Project row ``quiet``, and row ``ber`` at both offset signs.
    * - 24
      - minor
      - The schematic IF gain left about 1.6 dB over the 34 dB row at ss_cold, wake and detect were one deck under two names, and the main job took 2.6 CPU-hours.
