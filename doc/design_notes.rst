@@ -987,9 +987,9 @@ From ``make ber-sweep`` on commit 39e1ccf, with chain.sp at reltol 1e-5 (its ``s
      - 2.7e-2 (8,041 false ones, all at +3 sigma)
      - 1.5e-4 (no error)
    * - ``ber_66`` (stretch)
-     - 2.9e-2 (902 MHz at 195 MHz, -3 sigma, ones missed)
+     - 2.9e-2 (902 MHz at 198 MHz, -3 sigma, ones missed)
      - 2.7e-2 (false ones, as at -60 dBm)
-     - 0.51 (902 MHz at 198 MHz, every one missed)
+     - 0.51 (902 MHz at 195 MHz, every one missed)
    * - CPU (wall)
      - 484 s (312 s)
      - 465 s (286 s)
@@ -1046,7 +1046,7 @@ Error rate against level
 
 ``make ber-sweep`` runs the model bench at the three corners (``BER_SWEEP_CORNERS``), then ``scripts/ber_sweep.py`` counts the model on each corner's ``parameters.toml`` from -72 to -56 dBm in 2 dB steps, with the same 36 counts a level, and writes ``sims/ber_sweep.csv``.
 
-The run behind ``sims/ber_sweep.csv`` started on commit e759b07; the CSV names f634375, the commit at its end, which changed only documentation. The worst bound per level:
+``sims/ber_sweep.csv`` comes from ``make ber-sweep`` on commit 39e1ccf (chain at reltol 1e-5). The worst bound per level:
 
 .. list-table::
    :header-rows: 1
@@ -1061,27 +1061,35 @@ The run behind ``sims/ber_sweep.csv`` started on commit e759b07; the CSV names f
      - 0.51
    * - -70 dBm
      - 0.51
-     - 0.49
+     - 0.48
      - 0.51
    * - -68 dBm
-     - 0.44
-     - 0.18
+     - 0.46
+     - 0.13
      - 0.51
    * - -66 dBm
-     - 1.5e-2
-     - 2.7e-2
+     - 2.9e-02
+     - 2.7e-02
      - 0.51
    * - -64 dBm
-     - 3.9e-4
-     - 2.7e-2
+     - 3.9e-04
+     - 2.7e-02
      - 0.51
    * - -62 dBm
-     - 3.9e-4
-     - 2.7e-2
-     - 0.12
-   * - -60 to -56 dBm
-     - 3.9e-4
-     - 2.7e-2
-     - 1.5e-4
+     - 3.9e-04
+     - 2.7e-02
+     - 0.27
+   * - -60 dBm
+     - 3.9e-04
+     - 2.7e-02
+     - 1.5e-04
+   * - -58 dBm
+     - 3.9e-04
+     - 2.7e-02
+     - 1.5e-04
+   * - -56 dBm
+     - 3.9e-04
+     - 2.7e-02
+     - 1.5e-04
 
-Below the sensitivity the worst count is always the first bit of 902 MHz at 192 to 198 MHz at -3 sigma, where ones are missed. At ss_cold the floor of 2.7e-2 is the false ones at +3 sigma, the same at every level. ff_hot holds at -60 dBm with no error but misses at -62 dBm (902 MHz at 198 MHz clock, 88 MHz IF, 2.34 mV at the sampler), so it has less than 2 dB of sensitivity margin at that band edge. tt has about 5 dB. The sweep took about 40 minutes of wall time on two cores after the three bench runs.
+Below the sensitivity the worst count is always the first bit of 902 MHz at 192 to 198 MHz at -3 sigma, where ones are missed. At ss_cold the floor of 2.7e-2 is the false ones at +3 sigma, the same at every level. ff_hot holds at -60 dBm with no error but misses at -62 dBm (902 MHz at 198 MHz clock, 88 MHz IF, 2.24 mV at the sampler at -60 dBm), so it has less than 2 dB of sensitivity margin at that band edge. tt has about 5 dB. The sweep took about 30 minutes of wall time on two cores after the three bench runs. The first sweep (commit e759b07, chain at reltol 1e-4) gave the same bounds within the rounding above, except -62 dBm at ff_hot (0.12 against 0.27) and -66 dBm at tt (1.5e-2 against 2.9e-2).
