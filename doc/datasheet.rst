@@ -188,7 +188,7 @@ The bit error rate rows (ber at -60 dBm, ber_66 at -66 dBm) and the model's gain
 .. figure:: ber.png
    :alt: bit error rate against input level at tt, ss_cold and ff_hot
 
-   Bit error rate of the model against the input level at tt, ss_cold and ff_hot (``sims/ber_sweep.csv`` from ``make ber-sweep`` on commit f634375, drawn by ``make plot-ber``). The triangles are the largest 95% upper bound over the nine pairs of RF and clock frequency, both offset signs, and steady bits and first bits after wake-up. The dots are all errors over all counts at that level. The parameter sets come from the cells before the sampler's pin-side dummies, whose lower feedthrough the sweep does not include.
+   Bit error rate of the model against the input level at tt, ss_cold and ff_hot (``sims/ber_sweep.csv`` from ``make ber-sweep`` on commit 39e1ccf, drawn by ``make plot-ber``). The triangles are the largest 95% upper bound over the nine pairs of RF and clock frequency, both offset signs, and steady bits and first bits after wake-up. The dots are all errors over all counts at that level. The parameter sets come from the cells before the sampler's pin-side dummies, whose lower feedthrough the sweep does not include.
 
 At ss_cold the floor of 2.7e-2 comes from false ones at +3 sigma of estimated offset, and at ff_hot the weakest pair (902 MHz RF at a 198 MHz clock) falls off below -60 dBm. The design notes (Threshold trials) show why no flat threshold serves both corners.
 
