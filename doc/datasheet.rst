@@ -94,7 +94,7 @@ After en rises, the bandgap starts and ready rises once the core current passes 
      - Run
    * - vref within 1% of its settled value
      - 1.45 us at most (ss_cold), 1.52 us over 20 mismatch samples
-     - CI run of commit b3b2ccf, schematic
+     - CI run of commit 908cd99, schematic
    * - data hold-off ends
      - about 1.1 us after ready rises
      - logic design
@@ -105,92 +105,202 @@ After en rises, the bandgap starts and ready rises once the core current passes 
 Characteristics
 ---------------
 
-The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives and HBT worst case) and ff_hot (1.32 V, 85 C, passives and HBT best case). A row holds at every corner unless a corner is named. "Extracted" means the drawn core was extracted and simulated in the chain with the other blocks as schematics.
+The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives and HBT worst case) and ff_hot (1.32 V, 85 C, passives and HBT best case). Every figure below comes from the CI run of commit 908cd99 (``bash .ci/run`` on a clean clone, 50 minutes on 8 cores). An empty cell is a corner that the row does not name. The model rows count the real-number model on parameters from block runs at the corner, with noise and offset as estimates. "Extracted" means the drawn core was extracted and simulated in the chain with the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Worst figure
-     - Margin
-     - Where
-     - Run and source
-   * - rise
-     - at most 0.8 us
-     - 0.222 us
-     - 0.578 us
+     - tt
      - ss_cold
-     - CI run of commit b3b2ccf, extracted
-   * - fall
+     - ff_hot
+     - Least margin
+     - Source
+   * - ber, model, worst of 36 counts a corner
+     - at most 1e-3
+     - 3.9e-4
+     - 2.5e-2
+     - 1.5e-4
+     - missed at ss_cold
+     - model
+   * - ber_66 (stretch), as ber at -66 dBm
+     - at most 1e-3
+     - 8.5e-3
+     - 2.5e-2
+     - 0.51
+     - missed
+     - model
+   * - model_gain, model against transistor IF gain
+     - at most 1.5 dB
+     - 0.80 dB
+     - 0.57 dB
+     - 0.93 dB
+     - 0.57 dB
+     - model against extracted
+   * - rise, -50 dBm burst
+     - at most 0.8 us
+     - 0.140 us
+     - 0.222 us
+     - 0.140 us
+     - 0.578 us
+     - extracted
+   * - fall, -50 dBm burst
      - at most 0.8 us
      - 0.371 us
+     - 0.371 us
+     - 0.289 us
      - 0.429 us
-     - tt and ss_cold
-     - CI run of commit b3b2ccf, extracted
-   * - if_gain, sampler input to IF4
+     - extracted
+   * - if_gain, sampler input to IF4, least of 30, 60, 90 MHz IF
      - at least 34 dB
-     - 34.89 dB
-     - 0.89 dB
-     - ff_hot, 90 MHz IF
-     - CI run of commit 8435278, extracted
-   * - receive, one bit at -60 dBm
+     - 36.46 dB
+     - 35.51 dB
+     - 34.82 dB
+     - 0.82 dB
+     - extracted
+   * - receive, one 5 us bit at -60 dBm
      - 0 errors
-     - 0 errors
+     - 0
+     - 0
+     - 0
      -
-     - every corner
-     - CI run of commit b3b2ccf, extracted
-   * - wake_receive, bits after wake-up
+     - extracted
+   * - wake_receive, bits after the 5 us wake-up
      - 0 errors
-     - 0 errors
+     - 0
      -
-     - tt
-     - CI run of commit b3b2ccf, extracted
+     -
+     -
+     - extracted
    * - active_power
      - at most 750 uW
-     - 665.0 uW
-     - 85 uW
-     - tt
-     - CI run of commit 8435278, extracted
+     - 674.7 uW
+     -
+     -
+     - 75.3 uW
+     - extracted
    * - pd_current
      - at most 200 nA
-     - 83.9 nA
+     -
+     -
+     - 84.0 nA
      - 116 nA
-     - ff_hot
-     - CI run of commit 8435278, extracted
-   * - vref_settle
+     - extracted
+   * - pd_current_stretch (stretch)
+     - at most 50 nA
+     -
+     -
+     - 84.0 nA
+     - missed
+     - extracted
+   * - vref_settle, from enable
      - at most 3 us
+     - 1.34 us
      - 1.45 us
+     - 1.04 us
      - 1.55 us
-     - ss_cold
-     - CI run of commit b3b2ccf, schematic
-   * - drift, box method, 20 mismatch samples
+     - schematic
+   * - drift, box method, worst of 20 mismatch samples
      - at most 150 ppm/C
+     - 130.5 ppm/C
+     - 134.7 ppm/C
      - 144.8 ppm/C
      - 5.2 ppm/C
-     - ff_hot, sample 19
-     - CI run of commit b3b2ccf, schematic
-   * - bandgap_loop phase margin
+     - schematic
+   * - bandgap_loop, phase margin
      - at least 45 deg
+     - 74.9 deg
      - 72.5 deg
+     - 76.6 deg
      - 27.5 deg
-     - ss_cold
-     - CI run of commit b3b2ccf, schematic
-   * - bandgap_startup
+     - schematic
+   * - bandgap_startup, from a 2 us supply ramp
      - at most 5 us
+     - 2.74 us
      - 2.92 us
+     - 2.49 us
      - 2.08 us
-     - ss_cold
-     - CI run of commit b3b2ccf, schematic
+     - schematic
+   * - logic_bench, failures at 192, 195 and 198 MHz
+     - 0
+     - 0
+     -
+     -
+     -
+     - RTL
+   * - logic_reset, unknown outputs after reset
+     - 0
+     - 0
+     -
+     -
+     -
+     - RTL and gate netlist
+   * - flow_setup, worst of slow and fast, 5% derate
+     - at least 0 ns
+     - 2.650 ns
+     -
+     -
+     - 2.650 ns
+     - routed logic
+   * - flow_hold, worst of slow and fast, 5% derate
+     - at least 0 ns
+     - 0.128 ns
+     -
+     -
+     - 0.128 ns
+     - routed logic
+   * - flow_violations after detailed routing
+     - 0
+     - 0
+     -
+     -
+     -
+     - routed logic
+   * - vref_settle_mismatch (project), worst of 20 samples
+     - at most 3 us
+     - 1.43 us
+     - 1.52 us
+     - 1.29 us
+     - 1.48 us
+     - schematic
+   * - startup_mismatch (project), worst of 20 samples
+     - at most 5 us
+     - 2.82 us
+     - 2.99 us
+     - 2.60 us
+     - 2.01 us
+     - schematic
+   * - ramp_data_low (project)
+     - at most 0.1 V
+     - 17.5 mV
+     -
+     -
+     - 82.5 mV
+     - schematic, transistor logic
+   * - quiet (project), mean less 3 sigma of 10 samples
+     - at least 0 mV
+     - 48.6 mV
+     - 50.7 mV
+     - 50.0 mV
+     - 48.6 mV
+     - receive path with the extracted core
+   * - fs_feedthrough (project), fs at IF4 below the least IF
+     - at least 22 dB
+     - 32.6 dB
+     - 38.8 dB
+     - 25.9 dB
+     - 3.9 dB
+     - extracted
 
-The bit error rate rows (ber at -60 dBm, ber_66 at -66 dBm) and the model's gain agreement are judged on the real-number model, with parameters from block runs at each corner (design notes, Model bench). On commit 39e1ccf ber reads 3.9e-4 / 2.7e-2 / 1.5e-4 at tt / ss_cold / ff_hot, so it misses at ss_cold, and the model's IF gain lies within 0.93 dB of the transistors'. These are first figures, not yet from a CI run.
+The bit error rate rows (ber at -60 dBm, ber_66 at -66 dBm) and the model's gain agreement are judged on the real-number model, with parameters from block runs at each corner (design notes, Model bench). ber misses at ss_cold, where every error is a false one at +3 sigma of estimated offset, and the model's IF gain lies within 0.93 dB of the transistors'.
 
 .. figure:: ber.png
    :alt: bit error rate against input level at tt, ss_cold and ff_hot
 
    Bit error rate of the model against the input level at tt, ss_cold and ff_hot (``sims/ber_sweep.csv`` from ``make ber-sweep`` on commit 39e1ccf, drawn by ``make plot-ber``). The triangles are the largest 95% upper bound over the nine pairs of RF and clock frequency, both offset signs, and steady bits and first bits after wake-up. The dots are all errors over all counts at that level. The parameter sets come from the cells before the sampler's pin-side dummies, whose lower feedthrough the sweep does not include.
 
-At ss_cold the floor of 2.7e-2 comes from false ones at +3 sigma of estimated offset, and at ff_hot the weakest pair (902 MHz RF at a 198 MHz clock) falls off below -60 dBm. The design notes (Threshold trials) show why no flat threshold serves both corners.
+At ss_cold the floor of 2.7e-2 (2.5e-2 in the CI run, with the pin-side dummies) comes from false ones at +3 sigma of estimated offset, and at ff_hot the weakest pair (902 MHz RF at a 198 MHz clock) falls off below -60 dBm. The design notes (Threshold trials) show why no flat threshold serves both corners.
 
 Reference over temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -234,43 +344,6 @@ Control logic
      - the same run
 
 The routed logic holds 35 cells (11 flip-flops) in 867 um2.
-
-Rows of the project
-~~~~~~~~~~~~~~~~~~~
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - Worst figure
-     - Where
-     - Run and source
-   * - quiet, no-signal margin below the threshold, mean less 3 sigma over 10 samples
-     - at least 0 mV
-     - 74.4 mV
-     - ss_cold
-     - CI run of commit 8435278, extracted
-   * - fs_feedthrough, fs at IF4 below the -60 dBm IF
-     - at least 22 dB
-     - 21.74 dB, missed
-     - ff_hot
-     - CI run of commit 8435278, extracted
-   * - ramp_data_low, data during a 2 us supply ramp
-     - at most 0.1 V
-     - 17.5 mV
-     - tt
-     - CI run of commit b3b2ccf, extracted
-   * - vref_settle_mismatch, 20 samples
-     - at most 3 us
-     - 1.52 us
-     - ss_cold
-     - CI run of commit b3b2ccf, schematic
-   * - startup_mismatch, 20 samples
-     - at most 5 us
-     - 2.99 us
-     - ss_cold
-     - CI run of commit b3b2ccf, schematic
 
 Sizing
 ------

@@ -136,7 +136,7 @@ The architecture was reviewed before any circuit work by reviewers who had no pa
      - serious
      - The drawn core's finger count nearly doubles the cost per Newton iteration, and quiet over mismatch adds 66 us of chain time, so CI cannot fit 3 CPU-hours.
      - The extracted core holds 70 MOS against 198 with the first finger counts (pairs in two fingers a side, the header in four, the switches in two). The mirror ratio moves with finger width in this kit, so the tail mirrors take about 9 uA into one 10 um reference finger and copy it with ten 10 um fingers instead of 45 fingers of 2 um from 2 uA. quiet runs 0.4 us without the logic, and each bench has its own options.
-     - ``.ci/run`` prints the CPU sum of every run. The budget is still exceeded (pending ``ci_budget``).
+     - ``.ci/run`` prints the CPU of every ngspice run, their sum and the CPU of the whole run. The configurations run one after the other, and the receive benches run trap at reltol 1e-2. The CI run of commit 908cd99 took 10,632 s of ngspice CPU against 28,330 s before, still about 3.8 CPU-hours with the model and faults (pending ``ci_budget``).
    * - 21
      - serious
      - trk and trk_b drawn side by side along the axis couple unequally to hold_p and hold_n, and the step detects above the threshold with 3 sigma of offset.

@@ -12,31 +12,31 @@ petwake is a hard macro for IHP SG13G2: a 915 MHz subsampling wake-up receiver f
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of commit 8435278 ("CI run", 73 minutes on 8 cores, 28,330 s of ngspice CPU), with the drawn core extracted in every chain bench ("extracted"), or from the schematic where the bench holds no part of the core. signoff's table calls the petwake rows "on the schematic" because the other blocks are schematics; the run folders' cells.spice show the extracted ifcore. That run ended SIGNOFF PASS for ifcore and SIGNOFF OPEN for petwake, open on the model rows and on fs_feedthrough, all listed in `signoff/pending`, with both planted faults of petwake caught.
+The figures below come from one run of `bash .ci/run` on a clean clone of commit 908cd99 ("CI run": 50 minutes on 8 cores, 10,632 s of CPU in 295 ngspice runs, besides the model's harness, the flow and the runs of the planted faults), with the drawn core extracted in every chain bench ("extracted"), or from the schematic where the bench holds no part of the core. signoff's table calls the petwake rows "on the schematic" because the other blocks are schematics; the run folders' cells.spice show the extracted ifcore. That run ended SIGNOFF PASS for ifcore and SIGNOFF OPEN for petwake, open on row ber and on the planted fault that ber is to catch, both listed in `signoff/pending`. The other two planted faults of petwake and the layout fault of ifcore were caught.
 
-| Row | Limit | Figure | Corner | Run |
+| Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| ber | at most 1e-3 | 3.9e-4 / 2.7e-2 / 1.5e-4 | tt / ss_cold / ff_hot | model bench (`make ber-sweep` on commit 39e1ccf, not yet a CI run); misses at ss_cold on false ones at +3 sigma, see `signoff/pending` |
-| ber_66 (stretch) | at most 1e-3 | 2.9e-2 / 2.7e-2 / 0.51 | tt / ss_cold / ff_hot | as ber |
-| model_gain | at most 1.5 dB | 0.85 / 0.48 / 0.93 dB | tt / ss_cold / ff_hot | as ber |
-| rise | at most 0.8 us | 0.140 / 0.222 / 0.140 us | tt / ss_cold / ff_hot | CI run, extracted |
-| fall | at most 0.8 us | 0.371 / 0.371 / 0.289 us | tt / ss_cold / ff_hot | CI run, extracted |
-| if_gain | at least 34 dB | 36.25 / 35.43 / 34.89 dB | tt / ss_cold / ff_hot (90 MHz) | CI run, extracted |
-| receive | 0 errors | 0 errors at every corner | tt / ss_cold / ff_hot | CI run, extracted |
-| wake_receive | 0 errors | 0 errors (received 1 then 0) | tt | CI run, extracted |
-| active_power | at most 750 uW | 665.0 uW | tt | CI run, extracted |
-| pd_current | at most 200 nA | 83.9 nA | ff_hot | CI run, extracted |
-| pd_current_stretch (stretch) | at most 50 nA | 83.9 nA, missed | ff_hot | CI run, extracted |
-| vref_settle | at most 3 us | 1.45 us | ss_cold | CI run, schematic |
-| drift | at most 150 ppm/C | 144.8 ppm/C | ff_hot, sample 19 of 20 | CI run, schematic |
-| bandgap_loop | at least 45 deg | 72.5 deg | ss_cold | CI run, schematic |
-| bandgap_startup | at most 5 us | 2.92 us | ss_cold | CI run, schematic |
-| logic_bench | 0 failures | 0 failures | 192, 195 and 198 MHz clocks | CI run, RTL |
-| logic_reset | 0 unknowns | 0 unknowns | 195 MHz clock | CI run, RTL and gate netlist |
-| flow_setup, flow_hold | at least 0 ns | 2.650 / 0.128 ns | worst of slow and fast, 5% derate | CI run, routed logic |
-| flow_violations | 0 | 0 | | CI run, routed logic |
+| ber | at most 1e-3 | 3.9e-4 / 2.5e-2 / 1.5e-4, missed at ss_cold | tt / ss_cold / ff_hot | model; false ones at +3 sigma of estimated offset, see `signoff/pending` |
+| ber_66 (stretch) | at most 1e-3 | 8.5e-3 / 2.5e-2 / 0.51, missed | tt / ss_cold / ff_hot | model |
+| model_gain | at most 1.5 dB | 0.80 / 0.57 / 0.93 dB | tt / ss_cold / ff_hot | model against extracted |
+| rise | at most 0.8 us | 0.140 / 0.222 / 0.140 us | tt / ss_cold / ff_hot | extracted |
+| fall | at most 0.8 us | 0.371 / 0.371 / 0.289 us | tt / ss_cold / ff_hot | extracted |
+| if_gain | at least 34 dB | 36.46 / 35.51 / 34.82 dB | tt / ss_cold / ff_hot (90 MHz) | extracted |
+| receive | 0 errors | 0 errors at every corner | tt / ss_cold / ff_hot | extracted |
+| wake_receive | 0 errors | 0 errors (received 1 then 0) | tt | extracted |
+| active_power | at most 750 uW | 674.7 uW | tt | extracted |
+| pd_current | at most 200 nA | 84.0 nA | ff_hot | extracted |
+| pd_current_stretch (stretch) | at most 50 nA | 84.0 nA, missed | ff_hot | extracted |
+| vref_settle | at most 3 us | 1.45 us | ss_cold | schematic |
+| drift | at most 150 ppm/C | 144.8 ppm/C | ff_hot, sample 19 of 20 | schematic |
+| bandgap_loop | at least 45 deg | 72.5 deg | ss_cold | schematic |
+| bandgap_startup | at most 5 us | 2.92 us | ss_cold | schematic |
+| logic_bench | 0 failures | 0 failures | 192, 195 and 198 MHz clocks | RTL |
+| logic_reset | 0 unknowns | 0 unknowns | 195 MHz clock | RTL and gate netlist |
+| flow_setup, flow_hold | at least 0 ns | 2.650 / 0.128 ns | worst of slow and fast, 5% derate | routed logic |
+| flow_violations | 0 | 0 | | routed logic |
 
-The project adds rows of its own. Over the drift row's 20 mismatch samples at every corner, vref settles within 1.52 us of enable (`vref_settle_mismatch`) and within 2.99 us of the start of a supply ramp (`startup_mismatch`). The no-signal margin at the comparator input (`quiet`, 10 samples, mean less 3 sigma) is at least 74.4 mV (ss_cold, extracted).6 / 64.6 / 65.6 mV at tt / ss_cold / ff_hot (extracted). The fs tone at IF4 (`fs_feedthrough`, at least 22 dB below the -60 dBm IF) is at worst 21.74 dB and misses at ff_hot. Through a 2 us supply ramp with en high, data stays under 17.5 mV (`ramp_data_low`, at most 0.1 V, tt). The drawn core passes DRC and LVS, and `signoff run signoff/ifcore.toml` ends SIGNOFF PASS in the same CI run. Open items, with their reasons, are in `signoff/pending`.
+The project adds rows of its own. Over the drift row's 20 mismatch samples at every corner, vref settles within 1.52 us of enable (`vref_settle_mismatch`) and within 2.99 us of the start of a supply ramp (`startup_mismatch`). The no-signal margin at the comparator input (`quiet`, 10 samples, mean less 3 sigma) is 48.6 / 50.7 / 50.0 mV at tt / ss_cold / ff_hot (extracted core). The fs tone at IF4, read before the RF starts (`fs_feedthrough`, at least 22 dB below the least -60 dBm IF), lies 32.6 / 38.8 / 25.9 dB below. Through a 2 us supply ramp with en high, data stays under 17.5 mV (`ramp_data_low`, at most 0.1 V, tt). The drawn core passes DRC and LVS, and `signoff run signoff/ifcore.toml` ends SIGNOFF PASS in the same CI run. Open items, with their reasons, are in `signoff/pending`.
 
 The datasheet is `doc/datasheet.rst`.
 
@@ -75,7 +75,7 @@ The project needs the tools of the machine image: Verilator 5, ngspice with its 
 On a fresh machine these two commands do all the set-up:
 
 ```
-make sim     # main job: the wake bench at tt, printing the received bits (about 45 CPU-minutes)
+make sim     # main job: the wake bench at tt, printing the received bits (about 15 to 23 CPU-minutes)
 make test    # builds the logic views and the core's GDS, runs the pytest tests and signoff run on every configuration in signoff/
 ```
 
@@ -85,4 +85,4 @@ make test    # builds the logic views and the core's GDS, runs the pytest tests 
 
 `make plots` draws the datasheet's figures into doc/ from their own runs in `build/plots` (see the datasheet for each run). Its last step, `make plot-ber`, reads `sims/ber_sweep.csv` from `make ber-sweep` and fails while that file is missing. The figures are not part of CI.
 
-CI runs `bash .ci/run`, which installs what it uses, runs `make test`, and prints `signoff/pending` and the CPU seconds of every ngspice run with their sum.
+CI runs `bash .ci/run`, which installs what it uses, runs `make test`, and prints `signoff/pending`, the CPU seconds of every ngspice run with their sum, and the CPU of the whole run.
