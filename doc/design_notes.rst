@@ -46,7 +46,7 @@ The same probe on the extracted 45-finger core (detect deck of the CI run of com
 Without the maximum step the solver takes longer steps between edges and then rejects more of them, so the cost follows the device evaluations per Newton iteration. The ten-finger tail mirror, which halves the extracted core from 140 to 70 MOS, is the lever taken. The same 0.3 us probe on the cells of commit 4f9c022 took 79.8 s against 97.5 s for the 45-finger core, both run side by side under the same load (31,866 and 31,855 Newton iterations, 2.16 and 2.69 ms each), so every chain bench costs about 18% less. Twenty extra diode-connected npn13G2 or 1/1 um NMOS instances added 6.5 and 7.5 us per Newton iteration each, so an HBT costs about as much as a MOS device here.
 The CI run of commit 8435278 ran the two configurations side by side, each on every core, so twice as many ngspice runs as cores shared the machine. Its wake run took 2,432 s and its if_gain runs 450 to 499 s. The same wake deck took 925 s and if_gain 147 to 154 s (with only the feedthrough readout added) in ``signoff sim`` runs of one bench each, with four to eight runs on the eight cores. The configurations now run one after the other (``make signoff``), each on every core.
 
-In the CI run of commit 908cd99 (configurations one after the other, every bench at its new options, and the helpers of another worker sharing the machine for part of the run) the 295 ngspice runs took 10,632 s of CPU: detect 895 to 943 s a corner, wake 1,360 s, ramp 1,336 s, response 399 to 423 s, if_gain 253 to 303 s (petwake) and 165 to 180 s (ifcore), pd_current 292 s, power 272 s, quiet 472 / 660 / 615 s over ten samples at tt / ss_cold / ff_hot, and the bandgap benches 258 s together. With eight runs on the eight cores each run took 1.3 to 1.6 times the CPU it took with four to six. The model bench's harness and decks (about 480 s a corner, and again in the planted fault of row ber) and the flow are not in that sum. The whole run took 50 minutes.
+In the CI run of commit 908cd99 (configurations one after the other, every bench at its new options, and two model harness processes of another run sharing the machine for its first minutes) the 295 ngspice runs took 10,632 s of CPU: detect 895 to 943 s a corner, wake 1,360 s, ramp 1,336 s, response 399 to 423 s, if_gain 253 to 303 s (petwake) and 165 to 180 s (ifcore), pd_current 292 s, power 272 s, quiet 472 / 660 / 615 s over ten samples at tt / ss_cold / ff_hot, and the bandgap benches 258 s together. With eight runs on the eight cores each run took 1.1 to 2 times the CPU that the same deck took with four to six runs on the machine. The model bench's harness and decks (about 480 s a corner, and again in the planted fault of row ber) and the flow are not in that sum. The whole run took 50 minutes.
 
 Integration options
 ~~~~~~~~~~~~~~~~~~~
