@@ -182,15 +182,20 @@ def cascade_edges(highpass_hz, lowpass_hz, stages=STAGES):
     centre = math.sqrt(highpass_hz * lowpass_hz)
     level = loss_db(centre) + 3
 
-    def crossing(inside, outside):
-        for _ in range(100):
-            middle = math.sqrt(inside * outside)
-            if loss_db(middle) < level:
-                inside = middle
-            else:
-                outside = middle
-        return math.sqrt(inside * outside)
-    return crossing(centre, centre / 1e6), crossing(centre, centre * 1e6)
+    def inside(f_hz):
+        return loss_db(f_hz) < level
+    return geometric_bisection(inside, centre, centre / 1e6), geometric_bisection(inside, centre, centre * 1e6)
+
+
+def geometric_bisection(keeps, kept, other, steps=100):
+    """The point between `kept` and `other` where `keeps` turns false, halving their ratio each step."""
+    for _ in range(steps):
+        middle = math.sqrt(kept * other)
+        if keeps(middle):
+            kept = middle
+        else:
+            other = middle
+    return math.sqrt(kept * other)
 
 
 def ct_stage(f_hz, highpass_hz, lowpass_hz):
@@ -227,13 +232,7 @@ def fit_track_bandwidth(target, rf_hz, fs_hz, window=TRACK_WINDOW, low=20e6, hig
         return alias_gain(rf_hz, fs_hz, track_hz, window) * hold_aperture(abs(5 * fs_hz - rf_hz), fs_hz, window)
     if not seen(low) < target < seen(high):
         raise BenchError(f"no tracking bandwidth gives a hold gain of {target:.4g} (between {seen(low):.4g} and {seen(high):.4g})")
-    for _ in range(100):
-        middle = math.sqrt(low * high)
-        if seen(middle) < target:
-            low = middle
-        else:
-            high = middle
-    return math.sqrt(low * high)
+    return geometric_bisection(lambda track_hz: seen(track_hz) < target, low, high)
 
 
 def sequence_lowpass(if_hz, fs_hz, lowpass_hz):
