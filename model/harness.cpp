@@ -29,6 +29,12 @@ struct Count {
     }
 };
 
+// The model decides every sample twice, with the offset at + and at - 3 sigma, so one run counts both.
+struct Counts {
+    Count plus;
+    Count minus;
+};
+
 struct Options {
     long steady_bits = -1;
     long wakeups = -1;
@@ -101,7 +107,8 @@ class Chain {
     double time() const { return model_->time_s; }
     double if_v() const { return model_->if_v; }
     double rf_level() const { return model_->rf_level_v; }
-    bool data() const { return model_->data; }
+    bool data_plus() const { return model_->data_plus; }
+    bool data_minus() const { return model_->data_minus; }
     std::uint64_t samples() const { return samples_; }
 
   private:
@@ -116,13 +123,18 @@ void power_down(Chain& chain) {
 // STEADY BITS
 // Bits run from the enable edge. Each is read at the first sample at or after its centre, and those centred
 // after the valid time are counted.
-Count steady(Chain& chain, std::mt19937_64& pattern, long bits) {
+void compare(Counts& counts, const Chain& chain, bool sent) {
+    counts.plus.add(sent, chain.data_plus());
+    counts.minus.add(sent, chain.data_minus());
+}
+
+Counts steady(Chain& chain, std::mt19937_64& pattern, long bits) {
     const double bit_time = 1.0 / BIT_RATE;
     power_down(chain);
     const double enable_time = chain.next_time();
     const long first_counted = static_cast<long>(std::ceil(VALID_AFTER_ENABLE / bit_time - 0.5));
 
-    Count count;
+    Counts count;
     for (long index = 0; index < first_counted + bits; ++index) {
         const bool value = pattern() >> 63;
         const double centre = enable_time + (static_cast<double>(index) + 0.5) * bit_time;
@@ -130,7 +142,7 @@ Count steady(Chain& chain, std::mt19937_64& pattern, long bits) {
 
         while (chain.next_time() < centre) chain.sample(true, value);
         chain.sample(true, value);
-        if (index >= first_counted) count.add(value, chain.data());
+        if (index >= first_counted) compare(count, chain, value);
         while (chain.next_time() < end) chain.sample(true, value);
     }
     return count;
@@ -139,9 +151,9 @@ Count steady(Chain& chain, std::mt19937_64& pattern, long bits) {
 // WAKE-UPS
 // Each wake-up starts from power-down. The first bit is centred on the valid time, and the bit before it
 // is random too, so the chain's memory of it reaches the first decision.
-Count wakeups(Chain& chain, std::mt19937_64& pattern, long count) {
+Counts wakeups(Chain& chain, std::mt19937_64& pattern, long count) {
     const double bit_time = 1.0 / BIT_RATE;
-    Count result;
+    Counts result;
     for (long w = 0; w < count; ++w) {
         power_down(chain);
         const double enable_time = chain.next_time();
@@ -154,7 +166,7 @@ Count wakeups(Chain& chain, std::mt19937_64& pattern, long count) {
             chain.sample(true, value);
         }
         chain.sample(true, first);
-        result.add(first, chain.data());
+        compare(result, chain, first);
     }
     return result;
 }
@@ -203,8 +215,8 @@ int main(int argc, char** argv) {
     }
 
     const std::clock_t start = std::clock();
-    Count steady_count;
-    Count wake_count;
+    Counts steady_count;
+    Counts wake_count;
     std::uint64_t samples = 0;
     {
         Chain chain(context.get());
@@ -215,11 +227,18 @@ int main(int argc, char** argv) {
     }
     const double cpu = static_cast<double>(std::clock() - start) / CLOCKS_PER_SEC;
 
-    std::printf("steady_errors = %ld\n", steady_count.errors);
-    std::printf("steady_false_ones = %ld\n", steady_count.false_ones);
+    const struct {
+        const char* sign;
+        const Count& steady;
+        const Count& wake;
+    } signs[] = {{"plus", steady_count.plus, wake_count.plus}, {"minus", steady_count.minus, wake_count.minus}};
+    for (const auto& sign : signs) {
+        std::printf("steady_errors_%s = %ld\n", sign.sign, sign.steady.errors);
+        std::printf("steady_false_ones_%s = %ld\n", sign.sign, sign.steady.false_ones);
+        std::printf("wake_errors_%s = %ld\n", sign.sign, sign.wake.errors);
+        std::printf("wake_false_ones_%s = %ld\n", sign.sign, sign.wake.false_ones);
+    }
     std::printf("steady_bits = %ld\n", options.steady_bits);
-    std::printf("wake_errors = %ld\n", wake_count.errors);
-    std::printf("wake_false_ones = %ld\n", wake_count.false_ones);
     std::printf("wake_bits = %ld\n", options.wakeups);
     std::printf("samples = %llu\n", static_cast<unsigned long long>(samples));
     std::printf("cpu_s = %.2f\n", cpu);

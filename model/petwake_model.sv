@@ -3,8 +3,8 @@ module petwake_model (
     input  logic clk,        // sampling clock; every rising edge is one sample
     input  logic en,
     input  logic rf_on,      // OOK envelope of the RF tone
-    output logic data,
-    output logic clk_cmp,
+    output logic data_plus,  // decision with the offset at +offset_v
+    output logic data_minus, // decision with the offset at -offset_v
     output real  time_s,     // time of the latest sample
     output real  period_s,
     output real  if_v,       // IF4, differential
@@ -19,7 +19,7 @@ module petwake_model (
     // Every figure comes in as a plusarg and none has a default, so a run without a complete parameter set stops.
     real fs_hz, rf_hz, rf_amplitude_v;
     real track_window, track_bandwidth_hz, aperture_gain, hold_noise_gain;
-    real if_stage_gain_db, if_highpass_hz, if_lowpass_hz;
+    real if_stage_gain_db, if_highpass_hz, if4_highpass_hz, if_lowpass_hz;
     real feedthrough_v;
     real detector_gain, detector_knee_v, detector_bandwidth_hz;
     real bbamp_gain, bbamp_bandwidth_hz;
@@ -35,7 +35,10 @@ module petwake_model (
 
     // COEFFICIENTS
     real track_gain, track_phase, track_memory, window_cycles, rf_cycles_per_sample;
-    real stage_gain, highpass_pole, highpass_mid, lowpass_pole;
+    real track_cos, track_sin;
+    real stage_gain, lowpass_pole;
+    real highpass_pole [STAGES];
+    real highpass_mid  [STAGES];
     real detector_pole, bbamp_pole, start_decay;
     real sampler_sigma, if_sigma, feedthrough_power;
 
@@ -49,6 +52,7 @@ module petwake_model (
         require("hold_noise_gain", hold_noise_gain);
         require("if_stage_gain_db", if_stage_gain_db);
         require("if_highpass_hz", if_highpass_hz);
+        require("if4_highpass_hz", if4_highpass_hz);
         require("if_lowpass_hz", if_lowpass_hz);
         require("feedthrough_v", feedthrough_v);
         require("detector_gain", detector_gain);
@@ -77,10 +81,20 @@ module petwake_model (
         window_cycles = rf_hz * track_window * period_s;
         rf_cycles_per_sample = rf_hz * period_s;
 
+        // x(t_k) - a x(t_k - w / fs) of the tone x = A g cos(2 pi f_RF t - phase), expanded about one angle so
+        // that each sample takes one sine and one cosine
+        track_cos = rf_amplitude_v * track_gain * (1.0 - track_memory * $cos(2.0 * PI * window_cycles));
+        track_sin = -rf_amplitude_v * track_gain * track_memory * $sin(2.0 * PI * window_cycles);
+
         // Step-invariant poles, exact for the held staircase that the IF stages see
+        // IF1 to IF3 keep their couplings, and IF4 cuts the low band with its own corner.
         stage_gain    = 10.0 ** (if_stage_gain_db / 20.0);
-        highpass_pole = $exp(-2.0 * PI * if_highpass_hz * period_s);
-        highpass_mid  = $exp(-PI * if_highpass_hz * period_s);
+        for (int i = 0; i < STAGES; i++) begin
+            real corner_hz;
+            corner_hz        = (i == STAGES - 1) ? if4_highpass_hz : if_highpass_hz;
+            highpass_pole[i] = $exp(-2.0 * PI * corner_hz * period_s);
+            highpass_mid[i]  = $exp(-PI * corner_hz * period_s);
+        end
         lowpass_pole  = $exp(-2.0 * PI * if_lowpass_hz * period_s);
         detector_pole = $exp(-2.0 * PI * detector_bandwidth_hz * period_s);
         bbamp_pole    = $exp(-2.0 * PI * bbamp_bandwidth_hz * period_s);
@@ -140,15 +154,11 @@ module petwake_model (
     real stage_hp  [STAGES];
     real stage_out [STAGES];
     real detector, bbamp_first, bbamp_out;
-    real comparator_in;
+    real comparator_plus, comparator_minus;
     logic ready;
 
-    function automatic real tracked_rf(input real cycles);
-        return rf_amplitude_v * track_gain * $cos(2.0 * PI * cycles - track_phase);
-    endfunction
-
     always @(posedge clk) begin
-        real cycles, drive, tracked, if_in, power, law, bias;
+        real cycles, angle, drive, tracked, if_in, power, law, bias;
 
         sample_count = sample_count + 1;
         time_s       = real'(sample_count) * period_s;
@@ -167,7 +177,8 @@ module petwake_model (
             detector      = 0.0;
             bbamp_first   = 0.0;
             bbamp_out     = 0.0;
-            comparator_in = -1.0;
+            comparator_plus  = -1.0;
+            comparator_minus = -1.0;
             ready        <= 1'b0;
         end else begin
             // BIAS START-UP
@@ -180,7 +191,8 @@ module petwake_model (
             cycles  = real'(sample_count) * rf_cycles_per_sample;
             cycles  = cycles - $floor(cycles);
             drive   = rf_on ? 1.0 : 0.0;
-            tracked = drive * (tracked_rf(cycles) - track_memory * tracked_rf(cycles - window_cycles));
+            angle   = 2.0 * PI * cycles - track_phase;
+            tracked = drive * (track_cos * $cos(angle) + track_sin * $sin(angle));
             held    = track_memory * held + tracked;
 
             // IF CHAIN
@@ -194,10 +206,10 @@ module petwake_model (
             // The coupling output is taken half a period after each step of the held input. Read at the end of
             // the period it would lose about 0.3 dB a stage at a 2 MHz corner, which the continuous stage does not.
             for (int i = 0; i < STAGES; i++) begin
-                stage_hp[i]  = highpass_pole * stage_hp[i] + if_in - stage_in[i];
+                stage_hp[i]  = highpass_pole[i] * stage_hp[i] + if_in - stage_in[i];
                 stage_in[i]  = if_in;
                 stage_out[i] = lowpass_pole * stage_out[i]
-                             + (1.0 - lowpass_pole) * stage_gain * highpass_mid * stage_hp[i];
+                             + (1.0 - lowpass_pole) * stage_gain * highpass_mid[i] * stage_hp[i];
                 if_in        = stage_out[i];
             end
 
@@ -214,31 +226,49 @@ module petwake_model (
             bbamp_out   = bbamp_pole * bbamp_out + (1.0 - bbamp_pole) * bbamp_gain * bbamp_first;
 
             // THRESHOLD AND OFFSET
-            // Both are referred to the detector output. The threshold current comes from vref, so it starts with the bias.
-            comparator_in = bbamp_out - bbamp_gain * (bias * threshold_v - offset_v);
+            // Both are referred to the detector output, and the threshold starts with the bias. One signal path
+            // feeds two decisions, the offset added at + and at - offset_v.
+            comparator_plus  = bbamp_out - bbamp_gain * (bias * threshold_v - offset_v);
+            comparator_minus = bbamp_out - bbamp_gain * (bias * threshold_v + offset_v);
         end
     end
 
-    // COMPARATOR
-    // StrongARM latch deciding on the rising edge of clk_cmp, held low in power-down
-    logic decision;
+    // COMPARATORS
+    // StrongARM latches deciding on the rising edge of their clk_cmp, held low in power-down
+    logic decision_plus, decision_minus;
+    logic clk_cmp_plus, clk_cmp_minus;
 
-    always @(posedge clk_cmp or negedge en)
-        if (!en) decision <= 1'b0;
-        else     decision <= comparator_in > 0.0;
+    always @(posedge clk_cmp_plus or negedge en)
+        if (!en) decision_plus <= 1'b0;
+        else     decision_plus <= comparator_plus > 0.0;
+
+    always @(posedge clk_cmp_minus or negedge en)
+        if (!en) decision_minus <= 1'b0;
+        else     decision_minus <= comparator_minus > 0.0;
 
     // CONTROL LOGIC
-    logic ctrl_data;
+    // One instance a decision, since the logic retimes each decision on its own.
+    logic ctrl_plus_data, ctrl_minus_data;
 
-    petwake_ctrl ctrl (
+    petwake_ctrl ctrl_plus (
         .clk     (clk),
         .en      (en),
         .ready   (ready),
-        .cmp     (decision),
-        .clk_cmp (clk_cmp),
-        .data    (ctrl_data)
+        .cmp     (decision_plus),
+        .clk_cmp (clk_cmp_plus),
+        .data    (ctrl_plus_data)
     );
 
-    assign data = ctrl_data & en;
+    petwake_ctrl ctrl_minus (
+        .clk     (clk),
+        .en      (en),
+        .ready   (ready),
+        .cmp     (decision_minus),
+        .clk_cmp (clk_cmp_minus),
+        .data    (ctrl_minus_data)
+    );
+
+    assign data_plus  = ctrl_plus_data & en;
+    assign data_minus = ctrl_minus_data & en;
 
 endmodule

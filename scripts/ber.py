@@ -10,9 +10,11 @@ from pathlib import Path
 
 RF_MHZ = (902, 915, 928)
 FS_MHZ = (192, 195, 198)
-SIGNS = {"plus": 1.0, "minus": -1.0}
+SIGNS = ("plus", "minus")
 CONFIDENCE = 0.95
 COUNT_KEYS = ("steady_errors", "steady_false_ones", "steady_bits", "wake_errors", "wake_false_ones", "wake_bits")
+SIGNED_KEYS = ("steady_errors", "steady_false_ones", "wake_errors", "wake_false_ones")
+SHARED_KEYS = ("steady_bits", "wake_bits")
 BIT_SEED = 1
 
 
@@ -76,26 +78,33 @@ def upper_bound(errors, bits, confidence=CONFIDENCE):
 # HARNESS OUTPUT
 
 def parse_counts(text, source="harness output"):
-    counts = {}
+    """{sign: counts} from one harness run, which decides both signs of the offset on one signal path."""
+    wanted = set(SHARED_KEYS) | {f"{key}_{sign}" for key in SIGNED_KEYS for sign in SIGNS}
+    found = {}
     for line in text.splitlines():
         if " = " not in line:
             continue
         key, value = (part.strip() for part in line.split(" = ", 1))
-        if key not in COUNT_KEYS:
+        if key not in wanted:
             continue
-        if key in counts:
+        if key in found:
             raise ValueError(f"{source}: {key} appears twice")
         if not value.isdigit():
             raise ValueError(f"{source}: {key} = {value!r} is not a count")
-        counts[key] = int(value)
-    missing = [key for key in COUNT_KEYS if key not in counts]
+        found[key] = int(value)
+    missing = sorted(wanted - set(found))
     if missing:
         raise ValueError(f"{source}: missing {', '.join(missing)}")
-    for kind in ("steady", "wake"):
-        bits = counts[f"{kind}_bits"]
-        if bits <= 0 or counts[f"{kind}_errors"] > bits or counts[f"{kind}_false_ones"] > counts[f"{kind}_errors"]:
-            raise ValueError(f"{source}: {kind} counts do not add up")
-    return counts
+    result = {}
+    for sign in SIGNS:
+        counts = {key: found[key] for key in SHARED_KEYS}
+        counts.update({key: found[f"{key}_{sign}"] for key in SIGNED_KEYS})
+        for kind in ("steady", "wake"):
+            bits = counts[f"{kind}_bits"]
+            if bits <= 0 or counts[f"{kind}_errors"] > bits or counts[f"{kind}_false_ones"] > counts[f"{kind}_errors"]:
+                raise ValueError(f"{source}: {kind} counts at offset {sign} do not add up")
+        result[sign] = counts
+    return result
 
 
 def bounds(counts):
@@ -121,7 +130,8 @@ def worst(rows):
 
 # The model stops on a missing plusarg but cannot see one that it does not know, so names are checked here.
 PARAMETERS = {
-    "rf_amplitude_v", "track_window", "track_bandwidth_hz", "aperture_gain", "hold_noise_gain", "if_stage_gain_db", "if_highpass_hz", "if_lowpass_hz",
+    "rf_amplitude_v", "track_window", "track_bandwidth_hz", "aperture_gain", "hold_noise_gain", "if_stage_gain_db", "if_highpass_hz",
+    "if4_highpass_hz", "if_lowpass_hz",
     "feedthrough_v", "detector_gain", "detector_knee_v", "detector_bandwidth_hz", "bbamp_gain", "bbamp_bandwidth_hz",
     "threshold_v", "offset_3sigma_v", "start_time_s", "ready_delay_s", "temperature_k", "sample_cap_f",
     "source_noise_vhz", "if_noise_vhz", "noise_seed",
@@ -139,15 +149,15 @@ def load_parameters(path):
     return parameters
 
 
-def plusargs(parameters, rf_mhz, fs_mhz, sign, overrides=()):
+def plusargs(parameters, rf_mhz, fs_mhz, overrides=()):
     values = dict(parameters)
     for item in overrides:
         name, _, value = item.partition("=")
         if not value or name not in PARAMETERS:
             raise ValueError(f"override {item!r} is not name=value with a known name")
         values[name] = float(value)
-    offset = values.pop("offset_3sigma_v")
-    values["offset_v"] = SIGNS[sign] * offset
+    # the model decides at +offset_v and at -offset_v
+    values["offset_v"] = values.pop("offset_3sigma_v")
     amplitude = values.get("rf_amplitude_v")
     if isinstance(amplitude, dict):
         # The match passes each band edge at its own level.
@@ -166,9 +176,9 @@ def plusargs(parameters, rf_mhz, fs_mhz, sign, overrides=()):
     return [f"+{name}={value!r}" if isinstance(value, float) else f"+{name}={value}" for name, value in values.items()]
 
 
-def run_pair(harness, parameters, rf_mhz, fs_mhz, sign, steady_bits, wakeups, overrides=()):
+def run_pair(harness, parameters, rf_mhz, fs_mhz, steady_bits, wakeups, overrides=()):
     command = [str(harness), "--steady-bits", str(steady_bits), "--wakeups", str(wakeups), "--bit-seed", str(BIT_SEED)]
-    command += plusargs(parameters, rf_mhz, fs_mhz, sign, overrides)
+    command += plusargs(parameters, rf_mhz, fs_mhz, overrides)
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise RuntimeError(f"{' '.join(command)} exited with {result.returncode}\n{result.stdout}{result.stderr}")
@@ -198,28 +208,30 @@ def if_gain_db(harness, parameters, if_mhz, fs_mhz=195, overrides=()):
     values = dict(parameters)
     if isinstance(values.get("rf_amplitude_v"), dict):
         values["rf_amplitude_v"] = values["rf_amplitude_v"]["915"]
-    command += plusargs(values, rf_mhz, fs_mhz, "plus", overrides)
+    command += plusargs(values, rf_mhz, fs_mhz, overrides)
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise RuntimeError(f"{' '.join(command)} exited with {result.returncode}\n{result.stdout}{result.stderr}")
     return parse_gain(result.stdout)
 
 
-def log_name(rf_mhz, fs_mhz, sign):
-    return f"rf{rf_mhz}_fs{fs_mhz}_offset_{sign}.log"
+def log_name(rf_mhz, fs_mhz):
+    return f"rf{rf_mhz}_fs{fs_mhz}.log"
 
 
-def pairs(signs):
-    return [(rf, fs, sign) for rf in RF_MHZ for fs in FS_MHZ for sign in signs]
+def pairs():
+    return [(rf, fs) for rf in RF_MHZ for fs in FS_MHZ]
 
 
-def read_folder(folder, signs):
+def read_folder(folder):
+    """Rows ((rf, fs, sign), counts), both signs of every pair, each sign with its own counts and bounds."""
     rows = []
-    for rf, fs, sign in pairs(signs):
-        path = Path(folder) / log_name(rf, fs, sign)
+    for rf, fs in pairs():
+        path = Path(folder) / log_name(rf, fs)
         if not path.is_file():
             raise FileNotFoundError(f"{path} is missing")
-        rows.append(((rf, fs, sign), parse_counts(path.read_text(), str(path))))
+        both = parse_counts(path.read_text(), str(path))
+        rows += [((rf, fs, sign), both[sign]) for sign in SIGNS]
     return rows
 
 
@@ -252,13 +264,7 @@ def main(argv=None):
     read = commands.add_parser("read", help="report from the harness outputs of an earlier run")
     read.add_argument("folder")
 
-    for sub in (run, read):
-        sub.add_argument("--signs", default="plus,minus", help="offset signs, from plus and minus")
-
     args = parser.parse_args(argv)
-    signs = [sign for sign in args.signs.split(",") if sign]
-    if not signs or any(sign not in SIGNS for sign in signs):
-        parser.error(f"--signs takes plus, minus or both, not {args.signs!r}")
 
     try:
         if args.command == "run":
@@ -267,15 +273,15 @@ def main(argv=None):
             folder.mkdir(parents=True, exist_ok=True)
 
             def one(pair):
-                rf, fs, sign = pair
-                text = run_pair(args.harness, parameters, rf, fs, sign, args.steady_bits, args.wakeups, args.set)
-                (folder / log_name(rf, fs, sign)).write_text(text)
+                rf, fs = pair
+                text = run_pair(args.harness, parameters, rf, fs, args.steady_bits, args.wakeups, args.set)
+                (folder / log_name(rf, fs)).write_text(text)
 
             with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-                list(pool.map(one, pairs(signs)))
-            rows = read_folder(folder, signs)
+                list(pool.map(one, pairs()))
+            rows = read_folder(folder)
         else:
-            rows = read_folder(args.folder, signs)
+            rows = read_folder(args.folder)
         report(rows)
     except (OSError, ValueError, RuntimeError, ArithmeticError) as error:
         print(f"ber: {error}", file=sys.stderr)

@@ -40,6 +40,8 @@ LEVEL_DBM = -60.0
 STRETCH_DBM = -66.0
 NOISE_SEED = 1
 DETECTOR_LEVELS_MV = (25, 50, 100, 200, 300, 400)
+QUIET_RECORD = DECKS / "quiet_spread.toml"
+VREF_RECORD = DECKS / "vref_spread.toml"
 
 
 class BenchError(Exception):
@@ -204,9 +206,53 @@ def ct_stage(f_hz, highpass_hz, lowpass_hz):
     return (s / highpass_hz) / (1 + s / highpass_hz) / (1 + s / lowpass_hz)
 
 
-def stage_gain_db(gains_db, highpass_hz, lowpass_hz):
+def chain_shape(f_hz, highpass_hz, if4_highpass_hz, lowpass_hz):
+    """Continuous-time response of the four stages without their gain: IF1 to IF3 with their couplings, and IF4
+    with its own low-band cut."""
+    return ct_stage(f_hz, highpass_hz, lowpass_hz) ** (STAGES - 1) * ct_stage(f_hz, if4_highpass_hz, lowpass_hz)
+
+
+def upper_edge(response_db, low_hz, high_hz=1e12):
+    """The -3 dB point above the peak of a band-pass response (dB by Hz), the peak searched from low_hz up."""
+    grid = [low_hz * (high_hz / low_hz) ** (k / 400) for k in range(401)]
+    peak = max(grid, key=response_db)
+    level = response_db(peak) - 3
+    return geometric_bisection(lambda f_hz: response_db(f_hz) > level, peak, high_hz)
+
+
+def lower_edge(response_db, low_hz, high_hz):
+    """The -3 dB point below the peak of a band-pass response, the peak searched between low_hz and high_hz."""
+    grid = [low_hz * (high_hz / low_hz) ** (k / 400) for k in range(401)]
+    peak = max(grid, key=response_db)
+    level = response_db(peak) - 3
+    return geometric_bisection(lambda f_hz: response_db(f_hz) > level, peak, low_hz)
+
+
+def fit_if4_highpass(edge_hz, lowpass_hz):
+    """IF4's own high-pass corner from the low -3 dB edge of IF4 against IF3 (one stage, low-pass known)."""
+    if not 0 < edge_hz < lowpass_hz / 10:
+        raise BenchError(f"IF4's low edge of {edge_hz} Hz lies too close to its low-pass at {lowpass_hz} Hz")
+
+    def edge(corner_hz):
+        return lower_edge(lambda f_hz: 20 * math.log10(abs(ct_stage(f_hz, corner_hz, lowpass_hz))), corner_hz / 1e3, lowpass_hz)
+    return geometric_bisection(lambda corner_hz: edge(corner_hz) < edge_hz, edge_hz / 10, edge_hz * 10, steps=60)
+
+
+def fit_lowpass(edge_hz, highpass_hz, if4_highpass_hz):
+    """The stages' common low-pass corner that puts the four-stage chain's upper -3 dB edge at edge_hz."""
+    def edge(lowpass_hz):
+        return upper_edge(lambda f_hz: 20 * math.log10(abs(chain_shape(f_hz, highpass_hz, if4_highpass_hz, lowpass_hz))),
+                          max(highpass_hz, if4_highpass_hz))
+    low, high = edge_hz, edge_hz * 10
+    if not edge(low) < edge_hz < edge(high):
+        raise BenchError(f"no low-pass corner puts the chain's upper edge at {edge_hz} Hz")
+    return geometric_bisection(lambda lowpass_hz: edge(lowpass_hz) < edge_hz, low, high, steps=60)
+
+
+def stage_gain_db(gains_db, highpass_hz, lowpass_hz, if4_highpass_hz=None):
     """Mid-band gain of one stage that fits the measured cascade gains (dB by IF in MHz) best in dB."""
-    residues = [gain - STAGES * 20 * math.log10(abs(ct_stage(f * 1e6, highpass_hz, lowpass_hz))) for f, gain in gains_db.items()]
+    if4 = highpass_hz if if4_highpass_hz is None else if4_highpass_hz
+    residues = [gain - 20 * math.log10(abs(chain_shape(f * 1e6, highpass_hz, if4, lowpass_hz))) for f, gain in gains_db.items()]
     return sum(residues) / len(residues) / STAGES
 
 
@@ -252,8 +298,9 @@ def sequence_noise_gain(parameters, fs_hz, samples=40000):
     """RMS gain of the model's IF chain (as in model/petwake_model.sv) for white noise entering at its input."""
     period = 1 / fs_hz
     gain = 10 ** (parameters["if_stage_gain_db"] / 20)
-    hp = math.exp(-2 * math.pi * parameters["if_highpass_hz"] * period)
-    mid = math.exp(-math.pi * parameters["if_highpass_hz"] * period)
+    corners = [parameters["if_highpass_hz"]] * (STAGES - 1) + [parameters["if4_highpass_hz"]]
+    hp = [math.exp(-2 * math.pi * corner * period) for corner in corners]
+    mid = [math.exp(-math.pi * corner * period) for corner in corners]
     lp = math.exp(-2 * math.pi * parameters["if_lowpass_hz"] * period)
     state_in = [0.0] * STAGES
     state_hp = [0.0] * STAGES
@@ -262,9 +309,9 @@ def sequence_noise_gain(parameters, fs_hz, samples=40000):
     for n in range(samples):
         value = 1.0 if n == 0 else 0.0
         for i in range(STAGES):
-            state_hp[i] = hp * state_hp[i] + value - state_in[i]
+            state_hp[i] = hp[i] * state_hp[i] + value - state_in[i]
             state_in[i] = value
-            state_out[i] = lp * state_out[i] + (1 - lp) * gain * mid * state_hp[i]
+            state_out[i] = lp * state_out[i] + (1 - lp) * gain * mid[i] * state_hp[i]
             value = state_out[i]
         total += value * value
     return math.sqrt(total)
@@ -276,12 +323,12 @@ def hold_noise_gain(parameters, fs_hz, window=TRACK_WINDOW):
     continuous response, against the same samples through the model's sampled chain."""
     period = 1 / fs_hz
     gain = 10 ** (parameters["if_stage_gain_db"] / 20)
-    highpass, lowpass = parameters["if_highpass_hz"], parameters["if_lowpass_hz"]
+    highpass, if4_highpass, lowpass = parameters["if_highpass_hz"], parameters["if4_highpass_hz"], parameters["if_lowpass_hz"]
 
     def density(f_hz):
         x = math.pi * f_hz * (1 - window) * period
         held = period * (1 - window) ** 2 * (math.sin(x) / x) ** 2
-        return 2 * held * abs(gain * ct_stage(f_hz, highpass, lowpass)) ** (2 * STAGES)
+        return 2 * held * abs(gain ** STAGES * chain_shape(f_hz, highpass, if4_highpass, lowpass)) ** 2
 
     power = 0.0
     for start, stop, step in ((0.0, 1e9, 0.1e6), (1e9, 50e9, 5e6)):
@@ -326,6 +373,96 @@ def fit_detector(levels):
     return gain, knee, math.sqrt(error / len(amplitudes))
 
 
+def sampled_chain_gain(if_hz, fs_hz, parameters):
+    """The model's four stages at the IF, read once a sample (as in model/petwake_model.sv)."""
+    delay = cmath.exp(-2j * math.pi * if_hz / fs_hz)
+    pole = math.exp(-2 * math.pi * parameters["if_lowpass_hz"] / fs_hz)
+    gain = 10 ** (parameters["if_stage_gain_db"] / 20) * (1 - pole) / abs(1 - pole * delay)
+    total = 1.0
+    for corner in [parameters["if_highpass_hz"]] * (STAGES - 1) + [parameters["if4_highpass_hz"]]:
+        coupling = math.exp(-2 * math.pi * corner / fs_hz)
+        total *= gain * math.sqrt(coupling) * abs((1 - delay) / (1 - coupling * delay))
+    return total
+
+
+def if4_amplitude(parameters, rf_mhz, fs_mhz):
+    """The model's IF4 tone at -60 dBm for one pair: the sampler's level through the model's equations."""
+    rf_hz, fs_hz = rf_mhz * 1e6, fs_mhz * 1e6
+    if_hz = abs(5 * fs_hz - rf_hz)
+    held = alias_gain(rf_hz, fs_hz, parameters["track_bandwidth_hz"], parameters["track_window"])
+    return (parameters["rf_amplitude_v"][str(rf_mhz)] * held * parameters["aperture_gain"][f"{rf_mhz}_{fs_mhz}"]
+            * sampled_chain_gain(if_hz, fs_hz, parameters))
+
+
+def detector_law(power, gain, knee):
+    """The model's detector: square law that turns towards linear above the knee."""
+    return gain * power / (1 + math.sqrt(power) / knee)
+
+
+def threshold_amplitude(threshold, gain, knee):
+    """The IF4 tone amplitude whose mean detected level (the fitted law) equals the threshold."""
+    if not threshold > 0:
+        raise BenchError(f"a threshold of {threshold} V stands for no IF4 amplitude")
+    low, high = 1e-6, 10.0
+    if not detector_mean(low, gain, knee) < threshold < detector_mean(high, gain, knee):
+        raise BenchError(f"the detector law reaches no {threshold} V between {low} and {high} V of IF4")
+    return geometric_bisection(lambda amplitude: detector_mean(amplitude, gain, knee) < threshold, low, high, steps=80)
+
+
+def law_exponent(amplitude, gain, knee):
+    """d ln(detected level) / d ln(amplitude) of the fitted law: 2 in square law, 1 far above the knee."""
+    step = 1.001
+    return (math.log(detector_mean(amplitude * step, gain, knee) / detector_mean(amplitude / step, gain, knee))
+            / (2 * math.log(step)))
+
+
+def weakest_signal(parameters):
+    """The least mean detected level of a -60 dBm tone over the nine pairs, and its pair."""
+    levels = {(rf, fs): detector_mean(if4_amplitude(parameters, rf, fs), parameters["detector_gain"], parameters["detector_knee_v"])
+              for rf in ber.RF_MHZ for fs in ber.FS_MHZ}
+    pair = min(levels, key=levels.get)
+    return levels[pair], pair
+
+
+WINDOW_FACTOR = 1.6   # each side of the threshold window (architecture, Budgets)
+
+
+def window_factors(terms):
+    """The two factors of the threshold window, each with the reason where it falls short of WINDOW_FACTOR."""
+    upper = terms["threshold_v"] + terms["threshold_3sigma_v"]
+    lower = terms["noise_detected_v"] + terms["feedthrough_detected_v"] + terms["offset_3sigma_v"]
+    if not (upper > 0 and lower > 0):
+        raise BenchError(f"a side of the window is not positive: {upper} V, {lower} V")
+    signal_factor = terms["signal_v"] / upper
+    noise_factor = terms["threshold_v"] / lower
+    reasons = []
+    if signal_factor < WINDOW_FACTOR:
+        reasons.append(f"signal side {signal_factor:.2f} < {WINDOW_FACTOR}: the weakest -60 dBm level "
+                       f"{terms['signal_v'] * 1e3:.2f} mV lies under {WINDOW_FACTOR} x (threshold "
+                       f"{terms['threshold_v'] * 1e3:.2f} mV + its 3 sigma {terms['threshold_3sigma_v'] * 1e3:.2f} mV)")
+    if noise_factor < WINDOW_FACTOR:
+        largest = max(("detected noise", terms["noise_detected_v"]), ("detected feedthrough", terms["feedthrough_detected_v"]),
+                      ("3 sigma offset", terms["offset_3sigma_v"]), key=lambda item: item[1])
+        reasons.append(f"noise side {noise_factor:.2f} < {WINDOW_FACTOR}: the no-signal level {lower * 1e3:.2f} mV "
+                       f"(largest term {largest[0]}, {largest[1] * 1e3:.2f} mV) lies above the threshold / {WINDOW_FACTOR}")
+    return signal_factor, noise_factor, reasons
+
+
+def share_below(frequencies, densities_squared, corner_hz):
+    """The fraction of a noise spectrum's power below corner_hz (trapezoids, the step across the corner split)."""
+    total = integrate(frequencies, densities_squared)
+    if not total > 0:
+        raise BenchError("the noise spectrum holds no power")
+    kept_f = [f for f in frequencies if f < corner_hz]
+    if len(kept_f) < 2 or len(kept_f) == len(frequencies):
+        raise BenchError(f"the spectrum does not span {corner_hz} Hz")
+    index = len(kept_f)
+    fraction = (corner_hz - frequencies[index - 1]) / (frequencies[index] - frequencies[index - 1])
+    density_at = densities_squared[index - 1] + fraction * (densities_squared[index] - densities_squared[index - 1])
+    below = integrate(kept_f + [corner_hz], densities_squared[:index] + [density_at])
+    return below / total
+
+
 # OFFSET ESTIMATE
 
 DEVICE = re.compile(r"^(X\w+)\s.*?\bw=([\d.]+)u\s+l=([\d.]+)u", re.I)
@@ -356,7 +493,8 @@ def kit_coefficient(text, name):
 
 
 def matching_coefficients(models):
-    """The kit's NMOS threshold (V um) and current-factor (um) coefficients and rppd's sheet spread (% um)."""
+    """The kit's threshold (V um) and current-factor (um) coefficients of the low-voltage NMOS and PMOS, and
+    rppd's sheet spread (relative, um)."""
     mos = (Path(models) / "sg13g2_moslv_mismatch.lib").read_text()
     resistors = (Path(models) / "resistors_mod_mismatch.lib").read_text()
     rppd = resistors[resistors.index(".subckt rppd"):]
@@ -364,6 +502,7 @@ def matching_coefficients(models):
     if not match:
         raise BenchError("resistors_mod_mismatch.lib gives no smm_rsh for rppd")
     return {"a_vt": kit_coefficient(mos, "sg13g2_lv_nmos_delvto_mm"), "a_beta": kit_coefficient(mos, "sg13g2_lv_nmos_factuo_mm"),
+            "a_vt_p": kit_coefficient(mos, "sg13g2_lv_pmos_delvto_mm"), "a_beta_p": kit_coefficient(mos, "sg13g2_lv_pmos_factuo_mm"),
             "a_r": float(match[1]) / 100}
 
 
@@ -393,10 +532,96 @@ def offset_terms(cells, coefficients, op):
                                        a_beta * math.sqrt(2 / area(bbamp, "xm1a")) / op["first_stage_gm_id"]),
         "bbamp first loads": a_r * math.sqrt(2 / (load[0] * load[1])) / op["first_stage_gm_id"],
         "bbamp second pair": pair_vt(bbamp, ("xm2a",), ("xm2b",)) / first_gain,
-        "threshold mirror": op["threshold_v"] * pair_current(bbamp, ("xmthr1",), ("xmthr2",), op["threshold_mirror_gm_id"]),
         "comparator input pair": pair_vt(comparator, ("xminp",), ("xminn",)) / op["bbamp_gain"],
     }
     return terms
+
+
+def mirror_mismatch(sizes, a, b, gm_id, a_vt, a_beta):
+    """Relative one-sigma current mismatch of two mirror halves (device names a and b)."""
+    return math.hypot(gm_id * a_vt, a_beta) * math.sqrt(1 / area(sizes, *a) + 1 / area(sizes, *b))
+
+
+def threshold_spread(cells, coefficients, op, vref_sigma):
+    """Relative one-sigma terms of the replica's split. An estimate: the split is vref times the string's ratio to
+    vref's resistor and the two ratios of the reference mirrors (the bandgap's PMOS copy of the core current and
+    envdet's NMOS string sink), so its spread is that of vref (a recorded figure) and of those ratios."""
+    bandgap, envdet = (device_sizes(Path(cells) / f"{name}.spice") for name in ("bandgap", "envdet"))
+    a_r = coefficients["a_r"]
+    return {
+        "vref": vref_sigma,
+        "string against vref's resistor": a_r * math.sqrt(1 / area(envdet, "xrs1", "xrs2") + 1 / area(bandgap, "xr3a", "xr3b")),
+        "bandgap reference mirror": mirror_mismatch(bandgap, ("xmth1", "xmth2"), ("xmr",), op["reference_mirror_gm_id"],
+                                                    coefficients["a_vt_p"], coefficients["a_beta_p"]),
+        "envdet string sink": mirror_mismatch(envdet, ("xmrs",), ("xmri",), op["string_sink_gm_id"],
+                                              coefficients["a_vt"], coefficients["a_beta"]),
+    }
+
+
+def window_terms(parameters, derived, noise, spread):
+    """The terms of the threshold window at the detector output, in V, from the model's parameters."""
+    gain, knee = parameters["detector_gain"], parameters["detector_knee_v"]
+    signal, pair = weakest_signal(parameters)
+    replica = derived["replica_threshold_v"]
+    amplitude = threshold_amplitude(parameters["threshold_v"], gain, knee)
+    # the split's relative spread reaches the detected threshold through the law's local exponent
+    exponent = law_exponent(threshold_amplitude(replica, gain, knee), gain, knee)
+    split_sigma = math.sqrt(sum(value ** 2 for value in spread.values()))
+    return {
+        "signal_v": signal, "signal_pair": pair,
+        "threshold_v": parameters["threshold_v"], "threshold_amplitude_v": amplitude, "law_exponent": exponent,
+        "threshold_3sigma_v": 3 * replica * exponent * split_sigma,
+        "noise_detected_v": noise["noise_detected_mv"] * 1e-3,
+        "feedthrough_detected_v": detector_law(parameters["feedthrough_v"] ** 2 / 2, gain, knee),
+    }
+
+
+def window_table(terms, signal_factor, noise_factor, reasons):
+    rf, fs = terms["signal_pair"]
+    lines = ["threshold window at the detector output (model; offset and split spreads are estimates or records):",
+             f"  weakest -60 dBm level            {terms['signal_v'] * 1e3:8.3f} mV  ({rf} MHz at {fs} MHz)",
+             f"  threshold                        {terms['threshold_v'] * 1e3:8.3f} mV  "
+             f"(IF4 tone of {terms['threshold_amplitude_v'] * 1e3:.1f} mV peak)",
+             f"  threshold 3 sigma, estimate      {terms['threshold_3sigma_v'] * 1e3:8.3f} mV  "
+             f"(law exponent {terms['law_exponent']:.2f})",
+             f"  detected noise, k_d sigma^2      {terms['noise_detected_v'] * 1e3:8.3f} mV",
+             f"  detected feedthrough             {terms['feedthrough_detected_v'] * 1e3:8.3f} mV",
+             f"  decision offset, 3 sigma         {terms['offset_3sigma_v'] * 1e3:8.3f} mV",
+             f"  signal / (threshold + 3 sigma)   {signal_factor:8.2f}     (budget {WINDOW_FACTOR})",
+             f"  threshold / no-signal level      {noise_factor:8.2f}     (budget {WINDOW_FACTOR})"]
+    lines += [f"  short: {reason}" for reason in reasons]
+    return "\n".join(lines)
+
+
+def read_record(path, corner, fields):
+    """One corner's entry of a committed record of figures from other benches, each field present and finite."""
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    entry = table.get(corner)
+    if not isinstance(entry, dict):
+        raise BenchError(f"{path} has no entry for corner {corner!r}")
+    values = {}
+    for name, kind in fields.items():
+        value = entry.get(name)
+        if kind is float:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise BenchError(f"{path}: [{corner}] {name} = {value!r} is not a positive number")
+            value = float(value)
+        elif not isinstance(value, str) or not value.strip():
+            raise BenchError(f"{path}: [{corner}] {name} must name its run")
+        values[name] = value
+    return values
+
+
+def decision_offset(estimate_3sigma, quiet_sigma):
+    """The 3 sigma offset the model decides with: the larger of the area estimate and quiet's measured spread."""
+    quiet_3sigma = 3 * quiet_sigma
+    if not (estimate_3sigma > 0 and quiet_3sigma > 0):
+        raise BenchError(f"offset figures {estimate_3sigma} and {quiet_3sigma} V must be positive")
+    return max(estimate_3sigma, quiet_3sigma), ("quiet" if quiet_3sigma > estimate_3sigma else "estimate")
 
 
 # HARNESS
@@ -411,24 +636,26 @@ def pair_seed(seed, index):
 
 
 def count_level(parameters, level_scale, folder, steady_bits, wakeups, jobs):
-    """Counts over the nine pairs at +-3 sigma of offset with the levels scaled; returns rows for ber.worst."""
+    """Counts over the nine pairs, each run deciding at +3 and -3 sigma of offset, with the levels scaled;
+    returns rows for ber.worst."""
     folder.mkdir(parents=True, exist_ok=True)
     overrides = []
     scaled = dict(parameters)
     scaled["rf_amplitude_v"] = {key: value * level_scale for key, value in parameters["rf_amplitude_v"].items()}
 
-    every = ber.pairs(list(ber.SIGNS))
+    every = ber.pairs()
 
     def one(pair):
-        rf, fs, sign = pair
-        # Each count gets its own fixed noise seed, so that the 18 counts are 18 noise records, not one.
+        rf, fs = pair
+        # Each pair gets its own fixed noise seed, so that the nine runs are nine noise records, not one.
+        # Both signs of the offset are decided on the same record.
         own = dict(scaled, noise_seed=pair_seed(parameters["noise_seed"], every.index(pair)))
-        text = ber.run_pair(HARNESS, own, rf, fs, sign, steady_bits, wakeups, overrides)
-        (folder / ber.log_name(rf, fs, sign)).write_text(text)
+        text = ber.run_pair(HARNESS, own, rf, fs, steady_bits, wakeups, overrides)
+        (folder / ber.log_name(rf, fs)).write_text(text)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         list(pool.map(one, every))
-    return ber.read_folder(folder, list(ber.SIGNS))
+    return ber.read_folder(folder)
 
 
 def quiet_report(rows):
@@ -462,11 +689,12 @@ def block_runs(setup, jobs):
     sampler = device_sizes(ROOT / "cells" / "sampler.spice")
     cs_w, cs_l = sampler["xcsp1"]
     light = [
-        ("band", ["peak_db", "highpass_total_hz", "lowpass_total_hz", "gain_30_db", "gain_60_db", "gain_90_db", "gate_share_60"],
+        ("band", ["peak_db", "highpass_total_hz", "lowpass_total_hz", "gain_30_db", "gain_60_db", "gain_90_db", "gate_share_60",
+                  "highpass3_total_hz", "lowpass3_total_hz", "if4_low_edge_hz"],
          None, None),
         ("track", ["track_bandwidth_hz", "cs_unit_f"], {"cs_w": f"{cs_w}u", "cs_l": f"{cs_l}u"}, None),
         ("detector", [f"det_{level}_v" for level in (0, *DETECTOR_LEVELS_MV)] + ["rise_63_s"], None, None),
-        ("smallsignal", ["threshold_v", "bbamp_gain", "bbamp_total_hz", "first_stage_gain_db", "detector_gm_id", "sink_gm_id",
+        ("smallsignal", ["bbamp_threshold_v", "bbamp_gain", "bbamp_total_hz", "first_stage_gain_db", "detector_gm_id", "sink_gm_id",
                          "threshold_mirror_gm_id", "first_stage_gm_id"], None, None),
         ("startup", ["settle_us", "ready_us"], None, ROOT / "benches" / "enable.sp"),
     ]
@@ -509,9 +737,14 @@ def parameters_from(results, corner_temp):
     derived["match_check_db"] = 20 * math.log10(match["level_915"] * emf / chain["vin_915_v"])
 
     # IF STAGES
-    highpass, lowpass = stage_poles(band["highpass_total_hz"], band["lowpass_total_hz"])
+    # IF1 to IF3 from IF3's edges, IF4's own cut from IF4 against IF3, then the common low-pass from IF4's upper edge
+    highpass, lowpass_3 = stage_poles(band["highpass3_total_hz"], band["lowpass3_total_hz"], STAGES - 1)
+    if4_highpass = fit_if4_highpass(band["if4_low_edge_hz"], lowpass_3)
+    lowpass = fit_lowpass(band["lowpass_total_hz"], highpass, if4_highpass)
     gains = {30: band["gain_30_db"], 60: band["gain_60_db"], 90: band["gain_90_db"]}
-    stage_db = stage_gain_db(gains, highpass, lowpass)
+    stage_db = stage_gain_db(gains, highpass, lowpass, if4_highpass)
+    derived["if_lowpass_3_hz"] = lowpass_3
+    derived["band_edges_hz"] = (band["highpass_total_hz"], band["lowpass_total_hz"])
 
     # SAMPLER: the tracking bandwidth at which the model's hold gives the transistor hold's IF tone at 60 MHz
     hold_target = chain["hold_60_v"] / chain["vin_915_v"]
@@ -522,6 +755,8 @@ def parameters_from(results, corner_temp):
     detected = {level * 1e-3: detector[f"det_{level}_v"] - detector["det_0_v"] for level in DETECTOR_LEVELS_MV}
     detector_gain, knee, fit_error = fit_detector(detected)
     derived["detector_fit_rms"] = fit_error
+    derived["replica_threshold_v"] = -detector["det_0_v"]
+    derived["bbamp_threshold_v"] = small["bbamp_threshold_v"]
     bbamp_pole = small["bbamp_total_hz"] / math.sqrt(math.sqrt(2) - 1)
 
     parameters = {
@@ -531,6 +766,7 @@ def parameters_from(results, corner_temp):
         "aperture_gain": {},
         "if_stage_gain_db": stage_db,
         "if_highpass_hz": highpass,
+        "if4_highpass_hz": if4_highpass,
         "if_lowpass_hz": lowpass,
         "feedthrough_v": chain["out_fs_v"],
         "detector_gain": detector_gain,
@@ -538,7 +774,8 @@ def parameters_from(results, corner_temp):
         "detector_bandwidth_hz": 1 / (2 * math.pi * detector["rise_63_s"]),
         "bbamp_gain": small["bbamp_gain"],
         "bbamp_bandwidth_hz": bbamp_pole,
-        "threshold_v": small["threshold_v"],
+        # sig - ref is negative at rest and crosses zero at the replica's amplitude; bbamp may add a little
+        "threshold_v": -detector["det_0_v"] + small["bbamp_threshold_v"],
         "offset_3sigma_v": 0.0,
         "hold_noise_gain": 0.0,
         # bias as an exponential that is within 1% at the settling time of vref
@@ -579,6 +816,7 @@ def noise_estimate(parameters, results, out):
     if not 0.1 < share <= 1.05:
         raise BenchError(f"the detector's gates take {share} of the IF4 tone")
     if_power = integrate([row[0] for row in rows], [row[1] ** 2 for row in rows]) / share ** 2
+    below = share_below([row[0] for row in rows], [row[1] ** 2 for row in rows], 20e6)
     gain = sequence_noise_gain(parameters, CHAIN_FS_HZ)
     parameters["if_noise_vhz"] = math.sqrt(if_power) / (gain * math.sqrt(CHAIN_FS_HZ / 2))
 
@@ -590,7 +828,8 @@ def noise_estimate(parameters, results, out):
             "noise_if_chain_mv": math.sqrt(if_power) * 1e3, "noise_if4_node_mv": math.sqrt(if4_power) * 1e3,
             "gate_share_60": share, "noise_sampled_at_if4_mv": sampled * 1e3,
             "noise_if4_mv": at_if4 * 1e3, "noise_detected_mv": parameters["detector_gain"] * at_if4 ** 2 * 1e3,
-            "noise_gain_db": 20 * math.log10(gain), "hold_noise_gain": parameters["hold_noise_gain"]}
+            "noise_gain_db": 20 * math.log10(gain), "hold_noise_gain": parameters["hold_noise_gain"],
+            "gate_noise_below_20mhz": below}
 
 
 def main(argv=None):
@@ -600,6 +839,7 @@ def main(argv=None):
     parser.add_argument("--wakeups", type=int, default=20000)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--sweep", help="levels in dBm, comma-separated: count the worst bound at each (ber_sweep)")
+    parser.add_argument("--corner", help="corner of the recorded spreads, where SIGNOFF_CORNER is not set")
     args = parser.parse_args(argv)
     started = time.time()
 
@@ -621,18 +861,25 @@ def main(argv=None):
         parameters, derived = parameters_from(results, temp)
         noise = noise_estimate(parameters, results, out)
 
-        # DECISION OFFSET: an estimate from device areas and the kit's matching coefficients
+        # DECISION OFFSET
+        # The area estimate against quiet's measured spread, a recorded figure since benches share no results
+        corner = os.environ.get("SIGNOFF_CORNER") or args.corner
+        if not corner:
+            raise BenchError("SIGNOFF_CORNER (or --corner) must name the corner for the recorded spreads")
         op = dict(results["smallsignal"][0])
         coefficients = matching_coefficients(f"{pdk}/ihp-sg13g2/libs.tech/ngspice/models")
         terms = offset_terms(ROOT / "cells", coefficients, op)
         sigma = math.sqrt(sum(value ** 2 for value in terms.values()))
-        parameters["offset_3sigma_v"] = 3 * sigma
+        quiet = read_record(QUIET_RECORD, corner, {"sigma_v": float, "run": str})
+        parameters["offset_3sigma_v"], offset_source = decision_offset(3 * sigma, quiet["sigma_v"])
         note("decision offset, an ESTIMATE from device areas and the kit's matching coefficients "
              f"(A_VT {coefficients['a_vt'] * 1e3:.2f} mV um, A_beta {coefficients['a_beta'] * 100:.2f} % um), "
              "one sigma referred to sig - ref:")
         for name, value in terms.items():
-            note(f"  {name:28s} {value * 1e3:7.3f} mV")
-        note(f"  {'total, 3 sigma':28s} {3 * sigma * 1e3:7.3f} mV")
+            note(f"  {name:32s} {value * 1e3:7.3f} mV")
+        note(f"  {'total, 3 sigma':32s} {3 * sigma * 1e3:7.3f} mV")
+        note(f"  {'quiet, 3 sigma (recorded)':32s} {3 * quiet['sigma_v'] * 1e3:7.3f} mV  from {quiet['run']}")
+        note(f"  the model decides at +-{parameters['offset_3sigma_v'] * 1e3:.3f} mV ({offset_source})")
 
         write_parameters(out / "parameters.toml", parameters)
         parameters = ber.load_parameters(out / "parameters.toml")
@@ -666,6 +913,19 @@ def main(argv=None):
             derived[f"{name}_errors"] = errors_total
             derived[f"{name}_false_ones"] = falses
 
+        # THRESHOLD WINDOW
+        # The split's spread is an estimate, with vref's spread a recorded figure.
+        vref = read_record(VREF_RECORD, corner, {"sigma": float, "run": str})
+        spread = threshold_spread(ROOT / "cells", coefficients, op, vref["sigma"])
+        note("threshold split, an ESTIMATE, relative one sigma:")
+        for name, value in spread.items():
+            note(f"  {name:32s} {value * 100:7.3f} %")
+        note(f"  vref from {vref['run']}")
+        window = window_terms(parameters, derived, noise, spread)
+        window["offset_3sigma_v"] = parameters["offset_3sigma_v"]
+        signal_factor, noise_factor, reasons = window_factors(window)
+        note(window_table(window, signal_factor, noise_factor, reasons))
+
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         own = resource.getrusage(resource.RUSAGE_SELF)
         cpu = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
@@ -682,6 +942,7 @@ def main(argv=None):
             "track_bandwidth_ac_mhz": derived["track_bandwidth_ac_hz"] / 1e6,
             "if_stage_gain_db": parameters["if_stage_gain_db"],
             "if_highpass_mhz": parameters["if_highpass_hz"] / 1e6,
+            "if4_highpass_mhz": parameters["if4_highpass_hz"] / 1e6,
             "if_lowpass_mhz": parameters["if_lowpass_hz"] / 1e6,
             "feedthrough_mv": parameters["feedthrough_v"] * 1e3,
             "detector_gain": parameters["detector_gain"],
@@ -690,7 +951,19 @@ def main(argv=None):
             "bbamp_gain": parameters["bbamp_gain"],
             "bbamp_bandwidth_mhz": parameters["bbamp_bandwidth_hz"] / 1e6,
             "threshold_mv": parameters["threshold_v"] * 1e3,
-            "offset_3sigma_estimate_mv": parameters["offset_3sigma_v"] * 1e3,
+            "replica_threshold_mv": derived["replica_threshold_v"] * 1e3,
+            "bbamp_threshold_mv": derived["bbamp_threshold_v"] * 1e3,
+            "threshold_amplitude_mv": window["threshold_amplitude_v"] * 1e3,
+            "offset_3sigma_mv": parameters["offset_3sigma_v"] * 1e3,
+            "offset_3sigma_estimate_mv": 3 * sigma * 1e3,
+            "offset_3sigma_quiet_mv": 3 * quiet["sigma_v"] * 1e3,
+            "window_signal_mv": window["signal_v"] * 1e3,
+            "window_signal_rf_mhz": window["signal_pair"][0],
+            "window_signal_fs_mhz": window["signal_pair"][1],
+            "threshold_3sigma_mv": window["threshold_3sigma_v"] * 1e3,
+            "feedthrough_detected_mv": window["feedthrough_detected_v"] * 1e3,
+            "window_signal_factor": signal_factor,
+            "window_noise_factor": noise_factor,
             "start_time_us": parameters["start_time_s"] * 1e6,
             "ready_delay_us": parameters["ready_delay_s"] * 1e6,
             "sample_cap_pf": parameters["sample_cap_f"] * 1e12,

@@ -71,15 +71,20 @@ def test_no_rows_fail():
 
 def test_parse_known_output():
     parsed = ber.parse_counts((CASES / "harness_output.txt").read_text())
-    assert parsed["steady_errors"] == 3
-    assert parsed["wake_bits"] == 20000
+    # each sign keeps its own counts, and the bits are shared
+    assert parsed["plus"]["steady_errors"] == 3 and parsed["plus"]["steady_false_ones"] == 1
+    assert parsed["plus"]["wake_errors"] == 0
+    assert parsed["minus"]["steady_errors"] == 0 and parsed["minus"]["wake_errors"] == 5
+    assert parsed["plus"]["wake_bits"] == parsed["minus"]["wake_bits"] == 20000
 
 
 @pytest.mark.parametrize("edit", [
-    lambda text: text.replace("wake_errors = 0\n", ""),
+    lambda text: text.replace("wake_errors_minus = 5\n", ""),
     lambda text: text.replace("steady_bits = 20000", "steady_bits = 2e4"),
-    lambda text: text.replace("steady_errors = 3", "steady_errors = 30000"),
-    lambda text: text + "wake_errors = 1\n",
+    lambda text: text.replace("steady_errors_plus = 3", "steady_errors_plus = 30000"),
+    lambda text: text.replace("steady_false_ones_minus = 0", "steady_false_ones_minus = 1"),
+    lambda text: text + "wake_errors_plus = 1\n",
+    lambda text: text.replace("_minus", ""),
     lambda text: "",
 ])
 def test_garbled_output_fails(edit):
@@ -89,20 +94,26 @@ def test_garbled_output_fails(edit):
 
 
 def fill(folder, skip=None):
-    for rf, fs, sign in ber.pairs(["plus", "minus"]):
-        if (rf, fs, sign) != skip:
-            shutil.copy(CASES / "harness_output.txt", folder / ber.log_name(rf, fs, sign))
+    for rf, fs in ber.pairs():
+        if (rf, fs) != skip:
+            shutil.copy(CASES / "harness_output.txt", folder / ber.log_name(rf, fs))
 
 
 def test_read_folder_reports(tmp_path, capsys):
     fill(tmp_path)
+    rows = ber.read_folder(tmp_path)
+    assert len(rows) == 18
+    assert rows[0] == ((902, 192, "plus"), ber.parse_counts((CASES / "harness_output.txt").read_text())["plus"])
+    assert rows[1][0] == (902, 192, "minus")
     assert ber.main(["read", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines[-1] == f"ber = {ber.upper_bound(3, 20000):.4e}"
+    # 5 first-bit errors at -3 sigma outweigh 3 steady errors at +3 sigma
+    assert lines[-2].startswith("worst: first bit at 902 MHz RF, 192 MHz clock, offset minus")
+    assert lines[-1] == f"ber = {ber.upper_bound(5, 20000):.4e}"
 
 
 def test_missing_pair_fails(tmp_path):
-    fill(tmp_path, skip=(915, 198, "minus"))
+    fill(tmp_path, skip=(915, 198))
     assert ber.main(["read", str(tmp_path)]) == 1
 
 
@@ -110,9 +121,10 @@ def test_missing_pair_fails(tmp_path):
 
 def test_plusargs_take_sign_level_and_override():
     parameters = {"rf_amplitude_v": {"902": 1.8e-3, "915": 2.0e-3, "928": 2.2e-3}, "offset_3sigma_v": 4e-3}
-    args = ber.plusargs(parameters, 928, 192, "minus", ["offset_3sigma_v=5e-3"])
+    args = ber.plusargs(parameters, 928, 192, ["offset_3sigma_v=5e-3"])
     assert "+rf_amplitude_v=0.0022" in args
-    assert "+offset_v=-0.005" in args
+    # the model decides at both signs of this magnitude
+    assert "+offset_v=0.005" in args
     assert "+fs_hz=192000000.0" in args and "+rf_hz=928000000.0" in args
     assert not any(arg.startswith("+offset_3sigma_v") for arg in args)
 
@@ -120,7 +132,7 @@ def test_plusargs_take_sign_level_and_override():
 def test_level_missing_at_a_frequency_fails():
     parameters = {"rf_amplitude_v": {"902": 1.8e-3}, "offset_3sigma_v": 4e-3}
     with pytest.raises(ValueError):
-        ber.plusargs(parameters, 915, 195, "plus")
+        ber.plusargs(parameters, 915, 195)
 
 
 def test_unknown_parameter_fails(tmp_path):
@@ -129,7 +141,7 @@ def test_unknown_parameter_fails(tmp_path):
     with pytest.raises(ValueError, match="detector_gian"):
         ber.load_parameters(tmp_path / "chain.toml")
     with pytest.raises(ValueError):
-        ber.plusargs(ber.load_parameters(CASES / "chain.toml"), 915, 195, "plus", ["threshold=0.01"])
+        ber.plusargs(ber.load_parameters(CASES / "chain.toml"), 915, 195, ["threshold=0.01"])
 
 
 def test_test_case_names_every_parameter():

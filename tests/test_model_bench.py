@@ -127,7 +127,7 @@ def test_aperture_gain_falls_with_the_if():
 
 
 def test_sequence_noise_gain_scales_with_stage_gain():
-    parameters = {"if_stage_gain_db": 0.0, "if_highpass_hz": 1.5e6, "if_lowpass_hz": 220e6}
+    parameters = {"if_stage_gain_db": 0.0, "if_highpass_hz": 1.5e6, "if4_highpass_hz": 1.5e6, "if_lowpass_hz": 220e6}
     unity = bench.sequence_noise_gain(parameters, 195e6)
     assert 0.5 < unity < 1.0
     parameters["if_stage_gain_db"] = 20.0
@@ -206,10 +206,10 @@ def test_parameter_set_round_trip(tmp_path):
     bench.write_parameters(tmp_path / "parameters.toml", parameters)
     read = ber.load_parameters(tmp_path / "parameters.toml")
     assert read == parameters
-    args = ber.plusargs(read, 902, 198, "minus")
+    args = ber.plusargs(read, 902, 198)
     assert "+aperture_gain=0.6" in args and "+rf_amplitude_v=0.0027" in args
     with pytest.raises(ValueError):
-        ber.plusargs(read, 902, 196, "plus")
+        ber.plusargs(read, 902, 196)
 
 
 # SWEEP
@@ -253,18 +253,18 @@ def test_report_prints_no_figure():
 
 def test_hold_noise_gain_without_filtering_is_the_held_fraction():
     # a sample held for 3/4 of the period carries 3/4 of its power into a flat chain
-    flat = {"if_stage_gain_db": 0.0, "if_highpass_hz": 1.0, "if_lowpass_hz": 1e15}
+    flat = {"if_stage_gain_db": 0.0, "if_highpass_hz": 1.0, "if4_highpass_hz": 1.0, "if_lowpass_hz": 1e15}
     assert bench.hold_noise_gain(flat, 195e6) == pytest.approx(math.sqrt(0.75), rel=2e-3)
 
 
 def test_hold_noise_gain_with_the_stages_roll_off():
-    stages = {"if_stage_gain_db": 12.63, "if_highpass_hz": 1.53e6, "if_lowpass_hz": 223.7e6}
+    stages = {"if_stage_gain_db": 12.63, "if_highpass_hz": 1.53e6, "if4_highpass_hz": 1.53e6, "if_lowpass_hz": 223.7e6}
     assert 0.6 < bench.hold_noise_gain(stages, 195e6) < 0.75
 
 
 def test_counts_have_distinct_fixed_seeds():
-    seeds = [bench.pair_seed(1, index) for index in range(18)]
-    assert len(set(seeds)) == 18 and seeds[0] == 1
+    seeds = [bench.pair_seed(1, index) for index in range(len(ber.pairs()))]
+    assert len(set(seeds)) == 9 and seeds[0] == 1
 
 
 def test_bench_needs_the_corner(monkeypatch, tmp_path, capsys):
@@ -273,3 +273,172 @@ def test_bench_needs_the_corner(monkeypatch, tmp_path, capsys):
     assert bench.main(["--out", str(tmp_path)]) == 1
     captured = capsys.readouterr()
     assert "SIGNOFF_HEADER" in captured.err and captured.out == ""
+
+
+# IF4'S OWN LOW-BAND CUT
+
+def test_if4_highpass_round_trip():
+    # IF4 against IF3 is one stage, so its low edge sits close to its own corner
+    for corner in (2e6, 10e6):
+        edge = bench.lower_edge(lambda f: 20 * math.log10(abs(bench.ct_stage(f, corner, 250e6))), 1e3, 250e6)
+        assert bench.fit_if4_highpass(edge, 250e6) == pytest.approx(corner, rel=1e-4)
+
+
+def test_if4_highpass_too_close_to_the_low_pass_fails():
+    with pytest.raises(bench.BenchError):
+        bench.fit_if4_highpass(40e6, 250e6)
+
+
+def test_band_fit_with_a_cut_on_if4():
+    highpass, if4_highpass, lowpass, gain_db = 1.6e6, 10e6, 260e6, 12.5
+
+    def if3_db(f):
+        return 3 * (gain_db + 20 * math.log10(abs(bench.ct_stage(f, highpass, lowpass))))
+
+    def if4_db(f):
+        return 4 * gain_db + 20 * math.log10(abs(bench.chain_shape(f, highpass, if4_highpass, lowpass)))
+    peak3 = if3_db(math.sqrt(highpass * lowpass))
+    fitted_highpass, lowpass_3 = bench.stage_poles(edge(if3_db, 1e4, 1e7, peak3 - 3), edge(if3_db, 3e7, 1e10, peak3 - 3), 3)
+    assert fitted_highpass == pytest.approx(highpass, rel=0.01) and lowpass_3 == pytest.approx(lowpass, rel=0.01)
+    ratio_edge = bench.lower_edge(lambda f: if4_db(f) - if3_db(f), 1e3, 1e9)
+    fitted_if4 = bench.fit_if4_highpass(ratio_edge, lowpass_3)
+    assert fitted_if4 == pytest.approx(if4_highpass, rel=0.01)
+    fitted_lowpass = bench.fit_lowpass(bench.upper_edge(if4_db, 1e5), fitted_highpass, fitted_if4)
+    assert fitted_lowpass == pytest.approx(lowpass, rel=0.01)
+    gains = {f: if4_db(f * 1e6) for f in (30, 60, 90)}
+    assert bench.stage_gain_db(gains, fitted_highpass, fitted_lowpass, fitted_if4) == pytest.approx(gain_db, abs=0.02)
+    # taking IF4's corner for one of the others' would misread the 30 MHz gain by about 0.4 dB
+    assert abs(bench.stage_gain_db({30: gains[30]}, highpass, lowpass) - gain_db) > 0.08
+
+
+def test_sequence_noise_gain_falls_with_the_if4_cut():
+    parameters = {"if_stage_gain_db": 0.0, "if_highpass_hz": 1.5e6, "if4_highpass_hz": 1.5e6, "if_lowpass_hz": 220e6}
+    wide = bench.sequence_noise_gain(parameters, 195e6)
+    parameters["if4_highpass_hz"] = 10e6
+    assert 0.8 * wide < bench.sequence_noise_gain(parameters, 195e6) < wide
+
+
+# THRESHOLD WINDOW
+
+def test_threshold_amplitude_round_trip():
+    # far below the knee the mean is g A^2 / 2
+    assert bench.threshold_amplitude(2.0 * 0.05 ** 2 / 2, 2.0, 1e3) == pytest.approx(0.05, rel=1e-4)
+    for amplitude in (0.08, 0.125, 0.3):
+        level = bench.detector_mean(amplitude, 3.0, 0.25)
+        assert bench.threshold_amplitude(level, 3.0, 0.25) == pytest.approx(amplitude, rel=1e-6)
+
+
+@pytest.mark.parametrize("threshold", [0.0, -0.01, 50.0])
+def test_threshold_out_of_the_law_fails(threshold):
+    with pytest.raises(bench.BenchError):
+        bench.threshold_amplitude(threshold, 3.0, 0.25)
+
+
+def test_law_exponent():
+    assert bench.law_exponent(1e-5, 3.0, 0.3) == pytest.approx(2.0, abs=1e-3)
+    assert bench.law_exponent(300.0, 3.0, 0.3) == pytest.approx(1.0, abs=0.01)
+    assert 1.5 < bench.law_exponent(0.125, 3.0, 0.3) < 1.9
+
+
+def test_detected_feedthrough_is_the_law_of_its_mean_square():
+    assert bench.detector_law(0.01 ** 2 / 2, 3.0, 1e6) == pytest.approx(1.5e-4, rel=1e-5)
+    assert bench.detector_law(1.0, 2.0, 1.0) == pytest.approx(1.0)
+
+
+def window_parameters(levels):
+    parameters = ber.load_parameters(ROOT / "tests" / "cases" / "model" / "chain.toml")
+    parameters["rf_amplitude_v"] = levels
+    parameters["aperture_gain"] = {f"{rf}_{fs}": 0.6 for rf in ber.RF_MHZ for fs in ber.FS_MHZ}
+    return parameters
+
+
+def test_weakest_signal_in_both_orders():
+    for weak in ("902", "928"):
+        levels = {"902": 2e-3, "915": 2e-3, "928": 2e-3}
+        levels[weak] = 1.5e-3
+        level, (rf, fs) = bench.weakest_signal(window_parameters(levels))
+        assert str(rf) == weak
+        # the weaker tone detects to about (1.5 / 2)^2 of the others
+        others = [bench.detector_mean(bench.if4_amplitude(window_parameters(levels), int(r), f), 2.5, 0.3)
+                  for r in levels if r != weak for f in ber.FS_MHZ]
+        assert 0.4 < level / min(others) < 0.7
+
+
+def test_if4_amplitude_follows_the_sampled_chain():
+    parameters = window_parameters({"902": 2e-3, "915": 2e-3, "928": 2e-3})
+    base = bench.if4_amplitude(parameters, 915, 195)
+    parameters["if_stage_gain_db"] += 1.5
+    assert bench.if4_amplitude(parameters, 915, 195) == pytest.approx(base * 10 ** (4 * 1.5 / 20), rel=1e-9)
+
+
+WINDOW = {"signal_v": 0.040, "threshold_v": 0.020, "threshold_3sigma_v": 0.004, "noise_detected_v": 0.006,
+          "feedthrough_detected_v": 0.001, "offset_3sigma_v": 0.005}
+
+
+def test_window_factors_known_answer():
+    signal_factor, noise_factor, reasons = bench.window_factors(WINDOW)
+    assert signal_factor == pytest.approx(0.040 / 0.024)
+    assert noise_factor == pytest.approx(0.020 / 0.012)
+    assert reasons == []
+
+
+def test_window_short_sides_name_their_reason():
+    terms = dict(WINDOW, signal_v=0.030)
+    _, _, reasons = bench.window_factors(terms)
+    assert len(reasons) == 1 and reasons[0].startswith("signal side")
+    for largest, name in (("noise_detected_v", "detected noise"), ("offset_3sigma_v", "3 sigma offset")):
+        terms = dict(WINDOW, **{largest: 0.009})
+        _, noise_factor, reasons = bench.window_factors(terms)
+        assert noise_factor < bench.WINDOW_FACTOR
+        assert len(reasons) == 1 and f"largest term {name}" in reasons[0]
+
+
+def test_window_without_a_side_fails():
+    with pytest.raises(bench.BenchError):
+        bench.window_factors(dict(WINDOW, threshold_v=-0.004))
+
+
+def test_share_below_a_corner():
+    rows = bench.read_columns(CASES / "noise.txt", 2)
+    frequencies, power = [row[0] for row in rows], [row[1] ** 2 for row in rows]
+    # the case is white from 1 to 11 MHz
+    assert bench.share_below(frequencies, power, 6e6) == pytest.approx(0.5, rel=1e-6)
+    assert bench.share_below(frequencies, power, 3.5e6) == pytest.approx(0.25, rel=1e-6)
+    with pytest.raises(bench.BenchError):
+        bench.share_below(frequencies, power, 20e6)
+
+
+# RECORDED SPREADS
+
+def test_decision_offset_takes_the_larger_in_both_orders():
+    assert bench.decision_offset(4.6e-3, 2.3e-3) == (pytest.approx(6.9e-3), "quiet")
+    assert bench.decision_offset(8.0e-3, 2.3e-3) == (8.0e-3, "estimate")
+    with pytest.raises(bench.BenchError):
+        bench.decision_offset(4.6e-3, 0.0)
+
+
+def test_committed_records_name_their_runs():
+    for corner in ("tt", "ss_cold", "ff_hot", "ss_cold_high_supply", "ff_hot_low_supply", "ss_cold_bcs_passives",
+                   "ff_hot_wcs_passives"):
+        quiet = bench.read_record(bench.QUIET_RECORD, corner, {"sigma_v": float, "run": str})
+        assert 1e-3 < quiet["sigma_v"] < 5e-3
+        vref = bench.read_record(bench.VREF_RECORD, corner, {"sigma": float, "run": str})
+        assert 0.005 < vref["sigma"] < 0.05
+
+
+@pytest.mark.parametrize("text", [
+    '[tt]\nsigma_v = 2.3e-3\n',                               # no run
+    '[tt]\nsigma_v = "2.3e-3"\nrun = "quiet"\n',              # not a number
+    '[tt]\nsigma_v = nan\nrun = "quiet"\n',                   # not finite
+    '[ff_hot]\nsigma_v = 2.3e-3\nrun = "quiet"\n',            # no entry for the corner
+    '[tt\nsigma_v = 2.3e-3\n',                                # garbled
+])
+def test_bad_record_fails(tmp_path, text):
+    (tmp_path / "record.toml").write_text(text)
+    with pytest.raises(bench.BenchError):
+        bench.read_record(tmp_path / "record.toml", "tt", {"sigma_v": float, "run": str})
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.read_record(tmp_path / "none.toml", "tt", {"sigma_v": float, "run": str})

@@ -1,4 +1,4 @@
-* model band: IF gain and band edges from the hold nodes to IF4 (.ac), and the IF chain's output noise (.noise)
+* model band: IF gain and band edges from the hold nodes to IF3 and IF4 (.ac), and the IF chain's output noise (.noise)
 * Run by scripts/model_bench.py after the corner's header, the cells and the kit's standard cells.
 * The sampler holds (trk low), and two ideal sources drive the hold nodes differentially about vcm, so the
 * response and the noise are those of IF1 to IF4 loaded as in the chain, without the sampler, whose noise the
@@ -50,6 +50,16 @@ meas ac lowpass_total_hz when gain=edge_db cross=2
 meas ac gain_30_db find gain at=30e6
 meas ac gain_60_db find gain at=60e6
 meas ac gain_90_db find gain at=90e6
+* IF1 to IF3 alone, and IF4 against IF3, which holds IF4's own low-band cut
+let gain3 = db(v(if3_p, if3_n))
+meas ac peak3_db max gain3
+let edge3_db = peak3_db - 3
+meas ac highpass3_total_hz when gain3=edge3_db cross=1
+meas ac lowpass3_total_hz when gain3=edge3_db cross=2
+let stage4 = db(v(if_p, if_n) / v(if3_p, if3_n))
+meas ac stage4_peak_db max stage4
+let edge4_db = stage4_peak_db - 3
+meas ac if4_low_edge_hz when stage4=edge4_db cross=1
 * envdet's gates sit behind its AC coupling (about 2 MHz), so the noise that the detector squares is read there,
 * and scripts/model_bench.py refers it to IF4 with the gates' share of the IF4 tone at 60 MHz.
 let gate_share = mag(v(xenv.g1, xenv.g2) / v(if_p, if_n))

@@ -1,8 +1,9 @@
-* model smallsignal: bbamp gain, bandwidth and the threshold referred to the detector output
+* model smallsignal: bbamp gain, bandwidth and bbamp's own threshold referred to the detector output
 * Run by scripts/model_bench.py after the corner's header, the cells and the kit's standard cells.
-* envdet at rest sets the common mode of sig and ref; two behavioural sources add a differential input d
-* between envdet and bbamp. The threshold is the d at which bbamp's outputs cross, the gain is the slope there,
-* and the bandwidth comes from .ac at d = 0. The comparator loads bbamp as in the chain, in precharge.
+* envdet at rest sets the common mode of sig and ref. Two behavioural sources drive bbamp with that common mode
+* and a differential input d, so the d at which bbamp's outputs cross is the threshold of bbamp alone, without
+* envdet's own sig - ref, which detector.sp reads. The gain is the slope there, and the bandwidth comes from .ac
+* at d = 0. The comparator loads bbamp as in the chain, in precharge.
 * The operating point also gives gm/Id of the devices whose mismatch the offset estimate weighs.
 
 * SUPPLIES
@@ -17,8 +18,8 @@ xenv vdd 0 if_x if_x ib_env sig ref envdet
 
 * DIFFERENTIAL INPUT
 Vd d 0 dc 0 ac 1 pwl(0 -40m 40u 80m 80u -40m)
-Bsig bsig 0 V = v(sig) + 0.5 * v(d)
-Bref bref 0 V = v(ref) - 0.5 * v(d)
+Bsig bsig 0 V = 0.5 * (v(sig) + v(ref)) + 0.5 * v(d)
+Bref bref 0 V = 0.5 * (v(sig) + v(ref)) - 0.5 * v(d)
 
 * BASEBAND AMPLIFIER AND COMPARATOR
 xbb vdd 0 bsig bref ib_bb ithr bb_p bb_n bbamp
@@ -57,7 +58,7 @@ meas tran t_up when out=0 rise=1
 meas tran t_down when out=0 fall=1 from=40u
 meas tran vd_up find v(d) at=t_up
 meas tran vd_down find v(d) at=t_down
-let threshold_v = (vd_up + vd_down) / 2
+let bbamp_threshold_v = (vd_up + vd_down) / 2
 let lag_v = (vd_up - vd_down) / 2
 let slope = deriv(out)
 meas tran slope_up find slope at=t_up
@@ -66,7 +67,7 @@ meas tran vref_low min v(vref)
 if vref_low lt 0.4
   echo "error: the bandgap was off during the ramp"
 end
-echo "threshold_v = $&threshold_v"
+echo "bbamp_threshold_v = $&bbamp_threshold_v"
 echo "threshold_lag_v = $&lag_v"
 echo "bbamp_gain = $&bbamp_gain"
 ac dec 40 1e3 1e9

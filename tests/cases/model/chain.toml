@@ -9,6 +9,7 @@ aperture_gain = 1.0
 hold_noise_gain = 1.0
 if_stage_gain_db = 11.5
 if_highpass_hz = 2e6
+if4_highpass_hz = 2e6
 if_lowpass_hz = 300e6
 feedthrough_v = 0.019
 detector_gain = 2.5
