@@ -6,7 +6,8 @@ Xw_if3_gp xif3.gp 0 cparasitic c=5f
 Xw_if3_gn xif3.gn 0 cparasitic c=5f
 Xw_if3_outp if3_p 0 cparasitic c=6f
 Xw_if3_outn if3_n 0 cparasitic c=6f
-Xw_if4_tail xif4.tail 0 cparasitic c=4f
+Xw_if4_tail_p xif4.tail_p 0 cparasitic c=4f
+Xw_if4_tail_n xif4.tail_n 0 cparasitic c=4f
 Xw_if4_sense xif4.sense 0 cparasitic c=2f
 Xw_if4_idle xif4.idle 0 cparasitic c=8f
 Xw_if4_top xif4.top 0 cparasitic c=8f

@@ -4,6 +4,7 @@
 .include cells/clkbuf.spice
 .include cells/sampler.spice
 .include cells/if_stage.spice
+.include cells/if_stage_hp.spice
 .include cells/ifcore.spice
 .include cells/envdet.spice
 .include cells/bbamp.spice
@@ -61,7 +62,7 @@ xbias vdd 0 en vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb ithr band
 xclock vdd 0 en clk_s trk trk_b clk_g clkbuf
 xcore vdd 0 rf_p rf_n trk trk_b vcm ib_if1 ib_if2 if2_p if2_n ifcore
 xif3 vdd 0 if2_p if2_n if3_p if3_n ib_if3 if_stage
-xif4 vdd 0 if3_p if3_n if_p if_n ib_if4 if_stage
+xif4 vdd 0 if3_p if3_n if_p if_n ib_if4 if_stage_hp
 xdetector vdd 0 if_p if_n ib_env det_sig det_ref envdet
 xbaseband vdd 0 det_sig det_ref ib_bb ithr bb_p bb_n bbamp
 xdecide vdd 0 bb_p bb_n clk_cmp cmp comparator

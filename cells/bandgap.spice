@@ -50,12 +50,11 @@ XMth ithr gate_core vdd vdd sg13_lv_pmos w=2.25u l=4u ng=1 $ 1 uA, flat
 XQ3a gate_ptat core_a vss vss npn13G2 Nx=2 selft=0 $ copies the Q1 current, 1 uA
 XQ3b gate_ptat core_a vss vss npn13G2 Nx=2 selft=0
 XMpd gate_ptat gate_ptat vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 $ small, so ready does not wait on gate_ptat
-XMo1 ib_if1 gate_ptat vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ 8.8 uA each at tt, so the IF tail mirrors can use 10 um fingers
-XMo2 ib_if2 gate_ptat vdd vdd sg13_lv_pmos w=5u l=1u ng=1
-XMo3 ib_if3 gate_ptat vdd vdd sg13_lv_pmos w=5u l=1u ng=1
-XMo4 ib_if4 gate_ptat vdd vdd sg13_lv_pmos w=5u l=1u ng=1
 XMo5 ib_env gate_ptat vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 XMo6 ib_bb gate_ptat vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+
+* IF TAIL CURRENTS
+Xgm vdd vss en en_b gate_core ib_if1 ib_if2 ib_if3 ib_if4 bandgap_gm
 
 * READY DETECTOR
 * ready rises when 0.3 of the core current passes the keeper current, about 0.8 of the settled core current.
@@ -115,3 +114,40 @@ Xw1 amp_mirror vss cparasitic c=3f
 Xw2 amp_tail vss cparasitic c=2f
 
 .ends bandgap_amplifier
+
+.subckt bandgap_gm vdd vss en en_b gate_core ib_if1 ib_if2 ib_if3 ib_if4
+
+* Constant-gm loop for the IF tails. The IF pair (8/0.18 um a side at five times ib) and XMg1 share one W/L per
+* ampere, so they sit at one inversion level, and gm of the pair is five times that of XMg1, which the loop sets
+* as a fraction of 1/XRs. The stage gain gm R_L is then a ratio of two rppd resistors.
+
+* REPLICA LOOP
+XMg1 gm_n gm_n vss vss sg13_lv_nmos w=6.4u l=0.72u ng=1 ; W/L of a pair side over 5, L four times longer for matching
+XMg2 gm_p gm_n gm_s vss sg13_lv_nmos w=76.8u l=0.72u ng=12 ; K = 12, the gain is flattest over corners here
+XRs gm_s vss vss rppd w=1u l=40u ; about 11 kohm, sets ib
+XMp1 gm_n gm_p vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+XMp2 gm_p gm_p vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+
+* OUTPUTS
+XMo1 ib_if1 gm_p vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ; 1 : 1, about 9 uA at tt
+XMo2 ib_if2 gm_p vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+XMo3 ib_if3 gm_p vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+XMo4 ib_if4 gm_p vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+
+* START-UP
+* The core pushes about 0.5 uA into kick. Until XMk2, a copy of XMg1, sinks more than that, XMk3 pulls gm_p low,
+* so the loop cannot rest at zero current once the core runs, and the kick draws nothing after start-up.
+XMk1 kick gate_core vdd vdd sg13_lv_pmos w=1.2u l=4u ng=1
+XMk2 kick gm_n vss vss sg13_lv_nmos w=6.4u l=0.72u ng=1
+XMk3 gm_p kick vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+
+* POWER-DOWN SWITCHES
+XMxp gm_p en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMxn gm_n en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMxk kick en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* WIRE LOADS
+Xw1 gm_p vss cparasitic c=10f
+Xw2 gm_n vss cparasitic c=5f
+
+.ends bandgap_gm

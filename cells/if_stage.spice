@@ -6,8 +6,8 @@ XMB ib ib vss vss sg13_lv_nmos w=10u l=1u ng=1 ; one finger as wide as those of 
 XMT tail ib vss vss sg13_lv_nmos w=100u l=1u ng=10 ; 1 : 10 for 90 uA from 8.8 uA, fingers as wide as XMB because the ratio moves with finger width
 
 * INPUT PAIR
-XM1 outn gp tail vss sg13_lv_nmos w=12u l=0.25u ng=2 ; 2 fingers a side, ABBA with a dummy at each end
-XM2 outp gn tail vss sg13_lv_nmos w=12u l=0.25u ng=2
+XM1 outn gp tail vss sg13_lv_nmos w=8u l=0.18u ng=2 ; 2 fingers a side, ABBA with a dummy at each end, small for the next stage's pole
+XM2 outp gn tail vss sg13_lv_nmos w=8u l=0.18u ng=2
 
 * POWER-DOWN HEADER
 * Wide thin-oxide NMOS leak about a microamp here at ff_hot with ib off, so a thick-oxide header opens the loads from vdd until ib appears.
@@ -33,8 +33,14 @@ XC1a inp gp cap_cmim w=15.27u l=15.27u ; 0.7 pF in two units, common centroid wi
 XC1b inp gp cap_cmim w=15.27u l=15.27u
 XC2a inn gn cap_cmim w=15.27u l=15.27u
 XC2b inn gn cap_cmim w=15.27u l=15.27u
-XRB1 gp cm vss rhigh w=0.5u l=38u
-XRB2 gn cm vss rhigh w=0.5u l=38u
+XRB1 gp cm vss rhigh w=0.5u l=45u ; coupling corner at most 2.6 MHz at ff_hot
+XRB2 gn cm vss rhigh w=0.5u l=45u
+
+* NEUTRALISATION
+* Each cap carries the opposite output into a gate, which cancels most of the next stage's Miller load on the
+* output, the largest part of it. Made larger than the gate-drain capacitance, it peaks the response.
+XCn1 gp outp cap_cmim w=2u l=2u
+XCn2 gn outn cap_cmim w=2u l=2u
 
 * OUTPUT COMMON MODE
 XRS1 outp cm vss rhigh w=0.5u l=100u

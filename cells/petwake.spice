@@ -11,7 +11,7 @@ Xclock vdd vss en clk_s trk trk_b clk_g clkbuf
 * RECEIVE PATH
 Xcore vdd vss rf_p rf_n trk trk_b vcm ib_if1 ib_if2 if2_p if2_n ifcore
 Xif3 vdd vss if2_p if2_n if3_p if3_n ib_if3 if_stage
-Xif4 vdd vss if3_p if3_n if_p if_n ib_if4 if_stage
+Xif4 vdd vss if3_p if3_n if_p if_n ib_if4 if_stage_hp
 Xdetector vdd vss if_p if_n ib_env det_sig det_ref envdet
 Xbaseband vdd vss det_sig det_ref ib_bb ithr bb_p bb_n bbamp
 Xdecide vdd vss bb_p bb_n clk_cmp cmp comparator
@@ -59,7 +59,8 @@ Xw_if3_gp xif3.gp vss cparasitic c=5f
 Xw_if3_gn xif3.gn vss cparasitic c=5f
 Xw_if3_outp if3_p vss cparasitic c=6f
 Xw_if3_outn if3_n vss cparasitic c=6f
-Xw_if4_tail xif4.tail vss cparasitic c=4f
+Xw_if4_tail_p xif4.tail_p vss cparasitic c=4f
+Xw_if4_tail_n xif4.tail_n vss cparasitic c=4f
 Xw_if4_sense xif4.sense vss cparasitic c=2f
 Xw_if4_idle xif4.idle vss cparasitic c=8f
 Xw_if4_top xif4.top vss cparasitic c=8f

@@ -25,7 +25,7 @@ Rpin_n rf_n 0 10meg
 xbg vdd 0 en vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb ithr bandgap
 xcore vdd 0 rf_p rf_n trk trk_b vcm ib_if1 ib_if2 if2_p if2_n ifcore
 xif3 vdd 0 if2_p if2_n if3_p if3_n ib_if3 if_stage
-xif4 vdd 0 if3_p if3_n if_p if_n ib_if4 if_stage
+xif4 vdd 0 if3_p if3_n if_p if_n ib_if4 if_stage_hp
 xenv vdd 0 if_p if_n ib_env sig ref envdet
 
 * LOADS
