@@ -19,7 +19,7 @@ PIN_CAP = 25.8
 VCM_CAP = 26.0
 HOLD_CAP_UNIT = 12.94             # two units a side
 INPUT_BIAS = dict(w=0.5, l=34.0)
-PAIR_FINGER = dict(w=6.0, l=0.25)  # two fingers a side
+PAIR_FINGER = dict(w=4.0, l=0.18)  # two fingers a side
 TAIL = dict(w=100.0, l=1.0, ng=10) # fingers as wide as the reference, five on each side of it
 TAIL_REF = dict(w=10.0, l=1.0, ng=1)
 SENSE = dict(w=2.5, l=1.0, ng=1)
@@ -31,7 +31,8 @@ HEADER = dict(w=120.0, l=0.4, ng=4)
 HOLD_DOWN = dict(w=0.3, l=0.45, ng=1)
 LOAD_HALF = dict(w=1.0, l=19.0)    # two halves in series per load
 COUPLING_UNIT = 15.27             # two units a side
-GATE_BIAS = dict(w=0.5, l=38.0)
+NEUTRAL_CAP = 2.0                 # gate to the opposite output, one a side
+GATE_BIAS = dict(w=0.5, l=45.0)
 OUTPUT_CM = dict(w=0.5, l=100.0)
 
 # LAYERS
@@ -265,7 +266,9 @@ def mim(canvas, x, y, size, top_net, bottom_net, side, sides_x=(0.3, 0.7)):
     # top plate through TopMetal1 to an M5 landing clear of the bottom plate
     xt = snap(x + size * sides_x[0])
     land = edge + sign * 2.2
-    canvas.box("tm1", xt - 0.82, edge - sign * 1.0, xt + 0.82, land + sign * 0.82)
+    # On a small cap the PCell's own TopMetal1 is narrower than the rule, so the landing covers all of it.
+    inside = max(1.0, size - 0.37)
+    canvas.box("tm1", xt - 0.82, edge - sign * inside, xt + 0.82, land + sign * 0.82)
     canvas.box("topvia1", xt - 0.21, land - 0.21, xt + 0.21, land + 0.21)
     canvas.box("m5", xt - 0.31, land - 0.31, xt + 0.31, land + 0.31)
     canvas.box("via4", xt - 0.095, land - 0.095, xt + 0.095, land + 0.095)
@@ -345,6 +348,9 @@ def if_stage(name, inp, inn, outp, outn, ib, x_half, x_center):
     x = resistor_flat(half, "rhigh", x_half + 0.7, 1.0, GATE_BIAS, (cm, gp), outer_sides(gp, cm)) + 2.5
     x = ptap(half, x, 1.0, "up") + 2.0
     x = max(x, resistor_flat(half, "rhigh", x_half + 2.7, 3.0, OUTPUT_CM, (outp, cm), outer_sides(outp, cm)) + 2.5)
+
+    # neutralising capacitor of the positive half, its plates brought out at its middle and its edge
+    x = mim(half, x + 1.0, 3.2, NEUTRAL_CAP, gp, outp, "down", sides_x=(0.5, 1.0)) + 2.5
 
     # coupling capacitors
     xc = cap_array(x_center, COUPLING_UNIT, [(inp, gp), (inn, gn), (inn, gn), (inp, gp)]) + 3.0
