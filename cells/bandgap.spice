@@ -123,7 +123,7 @@ Xw2 amp_tail vss cparasitic c=2f
 
 * REPLICA LOOP
 XMg1 gm_n gm_n vss vss sg13_lv_nmos w=6.4u l=0.72u ng=1 ; W/L of a pair side over 5, L four times longer for matching
-XMg2 gm_p gm_n gm_s vss sg13_lv_nmos w=76.8u l=0.72u ng=12 ; K = 12, the gain is flattest over corners here
+XMg2 gm_d gm_n gm_s vss sg13_lv_nmos w=76.8u l=0.72u ng=12 ; K = 12, the gain is flattest over corners here
 XRs gm_s vss vss rppd w=1u l=40u ; about 11 kohm, sets ib
 XMp1 gm_n gm_p vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 XMp2 gm_p gm_p vdd vdd sg13_lv_pmos w=4u l=2u ng=1
@@ -145,6 +145,8 @@ XMk3 gm_p kick vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 XMxp gm_p en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMxn gm_n en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMxk kick en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* XMg2 would leak about 1 uA at ff_hot with vdd on its drain and its gate at vss, so a short switch opens its drain.
+XMxd gm_p en gm_d vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * WIRE LOADS
 Xw1 gm_p vss cparasitic c=10f
