@@ -1,11 +1,11 @@
-.subckt bandgap vdd vss en vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb ithr
+.subckt bandgap vdd vss en vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb iref
 * The loop closes at gate_core. benches/bg_loop.sp wires the same two halves to open it there.
-Xcore vdd vss en en_b vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb ithr gate_core core_a core_b bias_tail bandgap_core
+Xcore vdd vss en en_b vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb iref gate_core core_a core_b bias_tail bandgap_core
 Xamp vdd vss en en_b core_a core_b bias_tail gate_core bandgap_amplifier
 Xw1 gate_core vss cparasitic c=20f
 .ends bandgap
 
-.subckt bandgap_core vdd vss en en_b vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb ithr gate_core core_a core_b bias_tail
+.subckt bandgap_core vdd vss en en_b vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb iref gate_core core_a core_b bias_tail
 
 * Junction areas and perimeters are left at 0, so the kit model computes them from w and ng.
 
@@ -44,7 +44,9 @@ XMbn bias_tail bias_tail vss vss sg13_lv_nmos w=2u l=8u ng=1
 XMr vref gate_core vdd vdd sg13_lv_pmos w=18u l=4u ng=3 $ 3 units, 7.6 uA
 XR3a vref vcm vss rppd w=0.5u l=78u $ 40 kohm each half
 XR3b vcm vss vss rppd w=0.5u l=78u
-XMth ithr gate_core vdd vdd sg13_lv_pmos w=2.25u l=4u ng=1 $ 1 uA, flat
+* Two whole units of the core mirror, so that the reference current matches like the core itself.
+XMth1 iref gate_core vdd vdd sg13_lv_pmos w=6u l=4u ng=1 $ 2 units, 4.8 uA, sets the threshold
+XMth2 iref gate_core vdd vdd sg13_lv_pmos w=6u l=4u ng=1
 
 * PTAT OUTPUTS
 XQ3a gate_ptat core_a vss vss npn13G2 Nx=2 selft=0 $ copies the Q1 current, 1 uA
