@@ -13,7 +13,7 @@ xenbuf en en_stim vdd_stim 0 sg13g2_buf_1
 * DEVICE UNDER TEST
 * The bandgap is built here from its two halves, wired exactly as in its top level, so that the loop can be opened between amp_out and gate_core.
 * Tian's method: a series voltage and a shunt current injection at that point give the return ratio with both sides loaded.
-xcore vdd 0 en en_b vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb ithr gate_core core_a core_b bias_tail bandgap_core
+xcore vdd 0 en en_b vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb iref gate_core core_a core_b bias_tail bandgap_core
 xamp vdd 0 en en_b core_a core_b bias_tail amp_out bandgap_amplifier
 xwire gate_core 0 cparasitic c=20f
 Vbreak gate_core amp_out dc 0 ac 1

@@ -12,7 +12,7 @@ Ven en_stim 0 pwl(0 0 2u {vdd})
 xenbuf en en_stim vdd_stim 0 sg13g2_buf_1
 
 * DEVICE UNDER TEST
-xbg vdd 0 en vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb ithr bandgap
+xbg vdd 0 en vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb iref bandgap
 
 .include benches/bandgap_loads.spice
 

@@ -3,7 +3,7 @@
 .subckt petwake vdd vss rf_p rf_n clk_s en data if_p if_n vref
 
 * BIAS
-Xbias vdd vss en vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb ithr bandgap
+Xbias vdd vss en vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb iref bandgap
 
 * CLOCK
 Xclock vdd vss en clk_s trk trk_b clk_g clkbuf
@@ -12,8 +12,8 @@ Xclock vdd vss en clk_s trk trk_b clk_g clkbuf
 Xcore vdd vss rf_p rf_n trk trk_b vcm ib_if1 ib_if2 if2_p if2_n ifcore
 Xif3 vdd vss if2_p if2_n if3_p if3_n ib_if3 if_stage
 Xif4 vdd vss if3_p if3_n if_p if_n ib_if4 if_stage
-Xdetector vdd vss if_p if_n ib_env det_sig det_ref envdet
-Xbaseband vdd vss det_sig det_ref ib_bb ithr bb_p bb_n bbamp
+Xdetector vdd vss if_p if_n ib_env iref det_sig det_ref envdet
+Xbaseband vdd vss det_sig det_ref ib_bb bb_p bb_n bbamp
 Xdecide vdd vss bb_p bb_n clk_cmp cmp comparator
 
 * LOGIC RAIL
@@ -46,7 +46,7 @@ Xw_clk_cmp clk_cmp vss cparasitic c=15f
 Xw_cmp cmp vss cparasitic c=5f
 Xw_vcm vcm vss cparasitic c=10f
 Xw_ready ready vss cparasitic c=10f
-Xw_ithr ithr vss cparasitic c=10f
+Xw_iref iref vss cparasitic c=10f
 Xw_vref vref vss cparasitic c=10f
 
 * IF3 AND IF4 WIRE LOADS

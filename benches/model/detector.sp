@@ -16,9 +16,9 @@ Bif_p if_p 0 V = v(vdd) - 0.4 + 0.5 * v(amp) * sin(2 * 3.14159265358979 * 60e6 *
 Bif_n if_n 0 V = v(vdd) - 0.4 - 0.5 * v(amp) * sin(2 * 3.14159265358979 * 60e6 * time)
 
 * DETECTOR, BASEBAND AMPLIFIER AS ITS LOAD
-xbg vdd 0 en vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb ithr bandgap
-xenv vdd 0 if_p if_n ib_env sig ref envdet
-xbb vdd 0 sig ref ib_bb ithr bb_p bb_n bbamp
+xbg vdd 0 en vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb iref bandgap
+xenv vdd 0 if_p if_n ib_env iref sig ref envdet
+xbb vdd 0 sig ref ib_bb bb_p bb_n bbamp
 Cbb_p bb_p 0 20f
 Cbb_n bb_n 0 20f
 Rvref vref 0 10meg

@@ -12,8 +12,8 @@ Vclk clk 0 0
 
 * DETECTOR AT REST
 Vif if_x 0 {vdd - 0.4}
-xbg vdd 0 en vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb ithr bandgap
-xenv vdd 0 if_x if_x ib_env sig ref envdet
+xbg vdd 0 en vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb iref bandgap
+xenv vdd 0 if_x if_x ib_env iref sig ref envdet
 
 * DIFFERENTIAL INPUT
 Vd d 0 dc 0 ac 1 pwl(0 -40m 40u 80m 80u -40m)
@@ -21,7 +21,7 @@ Bsig bsig 0 V = v(sig) + 0.5 * v(d)
 Bref bref 0 V = v(ref) - 0.5 * v(d)
 
 * BASEBAND AMPLIFIER AND COMPARATOR
-xbb vdd 0 bsig bref ib_bb ithr bb_p bb_n bbamp
+xbb vdd 0 bsig bref ib_bb bb_p bb_n bbamp
 xcmp vdd 0 bb_p bb_n clk q comparator
 Cq q 0 5f
 Rvref vref 0 10meg

@@ -12,7 +12,7 @@ Vtrk trk 0 {vdd}
 Vtrk_b trk_b 0 0
 
 * BIAS
-xbg vdd 0 en vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb ithr bandgap
+xbg vdd 0 en vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb iref bandgap
 Rvref vref 0 10meg
 Cvref vref 0 1p
 Cready ready 0 5f
@@ -20,7 +20,7 @@ xdif3 ib_if3 ib_if3 0 0 sg13_lv_nmos w=10u l=1u
 xdif4 ib_if4 ib_if4 0 0 sg13_lv_nmos w=10u l=1u
 xdenv ib_env ib_env 0 0 sg13_lv_nmos w=2u l=1u
 xdbb ib_bb ib_bb 0 0 sg13_lv_nmos w=2u l=1u
-xdthr ithr ithr 0 0 sg13_lv_nmos w=2u l=1u
+xdref iref iref 0 0 sg13_lv_nmos w=4u l=8u
 
 * TRANSFER: ideal drive at the pins
 Vs s 0 dc 0 ac 1

@@ -45,12 +45,12 @@ Rsource tone18 in 50
 xmatch in rf_p rf_n rfmatch
 
 * RECEIVE CHAIN
-xbg vdd 0 en vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb ithr bandgap
+xbg vdd 0 en vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb iref bandgap
 xclk vdd 0 en clk_s trk trk_b clk_g clkbuf
 xcore vdd 0 rf_p rf_n trk trk_b vcm ib_if1 ib_if2 if2_p if2_n ifcore
 xif3 vdd 0 if2_p if2_n if3_p if3_n ib_if3 if_stage
 xif4 vdd 0 if3_p if3_n if_p if_n ib_if4 if_stage
-xenv vdd 0 if_p if_n ib_env sig ref envdet
+xenv vdd 0 if_p if_n ib_env iref sig ref envdet
 
 * LOADS
 Cclk_g clk_g 0 40f
@@ -60,7 +60,6 @@ Rvref vref 0 10meg
 Cvref vref 0 1p
 Cready ready 0 5f
 xdbb ib_bb ib_bb 0 0 sg13_lv_nmos w=2u l=1u
-xdthr ithr ithr 0 0 sg13_lv_nmos w=2u l=1u
 Csig sig 0 100f
 Cref ref 0 100f
 
