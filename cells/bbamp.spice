@@ -1,4 +1,4 @@
-.subckt bbamp vdd vss sig ref ib ithr outp outn
+.subckt bbamp vdd vss sig ref ib outp outn
 
 * Junction areas and perimeters are left at 0, so the kit model computes them from w and ng.
 
@@ -23,8 +23,8 @@ XMclampp outp off vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMclampn outn off vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * FIRST STAGE
-XM1a mid1n sig tail1 vss sg13_lv_nmos w=16u l=2u ng=2 $ 32 um2, offset
-XM1b mid1p ref tail1 vss sg13_lv_nmos w=16u l=2u ng=2
+XM1a mid1n sig tail1 vss sg13_lv_nmos w=32u l=2u ng=4 $ 64 um2, offset
+XM1b mid1p ref tail1 vss sg13_lv_nmos w=32u l=2u ng=4
 XRcm1 top top1 vss rppd w=0.5u l=140u $ 0.3 V drop, headroom of stage 2
 XRL1a top1 mid1n vss rppd w=2u l=385u $ 50 kohm, wide for matching
 XRL1b top1 mid1p vss rppd w=2u l=385u
@@ -37,12 +37,6 @@ XRL2a top outn vss rppd w=1u l=385u $ 100 kohm
 XRL2b top outp vss rppd w=1u l=385u
 XC2a outn vss cap_cmim w=20u l=20u $ 0.6 pF, pole 2.3 MHz
 XC2b outp vss cap_cmim w=20u l=20u
-
-* THRESHOLD
-* ithr pulls outp down by ithr R_L2, so the comparator sees a negative difference until the signal overcomes it.
-* Referred to sig - ref the threshold is close to ithr / (gm2 A1), about 12 mV, and follows neither temperature nor vdd.
-XMthr1 ithr ithr vss vss sg13_lv_nmos w=2u l=4u ng=1
-XMthr2 outp ithr vss vss sg13_lv_nmos w=2u l=4u ng=1
 
 * WIRE LOADS
 Xw1 sig vss cparasitic c=10f
