@@ -695,7 +695,7 @@ def block_runs(setup, jobs):
         ("track", ["track_bandwidth_hz", "cs_unit_f"], {"cs_w": f"{cs_w}u", "cs_l": f"{cs_l}u"}, None),
         ("detector", [f"det_{level}_v" for level in (0, *DETECTOR_LEVELS_MV)] + ["rise_63_s"], None, None),
         ("smallsignal", ["bbamp_threshold_v", "bbamp_gain", "bbamp_total_hz", "first_stage_gain_db", "detector_gm_id", "sink_gm_id",
-                         "threshold_mirror_gm_id", "first_stage_gm_id"], None, None),
+                         "first_stage_gm_id", "reference_mirror_gm_id", "string_sink_gm_id"], None, None),
         ("startup", ["settle_us", "ready_us"], None, ROOT / "benches" / "enable.sp"),
     ]
     chain_wanted = ["vin_885_v", "vin_915_v", "vin_945_v", "vin_915_deg", "iin_915_a", "iin_915_deg",

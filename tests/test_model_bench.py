@@ -157,25 +157,28 @@ def test_detector_levels_that_do_not_rise_fail(levels):
 # OFFSET ESTIMATE
 
 OPERATING_POINT = {"first_stage_gain_db": 7.37, "sink_gm_id": 8.6, "detector_gm_id": 25.0, "first_stage_gm_id": 26.0,
-                   "threshold_v": 0.0132, "threshold_mirror_gm_id": 13.7, "bbamp_gain": 7.3}
-COEFFICIENTS = {"a_vt": 3.9e-3, "a_beta": 0.005, "a_r": 0.015}
+                   "bbamp_gain": 7.3, "reference_mirror_gm_id": 6.0, "string_sink_gm_id": 5.0}
+COEFFICIENTS = {"a_vt": 3.9e-3, "a_beta": 0.005, "a_vt_p": 2.2e-3, "a_beta_p": 0.0033, "a_r": 0.015}
 
 
 def test_offset_terms_follow_pelgrom():
     terms = bench.offset_terms(ROOT / "cells", COEFFICIENTS, OPERATING_POINT)
-    # two 16 um x 1 um detector devices against two replica devices of the same size
-    assert terms["detector pair against replica"] == pytest.approx(3.9e-3 * math.sqrt(2 / 32))
-    # bbamp's 16 um x 2 um input pair, with the current-factor term carried through gm/Id
-    assert terms["bbamp input pair"] == pytest.approx(math.hypot(3.9e-3 * math.sqrt(2 / 32), 0.005 * math.sqrt(2 / 32) / 26.0))
+    # two 32 um x 1 um detector devices against two replica devices of the same size
+    assert terms["detector pair against replica"] == pytest.approx(3.9e-3 * math.sqrt(2 / 64))
+    # bbamp's 32 um x 2 um input pair, with the current-factor term carried through gm/Id
+    assert terms["bbamp input pair"] == pytest.approx(math.hypot(3.9e-3 * math.sqrt(2 / 64), 0.005 * math.sqrt(2 / 64) / 26.0))
+    # the threshold is the replica's, so bbamp has no threshold mirror to count
+    assert not any("threshold" in name for name in terms)
     total = 3 * math.sqrt(sum(value ** 2 for value in terms.values()))
-    assert 3e-3 < total < 6e-3
+    assert 2e-3 < total < 4.5e-3
 
 
 def test_offset_estimate_follows_the_cells(tmp_path):
     for name in ("envdet", "bbamp", "comparator"):
         (tmp_path / f"{name}.spice").write_text((ROOT / "cells" / f"{name}.spice").read_text())
-    text = (tmp_path / "bbamp.spice").read_text().replace("XM1a mid1n sig tail1 vss sg13_lv_nmos w=16u l=2u",
+    text = (tmp_path / "bbamp.spice").read_text().replace("XM1a mid1n sig tail1 vss sg13_lv_nmos w=32u l=2u",
                                                             "XM1a mid1n sig tail1 vss sg13_lv_nmos w=4u l=2u")
+    assert text != (ROOT / "cells" / "bbamp.spice").read_text()
     (tmp_path / "bbamp.spice").write_text(text)
     smaller = bench.offset_terms(tmp_path, COEFFICIENTS, OPERATING_POINT)["bbamp input pair"]
     assert smaller > bench.offset_terms(ROOT / "cells", COEFFICIENTS, OPERATING_POINT)["bbamp input pair"]
@@ -189,11 +192,32 @@ def test_missing_device_fails(tmp_path):
         bench.offset_terms(tmp_path, COEFFICIENTS, OPERATING_POINT)
 
 
+def test_threshold_spread_follows_the_cells():
+    spread = bench.threshold_spread(ROOT / "cells", COEFFICIENTS, OPERATING_POINT, 0.02)
+    assert spread["vref"] == 0.02
+    # the string (two 2 um x 57 um rppd) against vref's resistor (two 0.5 um x 78 um)
+    assert spread["string against vref's resistor"] == pytest.approx(0.015 * math.sqrt(1 / 228 + 1 / 78))
+    # envdet's 4 um x 8 um string sink against its 4 um x 8 um diode
+    assert spread["envdet string sink"] == pytest.approx(math.hypot(5.0 * 3.9e-3, 0.005) * math.sqrt(2 / 32))
+    # the bandgap's two 6 um x 4 um units against the 18 um x 4 um vref branch, PMOS coefficients
+    assert spread["bandgap reference mirror"] == pytest.approx(math.hypot(6.0 * 2.2e-3, 0.0033) * math.sqrt(1 / 48 + 1 / 72))
+
+
+def test_threshold_spread_without_a_string_fails(tmp_path):
+    for name in ("bandgap", "envdet"):
+        (tmp_path / f"{name}.spice").write_text((ROOT / "cells" / f"{name}.spice").read_text())
+    text = (tmp_path / "envdet.spice").read_text().replace("XRs1 ", "XRx1 ")
+    (tmp_path / "envdet.spice").write_text(text)
+    with pytest.raises(bench.BenchError):
+        bench.threshold_spread(tmp_path, COEFFICIENTS, OPERATING_POINT, 0.02)
+
+
 @pytest.mark.skipif(not KIT_MODELS.is_dir(), reason="needs the kit's ngspice models")
 def test_kit_coefficients():
     coefficients = bench.matching_coefficients(KIT_MODELS)
     assert coefficients["a_vt"] == pytest.approx(3.9e-3)
     assert coefficients["a_beta"] == pytest.approx(0.005)
+    assert coefficients["a_vt_p"] == pytest.approx(2.2e-3) and coefficients["a_beta_p"] == pytest.approx(0.0033)
     assert 0 < coefficients["a_r"] < 0.1
 
 

@@ -39,12 +39,15 @@ op
 let detector_gm_id = @n.xenv.xmdet1.nsg13_lv_nmos[gm] / @n.xenv.xmdet1.nsg13_lv_nmos[ids]
 echo "detector_gm_id = $&detector_gm_id"
 let sink_gm_id = @n.xenv.xmsink1.nsg13_lv_nmos[gm] / @n.xenv.xmsink1.nsg13_lv_nmos[ids]
-let thr_gm_id = @n.xbb.xmthr2.nsg13_lv_nmos[gm] / @n.xbb.xmthr2.nsg13_lv_nmos[ids]
 let first_gm = @n.xbb.xm1a.nsg13_lv_nmos[gm]
 let first_gm_id = first_gm / @n.xbb.xm1a.nsg13_lv_nmos[ids]
 let tail_gm_id = @n.xbb.xmtail1a.nsg13_lv_nmos[gm] / @n.xbb.xmtail1a.nsg13_lv_nmos[ids]
 echo "sink_gm_id = $&sink_gm_id"
-echo "threshold_mirror_gm_id = $&thr_gm_id"
+* the reference mirrors behind the replica's split: the bandgap's PMOS copy and envdet's string sink
+let reference_gm_id = @n.xbg.xcore.xmth1.nsg13_lv_pmos[gm] / abs(@n.xbg.xcore.xmth1.nsg13_lv_pmos[ids])
+let string_gm_id = @n.xenv.xmrs.nsg13_lv_nmos[gm] / @n.xenv.xmrs.nsg13_lv_nmos[ids]
+echo "reference_mirror_gm_id = $&reference_gm_id"
+echo "string_sink_gm_id = $&string_gm_id"
 echo "first_stage_gm_s = $&first_gm"
 echo "first_stage_gm_id = $&first_gm_id"
 echo "first_tail_gm_id = $&tail_gm_id"
