@@ -3,7 +3,7 @@
 
 * TAIL MIRROR
 XMB ib ib vss vss sg13_lv_nmos w=10u l=1u ng=1 ; one finger as wide as those of XMT
-XMT tail ib vss vss sg13_lv_nmos w=100u l=1u ng=10 ; 1 : 10 for 90 uA from 8.8 uA, fingers as wide as XMB because the ratio moves with finger width
+XMT tail ib vss vss sg13_lv_nmos w=100u l=1u ng=10 ; 1 : 10, about 95 uA at tt, fingers as wide as XMB because the ratio moves with finger width
 
 * INPUT PAIR
 XM1 outn gp tail vss sg13_lv_nmos w=8u l=0.18u ng=2 ; 2 fingers a side, ABBA with a dummy at each end, small for the next stage's pole
@@ -39,7 +39,7 @@ XRB2 gn cm vss rhigh w=0.5u l=45u
 * NEUTRALISATION
 * Each cap carries the opposite output into a gate, which cancels most of the next stage's Miller load on the
 * output, the largest part of it. Made larger than the gate-drain capacitance, it peaks the response.
-XCn1 gp outp cap_cmim w=2u l=2u
+XCn1 gp outp cap_cmim w=2u l=2u ; 6.3 fF, just under the pair's gate-drain capacitance
 XCn2 gn outn cap_cmim w=2u l=2u
 
 * OUTPUT COMMON MODE

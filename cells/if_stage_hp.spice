@@ -48,7 +48,7 @@ XRB2 gn cm vss rhigh w=0.5u l=45u
 * NEUTRALISATION
 * Each cap carries the opposite output into a gate, which cancels most of the next stage's Miller load on the
 * output, the largest part of it. Made larger than the gate-drain capacitance, it peaks the response.
-XCn1 gp outp cap_cmim w=2u l=2u
+XCn1 gp outp cap_cmim w=2u l=2u ; 6.3 fF, just under the pair's gate-drain capacitance
 XCn2 gn outn cap_cmim w=2u l=2u
 
 * OUTPUT COMMON MODE
