@@ -122,14 +122,14 @@ Xw2 amp_tail vss cparasitic c=2f
 * as a fraction of 1/XRs. The stage gain gm R_L is then a ratio of two rppd resistors.
 
 * REPLICA LOOP
-XMg1 gm_n gm_n vss vss sg13_lv_nmos w=6.4u l=0.72u ng=1 ; W/L of a pair side over 5, L four times longer for matching
-XMg2 gm_d gm_n gm_s vss sg13_lv_nmos w=76.8u l=0.72u ng=12 ; K = 12, the gain is flattest over corners here
-XRs gm_s vss vss rppd w=1u l=40u ; about 11 kohm, sets ib
+XMg1 gm_n gm_n vss vss sg13_lv_nmos w=6.4u l=0.72u ng=1 $ W/L of a pair side over 5, L four times longer for matching
+XMg2 gm_d gm_n gm_s vss sg13_lv_nmos w=76.8u l=0.72u ng=12 $ K = 12, the gain is flattest over corners here
+XRs gm_s vss vss rppd w=1u l=40u $ about 10.5 kohm at tt, sets ib
 XMp1 gm_n gm_p vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 XMp2 gm_p gm_p vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 
 * OUTPUTS
-XMo1 ib_if1 gm_p vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ; 1 : 1, about 9 uA at tt
+XMo1 ib_if1 gm_p vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ 1 : 1, about 9.7 uA at tt
 XMo2 ib_if2 gm_p vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 XMo3 ib_if3 gm_p vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 XMo4 ib_if4 gm_p vdd vdd sg13_lv_pmos w=4u l=2u ng=1
