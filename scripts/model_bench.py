@@ -104,7 +104,8 @@ def spice_environment(folder):
     if "SPICE_USERINIT_DIR" not in environment:
         # Outside signoff: the kit's compiled models and one thread, as signoff sets them.
         osdi = sorted(Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
-        init = Path(folder) / "spiceinit"
+        # ngspice runs in each deck's own folder, so the start-up folder is given as an absolute path.
+        init = Path(folder).resolve() / "spiceinit"
         init.mkdir(parents=True, exist_ok=True)
         (init / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue",
                                                     "set numdgt=10", *(f"osdi {path}" for path in osdi)]) + "\n")

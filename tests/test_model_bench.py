@@ -466,3 +466,13 @@ def test_bad_record_fails(tmp_path, text):
 def test_missing_record_fails(tmp_path):
     with pytest.raises(bench.BenchError):
         bench.read_record(tmp_path / "none.toml", "tt", {"sigma_v": float, "run": str})
+
+
+def test_start_up_folder_is_absolute(monkeypatch, tmp_path):
+    # ngspice runs in each deck's folder, where a relative start-up folder would not be found
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    monkeypatch.chdir(tmp_path)
+    environment = bench.spice_environment("runs")
+    folder = Path(environment["SPICE_USERINIT_DIR"])
+    assert folder.is_absolute() and (folder / ".spiceinit").is_file()
+    assert "set num_threads=1" in (folder / ".spiceinit").read_text()

@@ -48,11 +48,13 @@ Cref ref 0 100f
 .include benches/if_stage_loads.spice
 .include benches/match.spice
 
-.param tstop=0.4u
+.param tstop=0.25u
 .tran 66p {tstop} 0 66p
 * The tones start with the clock: at tt a run of 1.3 us with the tones from 1 us (as in if_gain) read the same
-* levels and gains within 0.01 dB. Trap at reltol 1e-5: at ss_cold reltol 1e-4 read the 915 MHz level 0.30 dB
-* under a run at 1e-6, 1e-5 within 0.04 dB, and the gains agreed within 0.06 dB at all three.
+* levels and gains within 0.01 dB as a run of 0.4 us, and with IF4's 10 MHz cut runs of 0.25 us read the levels,
+* gains and feedthrough of 0.4 us runs within 0.003 dB and 0.2% at tt and ss_cold, at 70% of the CPU.
+* Trap at reltol 1e-5: at ss_cold reltol 1e-4 read the 915 MHz level 0.30 dB under a run at 1e-6, 1e-5 within
+* 0.04 dB, and the gains agreed within 0.06 dB at all three.
 .options klu method=trap reltol=1e-5
 .save v(rf_p) v(rf_n) v(if_p) v(if_n) v(xcore.hold_p) v(xcore.hold_n) i(Vpin_p) i(Vpin_n) v(vref)
 
