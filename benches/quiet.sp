@@ -57,13 +57,13 @@ Rsource in 0 50
 xmatch in rf_p rf_n rfmatch
 
 * RECEIVE PATH
-xbias vdd 0 en vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb ithr bandgap
+xbias vdd 0 en vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb iref bandgap
 xclock vdd 0 en clk_s trk trk_b clk_g clkbuf
 xcore vdd 0 rf_p rf_n trk trk_b vcm ib_if1 ib_if2 if2_p if2_n ifcore
 xif3 vdd 0 if2_p if2_n if3_p if3_n ib_if3 if_stage
 xif4 vdd 0 if3_p if3_n if_p if_n ib_if4 if_stage
-xdetector vdd 0 if_p if_n ib_env det_sig det_ref envdet
-xbaseband vdd 0 det_sig det_ref ib_bb ithr bb_p bb_n bbamp
+xdetector vdd 0 if_p if_n ib_env iref det_sig det_ref envdet
+xbaseband vdd 0 det_sig det_ref ib_bb bb_p bb_n bbamp
 xdecide vdd 0 bb_p bb_n clk_cmp cmp comparator
 
 * WIRE LOADS
@@ -84,7 +84,7 @@ Xw_clk_cmp clk_cmp 0 cparasitic c=15f
 Xw_cmp cmp 0 cparasitic c=5f
 Xw_vcm vcm 0 cparasitic c=10f
 Xw_ready ready 0 cparasitic c=10f
-Xw_ithr ithr 0 cparasitic c=10f
+Xw_iref iref 0 cparasitic c=10f
 Xw_vref vref 0 cparasitic c=10f
 
 * IF3 AND IF4 WIRE LOADS
@@ -101,7 +101,7 @@ Ccmp cmp 0 3f
 
 .tran 66p {tstop} 0 66p
 .options klu method=trap reltol=1e-3
-.save v(vdd) v(vref) v(bb_p) v(bb_n) v(cmp) v(det_sig) v(det_ref) v(twin_p) v(twin_n) v(twin_q)
+.save v(vdd) v(vref) v(if_p) v(if_n) v(bb_p) v(bb_n) v(cmp) v(det_sig) v(det_ref) v(twin_p) v(twin_n) v(twin_q)
 
 .control
 * OPERATING POINT
@@ -127,6 +127,17 @@ let twin_diff = v(twin_p) - v(twin_n)
 let vref_mean = -1
 meas tran vref_mean avg v(vref) from=$&t0 to=$&t1
 let biased = vref_mean gt 0.5 and vref_mean lt 0.7
+
+* CLOCK AT IF4
+* The window holds 39 whole clock periods, so the fs component comes from one fourier coefficient over it.
+let if4 = v(if_p) - v(if_n)
+let phase = 2 * 3.14159265358979 * time / period
+let if4_sine = if4 * sin(phase)
+let if4_cosine = if4 * cos(phase)
+let fs_sine = 1e9
+let fs_cosine = 1e9
+meas tran fs_sine integ if4_sine from=$&t0 to=$&t1
+meas tran fs_cosine integ if4_cosine from=$&t0 to=$&t1
 
 * NO-SIGNAL LEVEL
 * The worst instant comes just after each decision, when the latched comparator loads its inputs unequally.
@@ -211,6 +222,12 @@ if biased and worst lt 1e8 and detected_mean lt 1e8 and decisions ge 3 and at_de
   echo "detected_mv = $&detected_mv"
   echo "decisions = $&decisions"
   echo "high_decisions = $&highs"
+  if fs_sine lt 1e8 and fs_cosine lt 1e8
+    let fs_if4_mv = 2 * sqrt(fs_sine^2 + fs_cosine^2) / (t1 - t0) * 1e3
+    echo "fs_if4_mv = $&fs_if4_mv"
+  else
+    echo "error: the fs component at IF4 was not read"
+  end
 else
   echo "error: the no-signal window was not read"
 end
