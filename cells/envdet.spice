@@ -24,7 +24,7 @@ XCvb vb vss cap_cmim w=18u l=18u $ 0.5 pF decoupling
 
 * REFERENCE CURRENT
 * vb sources the string current from its own PMOS copy of iref, so the stack carries only XMpout's current and vb does not move with iref.
-XMri iref iref vss vss sg13_lv_nmos w=4u l=8u ng=1 $ 4.8 uA, 32 um2 for matching
+XMri iref iref vss vss sg13_lv_nmos w=4u l=8u ng=1 $ 5.1 uA at tt, 32 um2 for matching
 XMrs bottom iref vss vss sg13_lv_nmos w=4u l=8u ng=1 $ string sink, sets the split
 XMrc feed iref vss vss sg13_lv_nmos w=4u l=8u ng=1
 XMfp feed feed top top sg13_lv_pmos w=16u l=2u ng=2 $ low Vdsat, vb sits close to top at ss_cold
@@ -32,7 +32,7 @@ XMfo vb feed top top sg13_lv_pmos w=16u l=2u ng=2
 
 * REFERENCE STRING
 * The split of 2 iref R stands for an IF4 tone of 0.125 V differential peak, and its midpoint biases the signal gates.
-XRs1 vb mid vss rppd w=2u l=57u $ 7.4 kohm, iref R about 36 mV
+XRs1 vb mid vss rppd w=2u l=57u $ about 7.6 kohm, 39 mV at tt
 XRs2 mid bottom vss rppd w=2u l=57u
 
 * INPUT COUPLING
