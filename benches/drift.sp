@@ -12,11 +12,11 @@ Ven en_stim 0 dc {vdd} pwl(0 0 0.1u 0 0.1001u {vdd})
 xenbuf en en_stim vdd_stim 0 sg13g2_buf_1
 
 * DEVICE UNDER TEST
-xbg vdd 0 en vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb ithr bandgap
+xbg vdd 0 en vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb iref bandgap
 
 .include benches/bandgap_loads.spice
 
-.save v(vref)
+.save v(vref) i(Viref)
 
 .control
 * SETTLED STATE
@@ -24,6 +24,7 @@ xbg vdd 0 en vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb ithr bandga
 * unstable half-started state of the core (seen at ss_cold), which a transient leaves within a microsecond.
 tran 2n 5u
 let vref_v = v(vref)[length(v(vref)) - 1]
+let iref_ua = i(Viref)[length(i(Viref)) - 1] * 1e6
 
 * SWEEP
 * Reset first. A sweep that follows another analysis in the same session can land on points that no
@@ -36,6 +37,7 @@ let vmax = vecmax(v(vref))
 let vmin = vecmin(v(vref))
 let vmean = mean(v(vref))
 let vref_v = tran1.vref_v
+let iref_ua = tran1.iref_ua
 if n ne 26
   echo "error: temperature sweep incomplete, $&n points"
 else
@@ -52,6 +54,7 @@ else
         let tc_ppm = (vmax - vmin) / (vmean * 125) * 1e6
         echo "tc_ppm = $&tc_ppm"
         echo "vref_v = $&vref_v"
+        echo "iref_ua = $&iref_ua"
       end
     end
   end

@@ -11,12 +11,12 @@ Ven en_stim 0 pwl(0 0 1u 0 1.0001u {vdd})
 xenbuf en en_stim vdd_stim 0 sg13g2_buf_1
 
 * DEVICE UNDER TEST
-xbg vdd 0 en vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb ithr bandgap
+xbg vdd 0 en vref vcm ready ib_if1 ib_if2 ib_if3 ib_if4 ib_env ib_bb iref bandgap
 
 .include benches/bandgap_loads.spice
 
 .tran 2n 6u
-.save v(vref) v(ready) i(Vdd)
+.save v(vref) v(ready) i(Vdd) i(Viref)
 
 .control
 run
@@ -62,6 +62,15 @@ if iavg lt 0
   echo "idd_ua = $&idd_ua"
 else
   echo "error: supply current not measured"
+end
+
+let iref_avg = -1
+meas tran iref_avg avg i(Viref) from=5u to=6u
+if iref_avg gt 0
+  let iref_ua = iref_avg * 1e6
+  echo "iref_ua = $&iref_ua"
+else
+  echo "error: reference current not measured"
 end
 rusage time
 .endc
