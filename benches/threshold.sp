@@ -69,7 +69,7 @@ if v(vref) lt 0.5
   optran 0 0 0 5n 10u 0
   op
 end
-let iref_ua = (abs(@n.xbg.xcore.xmth1.nsg13_lv_pmos[ids]) + abs(@n.xbg.xcore.xmth2.nsg13_lv_pmos[ids])) * 1e6
+let iref_ua = abs(@n.xbg.xcore.xmth.nsg13_lv_pmos[ids]) * 1e6
 let vref_op = v(vref)
 let split_mv = (v(xenv.vb) - v(xenv.bottom)) * 1e3
 let rest_mv = (v(sig) - v(ref)) * 1e3
@@ -83,7 +83,7 @@ let headroom_sig_sink = @n.xenv.xmsink1.nsg13_lv_nmos[vds] - @n.xenv.xmsink1.nsg
 let headroom_ref_sink = @n.xenv.xmrsink1.nsg13_lv_nmos[vds] - @n.xenv.xmrsink1.nsg13_lv_nmos[vdss]
 let headroom_detector = @n.xenv.xmdet1.nsg13_lv_nmos[vds] - @n.xenv.xmdet1.nsg13_lv_nmos[vdss]
 let headroom_replica = @n.xenv.xmrep2.nsg13_lv_nmos[vds] - @n.xenv.xmrep2.nsg13_lv_nmos[vdss]
-let headroom_iref_source = abs(@n.xbg.xcore.xmth1.nsg13_lv_pmos[vds]) - abs(@n.xbg.xcore.xmth1.nsg13_lv_pmos[vdss])
+let headroom_iref_source = abs(@n.xbg.xcore.xmth.nsg13_lv_pmos[vds]) - abs(@n.xbg.xcore.xmth.nsg13_lv_pmos[vdss])
 let headroom_bbamp_tail = @n.xbb.xmtail1a.nsg13_lv_nmos[vds] - @n.xbb.xmtail1a.nsg13_lv_nmos[vdss]
 let headroom_min = 1e9
 foreach name headroom_vb_feed headroom_vb_bias headroom_string_sink headroom_sig_sink headroom_ref_sink headroom_detector headroom_replica headroom_iref_source headroom_bbamp_tail

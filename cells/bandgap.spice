@@ -45,8 +45,8 @@ XMr vref gate_core vdd vdd sg13_lv_pmos w=18u l=4u ng=3 $ 3 units, 7.6 uA
 XR3a vref vcm vss rppd w=0.5u l=78u $ 40 kohm each half
 XR3b vcm vss vss rppd w=0.5u l=78u
 * Two whole units of the core mirror, so that the reference current matches like the core itself.
-XMth1 iref gate_core vdd vdd sg13_lv_pmos w=6u l=4u ng=1 $ 2 units, 5.1 uA at tt, sets the threshold
-XMth2 iref gate_core vdd vdd sg13_lv_pmos w=6u l=4u ng=1
+* They are two fingers of one instance. A second instance shifted every later mismatch draw of the bandgap and moved the drift samples.
+XMth iref gate_core vdd vdd sg13_lv_pmos w=12u l=4u ng=2 $ 2 units, 5.1 uA at tt, sets the threshold
 
 * PTAT OUTPUTS
 XQ3a gate_ptat core_a vss vss npn13G2 Nx=2 selft=0 $ copies the Q1 current, 1 uA
