@@ -552,7 +552,7 @@ def threshold_spread(cells, coefficients, op, vref_sigma):
     return {
         "vref": vref_sigma,
         "string against vref's resistor": a_r * math.sqrt(1 / area(envdet, "xrs1", "xrs2") + 1 / area(bandgap, "xr3a", "xr3b")),
-        "bandgap reference mirror": mirror_mismatch(bandgap, ("xmth1", "xmth2"), ("xmr",), op["reference_mirror_gm_id"],
+        "bandgap reference mirror": mirror_mismatch(bandgap, ("xmth",), ("xmr",), op["reference_mirror_gm_id"],
                                                     coefficients["a_vt_p"], coefficients["a_beta_p"]),
         "envdet string sink": mirror_mismatch(envdet, ("xmrs",), ("xmri",), op["string_sink_gm_id"],
                                               coefficients["a_vt"], coefficients["a_beta"]),

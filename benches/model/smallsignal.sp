@@ -44,7 +44,7 @@ let first_gm_id = first_gm / @n.xbb.xm1a.nsg13_lv_nmos[ids]
 let tail_gm_id = @n.xbb.xmtail1a.nsg13_lv_nmos[gm] / @n.xbb.xmtail1a.nsg13_lv_nmos[ids]
 echo "sink_gm_id = $&sink_gm_id"
 * the reference mirrors behind the replica's split: the bandgap's PMOS copy and envdet's string sink
-let reference_gm_id = @n.xbg.xcore.xmth1.nsg13_lv_pmos[gm] / abs(@n.xbg.xcore.xmth1.nsg13_lv_pmos[ids])
+let reference_gm_id = @n.xbg.xcore.xmth.nsg13_lv_pmos[gm] / abs(@n.xbg.xcore.xmth.nsg13_lv_pmos[ids])
 let string_gm_id = @n.xenv.xmrs.nsg13_lv_nmos[gm] / @n.xenv.xmrs.nsg13_lv_nmos[ids]
 echo "reference_mirror_gm_id = $&reference_gm_id"
 echo "string_sink_gm_id = $&string_gm_id"
