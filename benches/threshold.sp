@@ -56,7 +56,8 @@ Xw_bb_n bb_n 0 cparasitic c=5f
 Cq q 0 5f
 
 .tran 0.5n 6.6u 0 0.7n
-.options method=trap reltol=1e-3
+* Trap stopped on a too small timestep at if_p in one ff_hot sample. Gear read the same crossing within 0.1 mV.
+.options method=gear reltol=1e-3
 .save v(amp) v(if_p) v(if_n) v(bb_p) v(bb_n) v(vref) v(sig) v(ref) v(xenv.vb) v(xenv.bottom)
 
 .control
