@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit work by reviewers who had no part in it, working concrete failing cases by hand. A second reading of the architecture and the specification added the cases R1 to R5. After the first whole circuit was built, measurements of its cost and convergence and a second review added findings 16 to 24. The table keeps each finding with its severity, the fix as built, and the run that covers it. A run named here is a bench of ``signoff/petwake.toml`` unless stated otherwise. Where the covering part is not built yet, the table says so, and the part is listed in ``signoff/pending``.
+The architecture was reviewed before any circuit work by reviewers who had no part in it, working concrete failing cases by hand. A second reading of the architecture and the specification added the cases R1 to R5. After the first whole circuit was built, measurements of its cost and convergence and a second review added findings 16 to 24. A review of the receiver in CI added findings 25 to 33, which replace the fixes of findings 5 and 9 with the replica threshold. The table keeps each finding with its severity, the fix as built, and the run that covers it. A run named here is a bench of ``signoff/petwake.toml`` unless stated otherwise. Where the covering part is not built yet, the table says so, and the part is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ The architecture was reviewed before any circuit work by reviewers who had no pa
    * - 5
      - serious
      - A fixed tap threshold against a bbamp common mode that follows vdd and the PTAT current spreads the threshold five times across corners.
-     - ``ithr`` (a mirror of the vref branch, so vref / R_T) flows into one rppd load of bbamp's second stage, so the threshold is vref R_L / R_T on the signal's own common mode.
+     - First built as ``ithr`` (a mirror of the vref branch) into one rppd load of bbamp's second stage. Finding 26 replaces it with the replica threshold in ``envdet``, which sits on the signal's own common mode by construction.
      - ``detect`` and ``response`` at every corner. ``make crossings`` runs the bandgap benches, ``if_gain`` and ``pd_current`` at the crossings; the receive benches have not been run there.
    * - 6
      - serious
@@ -55,7 +55,7 @@ The architecture was reviewed before any circuit work by reviewers who had no pa
    * - 9
      - serious
      - With the old gain the -60 dBm detector level at ff_hot left only 4.4 mV for noise and offset.
-     - The gain of finding 8, envdet devices of at least 16 um2 and bbamp input devices of at least 32 um2.
+     - The gain of finding 8, envdet devices of at least 16 um2 and bbamp input devices of at least 32 um2. Findings 25 to 27 replace it: detector and replica devices of 32 um2, bbamp input devices of 64 um2, and a window that counts the detected noise.
      - ``detect`` at every corner. The model's threshold and offset from transistor runs come with the model bench.
    * - 10
      - serious
@@ -157,3 +157,48 @@ The architecture was reviewed before any circuit work by reviewers who had no pa
      - The schematic IF gain left about 1.6 dB over the 34 dB row at ss_cold, wake and detect were one deck under two names, and the main job took 2.6 CPU-hours.
      - The extracted chain was aimed at 37 dB. wake and detect share ``benches/bits.spice``, and ``make sim`` runs wake at tt with the co-simulated logic.
      - ``if_gain`` in both configurations (the 37 dB aim is missed, pending ``ifcore_gain_aim``). ``make sim``.
+   * - 25
+     - serious
+     - The no-signal level left out the detected noise: about 47 mV rms at IF4 at ss_cold detects to 8.7 mV, which with 4.7 mV of 3 sigma offset lies above the 13.2 mV flat threshold, so ber read 2.5e-2 in false ones.
+     - The model bench prints the window's terms at each corner (detected noise k_d sigma^2, detected feedthrough, 3 sigma offset, the weakest -60 dBm level, the threshold with its own 3 sigma) and both factors against 1.6. The low band is cut once in IF4, and the replica threshold (finding 26) holds both factors at 1.7 or more at every corner.
+     - Row ``ber`` at every corner, with ``window_noise_factor`` and ``window_signal_factor`` printed by the model bench; ``make ber-sweep`` at -62 dBm (``sims/ber_sweep.csv``).
+   * - 26
+     - serious
+     - The detector's gain goes as 1 / (n U_T), 3.86 / 2.77 / 2.13 per volt at ss_cold / tt / ff_hot, while the threshold current was flat, so no flat threshold fits both ss_cold and ff_hot.
+     - bbamp's threshold current is gone. envdet's replica pair sits at the two ends of a two-segment rppd string carrying the reference current, so sig - ref changes sign at about 125 mV of IF4 amplitude at every corner.
+     - Row ``ber`` at ss_cold and ff_hot; the project rows ``threshold_low`` and ``threshold_high`` (threshold bench, 20 samples at every corner, 3 sigma); ``threshold_amplitude_mv`` of the model bench.
+   * - 27
+     - serious
+     - The weakest -60 dBm case (902 MHz with a 198 MHz clock, 88 MHz IF, ff_hot) detected at 25 mV where the plan put 45 mV.
+     - The window is written at the weakest of the nine pairs, which the model bench names. The flat stage gain raises ff_hot, and the stage poles sit at 264 MHz at ss_cold, so the weakest level is now 54 to 81 mV at the detector.
+     - The model bench at every corner (``window_signal_mv`` with its pair); ``make ber-sweep``.
+   * - 28
+     - serious
+     - CI did not fit its budget: 12,227 s of CPU and 2,482 s on 8 cores, with the model bench and its planted fault taking most of what lay outside ngspice.
+     - The model decides both offset signs from one harness run (18 runs a level instead of 36), and chain.sp runs 0.25 us instead of 0.4 us. The threshold bench runs 2.9 us.
+     - ``.ci/run`` prints the CPU of every ngspice run, their sum and the CPU of the whole run; the budget is still open (``signoff/pending`` ``ci_budget``).
+   * - 29
+     - serious
+     - With PTAT tails the stage gain spread 13.3 / 12.7 / 11.9 dB over ss_cold / tt / ff_hot, 5.3 dB over four stages, so the most noise came at ss_cold and the least signal at ff_hot.
+     - The IF tails take a constant-gm current (``bandgap_gm`` in ``cells/bandgap.spice``: a replica of the pair device at the pair's current density over an rppd resistor, K = 12, started by the core and switched off in power-down). The stage gain is 12.52 / 12.63 / 12.55 dB.
+     - ``if_stage_gain_db`` of the model bench at every corner; ``make crossings`` runs the model bench at the four crossings; ``make ber-sweep``.
+   * - 30
+     - serious
+     - Raising every coupling corner to 8 to 10 MHz would break if_gain (bias resistor loading, capacitive division, the rhigh spread and the hold capacitor's discharge).
+     - IF1 to IF3 keep couplings of 0.9 / 1.4 / 2.4 MHz. IF4 (``if_stage_hp``) splits its tail into two sinks with 4.3 pF of cap_cmim between the sources, a high-pass at 8.1 / 10.3 / 13.2 MHz. The detector's input noise below 20 MHz fell from 32 to 43% of its power to 12 to 17%.
+     - ``if_highpass_mhz``, ``if4_highpass_mhz`` and ``gate_noise_below_20mhz`` of the model bench (band.sp) at every corner; ``if_gain`` on the extracted core in both configurations.
+   * - 31
+     - serious
+     - A split made by pushing and pulling currents at the two replica gates moves the common mode, which sig - ref follows, and the pushing device has no headroom at 1.08 V, -40 C.
+     - A two-segment rppd string hangs from the gate bias with one sink; the replica gates sit at its ends and the signal gates are biased from its midpoint. vb sources the string current from its own PMOS copy of the reference, so vb does not move with it.
+     - The threshold bench prints every headroom of envdet's operating point and bbamp's first tail (row ``threshold_headroom``, at least 30 mV in every one of 20 samples at every corner; least 36.5 mV at ss_cold) and the crossing over the same samples.
+   * - 32
+     - serious
+     - The threshold amplitude carries the spread of vref and of the reference mirror (a single 2.25/4 um finger), raised to about the power 1.7 through the detector law.
+     - The reference output is drawn as two units of the core mirror (one two-finger 6/4 um instance), and envdet's mirror devices are 32 um2. The model bench adds the split's own 3 sigma, an estimate from vref's recorded spread, the string resistors and the mirrors, to the threshold on the signal side.
+     - ``enable`` and ``drift`` print ``iref_ua`` over their 20 samples; rows ``threshold_low`` and ``threshold_high`` over 20 samples; ``threshold_3sigma_mv`` of the model bench.
+   * - 33
+     - serious
+     - quiet's spread over mismatch was 1.5 times the area estimate of offset, and one sample once carried 72 mV of fs at IF4.
+     - quiet prints the fs component at IF4 (``fs_if4_mv``) for every sample. The model takes the larger of the area estimate and quiet's measured spread at the decision (envdet's detected level and the comparator's trip point, ``benches/model/quiet_spread.toml``), 3.4 to 3.5 mV at 3 sigma. quiet's margin itself is not used, because at rest bbamp's second stage is steered fully to one side and the margin follows that stage's tail current, which moves no decision.
+     - Project row ``quiet`` at every corner. A run with the clock stopped and a run at ss_cold with bcs passives are not built (``signoff/pending`` ``quiet_clock_stopped``).
