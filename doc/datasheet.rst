@@ -1,9 +1,9 @@
 petwake datasheet
 =================
 
-petwake is a hard macro for IHP SG13G2 that receives 200 kbps OOK in the 902 to 928 MHz band and gives a data bit. A track-and-hold clocked at fs = 192 to 198 MHz aliases the RF with n = 5 to an IF of 5 fs - f_RF, between 32 and 88 MHz, so the receiver needs no LO and no calibration. Four AC-coupled differential stages amplify the IF, a square-law detector recovers the envelope, and a two-stage baseband amplifier with a current-set threshold feeds a latched comparator. A current-mode bandgap biases every block and reports when its current is good. A small synthesised control block divides the clock for the comparator, retimes the bit and holds it low while the chain starts.
+petwake is a hard macro for IHP SG13G2 that receives 200 kbps OOK in the 902 to 928 MHz band and gives a data bit. A track-and-hold clocked at fs = 192 to 198 MHz aliases the RF with n = 5 to an IF of 5 fs - f_RF, between 32 and 88 MHz, so the receiver needs no LO and no calibration. Four AC-coupled differential stages amplify the IF, a square-law detector recovers the envelope, and a two-stage baseband amplifier compares it with a replica of the detector held at a reference amplitude and feeds a latched comparator. A current-mode bandgap biases every block and reports when its current is good. A small synthesised control block divides the clock for the comparator, retimes the bit and holds it low while the chain starts.
 
-The macro is meant for the always-on domain of a sensor chip. It runs from one supply of 1.08 to 1.32 V from -40 to 85 C and draws about 0.67 mW while receiving.
+The macro is meant for the always-on domain of a sensor chip. It runs from one supply of 1.08 to 1.32 V from -40 to 85 C and draws about 0.74 mW while receiving.
 
 Block diagram
 -------------
@@ -12,9 +12,9 @@ Block diagram
 
              off-chip match (DC-blocked)   petwake
     50 ohm --[lattice L-C, Q=150]--||--> rf_p/n -> sampler -> IF1 -> IF2 -> IF3 -> IF4 -||-> envdet -> bbamp -> comparator -> ctrl -> data
-                                            ^   (ifcore: sampler, IF1, IF2)          |                ^ ithr        ^ clk_cmp   |
+                                            ^   (ifcore: sampler, IF1, IF2)          |                ^ iref        ^ clk_cmp   |
     clk_s --> clkbuf (gate, track pulse) ---+                                if_p/if_n (test)           |             +-----------+
-    en -----> clkbuf, bandgap, ctrl         bandgap -> PTAT currents, vcm, ithr = vref/R_T, vref (pin), ready -> ctrl
+    en -----> clkbuf, bandgap, ctrl         bandgap -> constant-gm IF tails, PTAT currents, vcm, iref, vref (pin), ready -> ctrl
 
 The sampler, IF1 and IF2 form the drawn core ``ifcore`` (396 x 161 um), laid out from the kit's PCells with mirror symmetry about the signal axis.
 
@@ -60,19 +60,19 @@ Operation
 Receive
 ~~~~~~~
 
-With en high and the bias good, the chain runs continuously. The comparator decides on the rising edge of clk_cmp (fs / 16, about 12 MHz) and the logic takes the decision into data on the falling edge, half a clk_cmp period later. A -50 dBm burst at 915 MHz sets data high 0.14 to 0.22 us after the burst starts, and data falls 0.29 to 0.37 us after the burst ends (extracted core in the chain, every corner). At 200 kbps a bit lasts 5 us, so data should be read at the bit centre.
+With en high and the bias good, the chain runs continuously. The comparator decides on the rising edge of clk_cmp (fs / 16, about 12 MHz) and the logic takes the decision into data on the falling edge, half a clk_cmp period later. A -50 dBm burst at 915 MHz sets data high 0.14 to 0.22 us after the burst starts, and data falls 0.37 us after the burst ends (extracted core in the chain, every corner). At 200 kbps a bit lasts 5 us, so data should be read at the bit centre.
 
 .. figure:: response.png
    :alt: RF at the sampler, detector output, baseband output and data around a 1 us burst
 
-   Response to a 1 us burst of -50 dBm at 915 MHz at tt, from settled bias with the control logic co-simulated in Icarus. The run is ``benches/response.sp`` from ``signoff sim signoff/petwake.toml response --corner tt``, repeated from a copy of its run folder to write the waveforms (``make plot-response``, cells of commit 0148666), with the extracted ifcore and the other blocks as schematics. The top trace is the largest value of rf_p - rf_n in each 10 ns. data rises 0.140 us after the burst starts and falls 0.371 us after it ends, as the bench itself measures.
+   Response to a 1 us burst of -50 dBm at 915 MHz at tt, from settled bias with the control logic co-simulated in Icarus. The run is ``benches/response.sp`` from ``signoff sim signoff/petwake.toml response --corner tt``, repeated from a copy of its run folder to write the waveforms (``make plot-response``, cells of commit 0148666, before the constant-gm IF tails and the replica threshold), with the extracted ifcore and the other blocks as schematics. The top trace is the largest value of rf_p - rf_n in each 10 ns. data rises 0.140 us after the burst starts and falls 0.371 us after it ends, as the bench itself measures.
 
-The RF level at the sampler pins is about 3 mV peak at -60 dBm through the match, and with three -60 dBm tones at once the chain gives 34.9 to 36.2 dB from there to IF4 at 90 MHz IF (if_gain). The threshold sits between the -60 dBm detector level and the no-signal level, with the clock feedthrough and the offset of envdet, bbamp and the comparator included in the latter.
+The RF level at the sampler pins is about 3 mV peak at -60 dBm through the match, and with three -60 dBm tones at once the chain gives 35.1 to 37.7 dB from there to IF4 at 90 MHz IF (if_gain, CI run of commit daad5db). The threshold is a replica of the detector: envdet's second pair sees a DC split of 78 mV from a reference current through an rppd string, which stands for an IF4 tone of about 125 mV peak at every corner (threshold bench), so sig - ref changes sign there and bbamp and the comparator only decide its sign. It sits between the weakest -60 dBm detector level and the no-signal level, which holds the detected noise, the clock feedthrough and the offsets of envdet, bbamp and the comparator.
 
 .. figure:: if_gain.png
    :alt: gain from the sampler input to IF4 against IF at tt, ss_cold and ff_hot
 
-   Gain from the sampler input (rf_p - rf_n) to IF4 (if_p - if_n) at tt, ss_cold and ff_hot, with the extracted ifcore and the other blocks as schematics. The curves come from ``benches/plots/if_sweep.sp``, the circuit of the if_gain bench driven by 18 tones of -78 dBm each from 880 to 965 MHz and read by a Fourier transform over the last 200 ns of a 1.5 us transient (``make plot-if-gain``, cells of commit 0148666). The squares are the if_gain bench itself at the same corners (``signoff sim signoff/petwake.toml if_gain``, three tones of -60 dBm), the run that the if_gain row judges. The shaded band is the IF range of 902 to 928 MHz with clocks of 192 to 198 MHz.
+   Gain from the sampler input (rf_p - rf_n) to IF4 (if_p - if_n) at tt, ss_cold and ff_hot, with the extracted ifcore and the other blocks as schematics. The curves come from ``benches/plots/if_sweep.sp``, the circuit of the if_gain bench driven by 18 tones of -78 dBm each from 880 to 965 MHz and read by a Fourier transform over the last 200 ns of a 1.5 us transient (``make plot-if-gain``, cells of commit 0148666, before the constant-gm IF tails and the replica threshold). The squares are the if_gain bench itself at the same corners (``signoff sim signoff/petwake.toml if_gain``, three tones of -60 dBm), the run that the if_gain row judges. The shaded band is the IF range of 902 to 928 MHz with clocks of 192 to 198 MHz.
 
 The curves lie 1.2 to 3.0 dB above the bench's points, because the gain of the chain falls with level. At tt the if_gain bench reads 43.89 / 41.87 / 38.93 dB at 30 / 60 / 90 MHz with its tones at -72 dBm, and the plot deck reads 43.95 / 41.99 / 39.12 dB with its tones at -84 dBm (scratch copies of both decks). The if_gain row is therefore a large-signal figure. Within that range the small-signal gain is lowest at 85 MHz, the last point inside it: 39.6, 39.0 and 37.6 dB at tt, ss_cold and ff_hot.
 
@@ -84,7 +84,7 @@ With en low the clock is gated at the input of clkbuf, the bandgap and every bia
 Start-up
 ~~~~~~~~
 
-After en rises, the bandgap starts and ready rises once the core current passes about 80% of its settled value. ready and en release the logic's reset through two flip-flops on clk_g, and data is then held low for 13 clk_cmp periods (1.05 to 1.08 us at 198 to 192 MHz). vref is within 1% of its settled value 1.45 us after enable at ss_cold, so data is valid well within the 5 us allowed. The same sequence runs when vdd ramps with en already high.
+After en rises, the bandgap starts and ready rises once the core current passes about 80% of its settled value. ready and en release the logic's reset through two flip-flops on clk_g, and data is then held low for 13 clk_cmp periods (1.05 to 1.08 us at 198 to 192 MHz). vref is within 1% of its settled value 1.77 us after enable at ss_cold, so data is valid well within the 5 us allowed. The same sequence runs when vdd ramps with en already high.
 
 .. list-table::
    :header-rows: 1
@@ -93,8 +93,8 @@ After en rises, the bandgap starts and ready rises once the core current passes 
      - Time after en rises
      - Run
    * - vref within 1% of its settled value
-     - 1.45 us at most (ss_cold), 1.52 us over 20 mismatch samples
-     - CI run of commit 908cd99, schematic
+     - 1.77 us at most (ss_cold), 1.84 us over 20 mismatch samples
+     - CI run of commit daad5db, schematic
    * - data hold-off ends
      - about 1.1 us after ready rises
      - logic design
@@ -105,7 +105,7 @@ After en rises, the bandgap starts and ready rises once the core current passes 
 Characteristics
 ---------------
 
-The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives and HBT worst case) and ff_hot (1.32 V, 85 C, passives and HBT best case). Every figure below comes from the CI run of commit 908cd99 (``bash .ci/run`` on a clean clone, 50 minutes on 8 cores). An empty cell is a corner that the row does not name. The model rows count the real-number model on parameters from block runs at the corner, with noise and offset as estimates. "Extracted" means the drawn core was extracted and simulated in the chain with the other blocks as schematics.
+The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives and HBT worst case) and ff_hot (1.32 V, 85 C, passives and HBT best case). Every figure below comes from the CI run of commit daad5db (``bash .ci/run`` on a clean clone, 70 minutes on 8 cores), which ended SIGNOFF PASS for ifcore and petwake. An empty cell is a corner that the row does not name. The model rows count the real-number model on parameters from block runs at the corner, with noise and offset as estimates. "Extracted" means the drawn core was extracted and simulated in the chain with the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -119,24 +119,24 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives and HBT worst
      - Source
    * - ber, model, worst of 36 counts a corner
      - at most 1e-3
-     - 3.9e-4
-     - 2.5e-2
-     - 1.5e-4
-     - missed at ss_cold
+     - 1.5e-04
+     - 1.5e-04
+     - 1.5e-04
+     - 8.5e-04
      - model
    * - ber_66 (stretch), as ber at -66 dBm
      - at most 1e-3
-     - 8.5e-3
-     - 2.5e-2
-     - 0.51
+     - 1.5e-4
+     - 0.43
+     - 0.14
      - missed
      - model
    * - model_gain, model against transistor IF gain
      - at most 1.5 dB
-     - 0.80 dB
-     - 0.57 dB
-     - 0.93 dB
-     - 0.57 dB
+     - 0.78 dB
+     - 0.47 dB
+     - 0.91 dB
+     - 0.59 dB
      - model against extracted
    * - rise, -50 dBm burst
      - at most 0.8 us
@@ -149,158 +149,179 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives and HBT worst
      - at most 0.8 us
      - 0.371 us
      - 0.371 us
-     - 0.289 us
+     - 0.371 us
      - 0.429 us
      - extracted
    * - if_gain, sampler input to IF4, least of 30, 60, 90 MHz IF
      - at least 34 dB
-     - 36.46 dB
-     - 35.51 dB
-     - 34.82 dB
-     - 0.82 dB
+     - 37.68 dB
+     - 35.12 dB
+     - 37.34 dB
+     - 1.12 dB
      - extracted
    * - receive, one 5 us bit at -60 dBm
      - 0 errors
      - 0
      - 0
      - 0
-     -
+     - met
      - extracted
    * - wake_receive, bits after the 5 us wake-up
      - 0 errors
      - 0
-     -
-     -
-     -
+     - 
+     - 
+     - met
      - extracted
    * - active_power
      - at most 750 uW
-     - 674.7 uW
-     -
-     -
-     - 75.3 uW
+     - 735.1 uW
+     - 
+     - 
+     - 14.9 uW
      - extracted
    * - pd_current
      - at most 200 nA
-     -
-     -
-     - 84.0 nA
-     - 116 nA
+     - 
+     - 
+     - 92.8 nA
+     - 107.2 nA
      - extracted
    * - pd_current_stretch (stretch)
      - at most 50 nA
-     -
-     -
-     - 84.0 nA
+     - 
+     - 
+     - 92.8 nA
      - missed
      - extracted
    * - vref_settle, from enable
      - at most 3 us
      - 1.34 us
-     - 1.45 us
-     - 1.04 us
-     - 1.55 us
+     - 1.77 us
+     - 1.68 us
+     - 1.23 us
      - schematic
    * - drift, box method, worst of 20 mismatch samples
      - at most 150 ppm/C
-     - 130.5 ppm/C
-     - 134.7 ppm/C
-     - 144.8 ppm/C
-     - 5.2 ppm/C
+     - 112.0 ppm/C
+     - 118.7 ppm/C
+     - 122.4 ppm/C
+     - 27.6 ppm/C
      - schematic
    * - bandgap_loop, phase margin
      - at least 45 deg
-     - 74.9 deg
-     - 72.5 deg
-     - 76.6 deg
-     - 27.5 deg
+     - 78.2 deg
+     - 76.2 deg
+     - 79.6 deg
+     - 31.2 deg
      - schematic
    * - bandgap_startup, from a 2 us supply ramp
      - at most 5 us
-     - 2.74 us
-     - 2.92 us
-     - 2.49 us
-     - 2.08 us
+     - 2.65 us
+     - 3.24 us
+     - 2.98 us
+     - 1.76 us
      - schematic
    * - logic_bench, failures at 192, 195 and 198 MHz
      - 0
      - 0
-     -
-     -
-     -
+     - 
+     - 
+     - met
      - RTL
    * - logic_reset, unknown outputs after reset
      - 0
      - 0
-     -
-     -
-     -
+     - 
+     - 
+     - met
      - RTL and gate netlist
    * - flow_setup, worst of slow and fast, 5% derate
      - at least 0 ns
      - 2.650 ns
-     -
-     -
+     - 
+     - 
      - 2.650 ns
      - routed logic
    * - flow_hold, worst of slow and fast, 5% derate
      - at least 0 ns
      - 0.128 ns
-     -
-     -
+     - 
+     - 
      - 0.128 ns
      - routed logic
    * - flow_violations after detailed routing
      - 0
      - 0
-     -
-     -
-     -
+     - 
+     - 
+     - met
      - routed logic
    * - vref_settle_mismatch (project), worst of 20 samples
      - at most 3 us
-     - 1.43 us
-     - 1.52 us
-     - 1.29 us
-     - 1.48 us
+     - 1.47 us
+     - 1.84 us
+     - 1.76 us
+     - 1.16 us
      - schematic
    * - startup_mismatch (project), worst of 20 samples
      - at most 5 us
-     - 2.82 us
-     - 2.99 us
-     - 2.60 us
-     - 2.01 us
+     - 2.88 us
+     - 3.30 us
+     - 3.05 us
+     - 1.70 us
      - schematic
    * - ramp_data_low (project)
      - at most 0.1 V
-     - 17.5 mV
-     -
-     -
-     - 82.5 mV
-     - schematic, transistor logic
+     - 0.0175 V
+     - 
+     - 
+     - 0.0825 V
+     - extracted
    * - quiet (project), mean less 3 sigma of 10 samples
      - at least 0 mV
-     - 48.6 mV
-     - 50.7 mV
-     - 50.0 mV
-     - 48.6 mV
-     - receive path with the extracted core
+     - 76.5 mV
+     - 85.2 mV
+     - 66.0 mV
+     - 66.0 mV
+     - extracted
    * - fs_feedthrough (project), fs at IF4 below the least IF
      - at least 22 dB
-     - 32.6 dB
-     - 38.8 dB
-     - 25.9 dB
-     - 3.9 dB
+     - 31.66 dB
+     - 40.51 dB
+     - 23.64 dB
+     - 1.64 dB
      - extracted
+   * - threshold_low (project), IF4 amplitude of the threshold, mean less 3 sigma of 20 samples
+     - at least 85 mV
+     - 109.3 mV
+     - 109.2 mV
+     - 108.9 mV
+     - 23.9 mV
+     - schematic
+   * - threshold_high (project), mean plus 3 sigma of 20 samples
+     - at most 158 mV
+     - 143.7 mV
+     - 139.8 mV
+     - 148.1 mV
+     - 9.9 mV
+     - schematic
+   * - threshold_headroom (project), least headroom, every one of 20 samples
+     - at least 30 mV
+     - 112.9 mV
+     - 31.6 mV
+     - 171.2 mV
+     - 1.6 mV
+     - schematic
 
-The bit error rate rows (ber at -60 dBm, ber_66 at -66 dBm) and the model's gain agreement are judged on the real-number model, with parameters from block runs at each corner (design notes, Model bench). ber misses at ss_cold, where every error is a false one at +3 sigma of estimated offset, and the model's IF gain lies within 0.93 dB of the transistors'.
+The bit error rate rows (ber at -60 dBm, ber_66 at -66 dBm) and the model's gain agreement are judged on the real-number model, with parameters from block runs at each corner (design notes, Model bench). ber is met at every corner with no error in any of the 36 counts, and the model's IF gain lies within 0.91 dB of the transistors'.
 
 .. figure:: ber.png
    :alt: bit error rate against input level at tt, ss_cold and ff_hot
 
-   Bit error rate of the model against the input level at tt, ss_cold and ff_hot (``sims/ber_sweep.csv`` from ``make ber-sweep`` on commit 39e1ccf, drawn by ``make plot-ber``). The triangles are the largest 95% upper bound over the nine pairs of RF and clock frequency, both offset signs, and steady bits and first bits after wake-up. The dots are all errors over all counts at that level. The parameter sets come from the cells before the sampler's pin-side dummies, whose lower feedthrough the sweep does not include.
+   Bit error rate of the model against the input level at tt, ss_cold and ff_hot (``sims/ber_sweep.csv``, counted by ``scripts/ber_sweep.py`` on the parameter sets of the model bench on the cells of commit daad5db, drawn by ``make plot-ber``). The triangles are the largest 95% upper bound over the nine pairs of RF and clock frequency, both offset signs, and steady and first bits, 20,000 bits each. The dots are the errors over all bits of that level. With no error in 20,000 bits the bound is 1.5e-4.
 
-At ss_cold the floor of 2.7e-2 (2.5e-2 in the CI run, with the pin-side dummies) comes from false ones at +3 sigma of estimated offset, and at ff_hot the weakest pair (902 MHz RF at a 198 MHz clock) falls off below -60 dBm. The design notes (Threshold trials) show why no flat threshold serves both corners.
+Every corner holds 1e-3 down to -64 dBm, 4 dB below the row's level. Below that the first bit of the weakest pair (902 MHz RF at a 198 MHz clock, 88 MHz IF) is missed at -3 sigma of offset, at -66 dBm at ss_cold and ff_hot and at -68 dBm at tt, so the stretch row ber_66 is missed at ss_cold and ff_hot.
 
 Reference over temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -375,32 +396,48 @@ Each cell carries the reason for each size beside the device in ``cells/``. The 
      - take back the channel charge of the switches, so no common-mode kick reaches a match that loads the pins unequally
    * - if_stage
      - input pair
-     - 12/0.25 um a side in two fingers
-     - 12.5 dB with the rppd load, pole above 300 MHz
+     - 8/0.18 um a side in two fingers, with 6.3 fF cap_cmim from each gate to the opposite output
+     - 12.5 to 12.6 dB with the rppd load; the capacitors cancel most of the next stage's Miller load, so the stage pole is 264 MHz at ss_cold
    * - if_stage
      - tail mirror
      - 1 x 10 um reference, 10 x 10 um tail, L = 1 um
-     - 90 uA from 8.8 uA, fingers as wide as the reference because the ratio moves with finger width
+     - ten times ib, fingers as wide as the reference because the ratio moves with finger width
    * - if_stage
      - load
      - 9.9 kohm rppd in two halves a side
-     - the same rppd as the bandgap's PTAT resistor, so gm R_L holds over temperature
+     - the same rppd as the constant-gm loop's resistor, so gm R_L is a ratio of two rppd resistors
+   * - if_stage_hp (IF4)
+     - split tail
+     - two sinks of 5 x 10 um, 4.3 pF cap_cmim between the sources
+     - high-pass of 8 to 13 MHz ahead of the detector, with no resistor across a stage output
+   * - bandgap
+     - constant-gm loop (``bandgap_gm``)
+     - 6.4/0.72 um and 12 x 6.4/0.72 um over an rppd of about 10.5 kohm
+     - the pair's current density at K = 12, where the stage gain is flattest over the corners (12.52 to 12.63 dB)
    * - if_stage
      - coupling
      - 0.7 pF cap_cmim, rhigh to the stage's own common mode
      - corner near 2 MHz, far below 30 MHz
    * - envdet
-     - detector pair
-     - 16/1 um in two fingers
-     - square law in weak inversion, 16 um2 for offset
+     - detector and replica pairs
+     - 32/1 um in four fingers each
+     - square law in weak inversion, 32 um2 for offset
+   * - envdet
+     - reference string
+     - two rppd segments of 2/57 um, sunk by a 4/8 um copy of the reference current
+     - a DC split of 78 mV on the replica stands for an IF4 tone of about 125 mV peak; the signal gates take their bias from the midpoint
+   * - bandgap
+     - reference output
+     - 12/4 um in two fingers, two units of the core mirror
+     - about 5.1 uA at tt, matched like the core itself
    * - envdet
      - load capacitor
      - 1 pF
      - discharge slew of 3 V/us with the 3 uA sink
    * - bbamp
-     - input pairs
-     - 16/2 um in two fingers
-     - 32 um2 for offset
+     - input pair, second pair
+     - 32/2 um in four fingers, 16/2 um in two fingers
+     - 64 um2 and 32 um2 for offset; bbamp carries no threshold current
    * - bbamp
      - loads and band-limiting capacitors
      - 50 and 100 kohm rppd, 0.65 and 0.6 pF
@@ -425,4 +462,4 @@ Each cell carries the reason for each size beside the device in ``cells/``. The 
 Cost of simulation
 ------------------
 
-The whole macro costs about 250 s of CPU per simulated microsecond on this machine with the co-simulated logic (trap at reltol 1e-3), so the receive rows run from settled bias and the wake bench at tt only. The figures and convergence runs behind these choices are in ``doc/design_notes.rst``.
+The whole macro costs about 250 s of CPU per simulated microsecond on this machine with the co-simulated logic (trap at reltol 1e-3), so the receive rows run from settled bias and the wake bench at tt only. In the CI run of commit daad5db the detect bench (8.75 us of the whole macro) took 1,760 to 1,850 s of CPU a corner, and the whole run 6.7 CPU-hours, about twice the earlier cells' cost (``signoff/pending``, ``ci_budget``). The figures and convergence runs behind these choices are in ``doc/design_notes.rst``.

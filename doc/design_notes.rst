@@ -1094,7 +1094,7 @@ This is an estimate, not a mismatch run. It uses Pelgrom's law with the kit's co
 Results
 ~~~~~~~
 
-From ``make ber-sweep`` on commit 39e1ccf, with chain.sp at reltol 1e-5 (its ``signoff sim signoff/petwake.toml model --corner tt,ss_cold,ff_hot -j 1``, run folders under ``build/ber_sweep/runs``):
+These are the figures of the flat threshold in bbamp and the PTAT IF tails, before the changes of the next section. From ``make ber-sweep`` on commit 39e1ccf, with chain.sp at reltol 1e-5 (its ``signoff sim signoff/petwake.toml model --corner tt,ss_cold,ff_hot -j 1``, run folders under ``build/ber_sweep/runs``):
 
 .. list-table::
    :header-rows: 1
@@ -1239,7 +1239,7 @@ The gains hold within 0.06 dB at reltol 1e-4, and so does the hold-node ratio fr
 Planted model fault
 ~~~~~~~~~~~~~~~~~~~
 
-``tests/faults/threshold_mirror_width.patch`` draws XMthr2 of bbamp's threshold mirror 0.2 um wide instead of 2 um. The threshold falls to 1.39 mV at tt, and the model reads every 0 bit as a one: ``ber`` 0.505, with 198,993 false ones (``signoff sim`` on a patched copy at tt, commit 1f4292a; the clean cells give 3.1e-4 there). The ``[[fault]]`` entry expects row ber to catch it. signoff judges the row over all corners, and ber already fails at ss_cold without the fault, so the catch stays pending until ber passes.
+``tests/faults/threshold_mirror_width.patch`` first drew XMthr2 of bbamp's flat threshold mirror 0.2 um wide instead of 2 um (``ber`` 0.505 at tt on a patched copy, commit 1f4292a). That mirror went with the replica threshold, and the patch now draws envdet's reference mirror input XMri 2 um wide instead of 4 um, as wide as the bias mirror units above it. The string sink then copies about twice the reference current, and the threshold rises from 125.6 to 247.2 mV of IF4 amplitude at tt (threshold bench on a patched copy, ramp taken to 400 mV). On a patched copy of commit eb79436, ``signoff sim signoff/petwake.toml model --corner ss_cold,ff_hot`` read ``ber`` 0.32 at ss_cold and 1.2e-2 at ff_hot, ones missed at -3 sigma, where the clean cells read 1.5e-4 at every corner.
 
 Error rate against level
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1293,3 +1293,200 @@ Error rate against level
      - 1.5e-04
 
 Below the sensitivity the worst count is always the first bit of 902 MHz at 192 to 198 MHz at -3 sigma, where ones are missed. At ss_cold the floor of 2.7e-2 is the false ones at +3 sigma, the same at every level. ff_hot holds at -60 dBm with no error but misses at -62 dBm (902 MHz at 198 MHz clock, 88 MHz IF, 2.24 mV at the sampler at -60 dBm), so it has less than 2 dB of sensitivity margin at that band edge. tt has about 5 dB. The sweep took about 30 minutes of wall time on two cores after the three bench runs. The first sweep (commit e759b07, chain at reltol 1e-4) gave the same bounds within the rounding above, except -62 dBm at ff_hot (0.12 against 0.27) and -66 dBm at tt (1.5e-2 against 2.9e-2).
+
+Replica threshold and flat IF gain
+----------------------------------
+
+Row ber missed at ss_cold with the flat threshold current in bbamp, and no flat threshold fitted both ss_cold and ff_hot (Threshold trials above). Three changes close it: the IF tails take a constant-gm current so the stage gain no longer follows process and temperature, IF4 cuts the low band once ahead of the detector, and the threshold is a replica of the detector held at a reference amplitude.
+
+IF tails from a constant-gm loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``bandgap_gm`` (in ``cells/bandgap.spice``, instantiated from ``bandgap_core``) replaces the four PTAT outputs. XMg1 (6.4/0.72 um) has the W/L per ampere of one side of the IF pair (8/0.18 um at five times ib), so both sit at one inversion level. XMg2 is twelve of it over an rppd resistor of about 10.5 kohm, and a 4/2 um PMOS mirror gives four 1 : 1 outputs of about 9.7 uA at tt. gm of the pair is then a fraction of 1/R, and the stage gain gm R_L is a ratio of two rppd resistors. The core pushes about 0.5 uA into a kick node, which pulls the loop's PMOS gate down until a copy of XMg1 sinks it, so the loop cannot rest at zero current once the core runs. Every gate line has a power-down switch.
+
+The pair is now 8/0.18 um a side in two fingers (was 12/0.25 um), with cross-coupled 6.3 fF cap_cmim from each gate to the opposite output, which cancel most of the next stage's Miller load, the largest part of the output capacitance (about 26 of 66 fF). The gate bias rhigh is 45 um long, so the coupling corner stays under 2.6 MHz at ff_hot. IF4 is ``if_stage_hp``: the same stage with its tail split into two sinks of five 10 um fingers each and 4.3 pF of cap_cmim (four units) between the sources.
+
+Figures at ss_cold / tt / ff_hot. Band figures come from scratch copies of ``band.sp``; if_gain and fs_feedthrough from ``signoff run signoff/ifcore.toml`` on commit ea9a585 (extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Constant-gm tails
+     - PTAT tails before
+   * - tail current of IF3
+     - 56.2 / 94.7 / 141.7 uA
+     - 60.6 / 91.4 / 124.5 uA
+   * - stage gain (extracted core in the chain)
+     - 12.53 / 12.63 / 12.55 dB
+     - 13.26 / 12.66 / 11.94 dB
+   * - fitted stage pole
+     - 264 / 320 / 376 MHz
+     - 175 / 214 / 258 MHz
+   * - IF1 to IF3 coupling (schematic)
+     - 0.96 / 1.53 / 2.56 MHz
+     - 1.08 / 1.71 / 2.87 MHz
+   * - IF4 high-pass (schematic)
+     - 7.8 / 9.8 / 12.4 MHz
+     - none
+   * - share of the detector-gate noise below 20 MHz (schematic)
+     - 12.1 / 10.7 / 9.4 %
+     - 43.3 / 38.5 / 32.1 %
+   * - if_gain, least of 30, 60 and 90 MHz
+     - 35.58 / 37.98 / 37.53 dB
+     - 35.51 / 36.46 / 34.82 dB
+   * - fs_feedthrough
+     - 39.58 / 31.21 / 23.20 dB
+     - 38.8 / 32.6 / 25.9 dB
+
+active_power reads 718.4 uW at tt and pd_current 91.1 nA at ff_hot (``signoff sim`` of each bench, extracted core). Scratch transients from power-down and from a 2 us supply ramp start the loop at every corner and over 10 mismatch seeds at ss_cold and ff_hot, with ib settled within 1% before ready rises.
+
+Failures met on the way:
+
+- With K = 4 and the replica at the pair's length, gm R_s rose 27% from ss_cold to ff_hot because the inversion level drifts with temperature, and the stage gain spread 0.6 dB a stage. K = 12 brings it to 0.1 dB.
+- A replica at 0.18 um would carry about 7 mV of threshold spread against some 100 mV across the resistor, an error of 8% on all four tails at once. It is drawn at 0.72 um with the same W/L.
+- XMg2 leaked 1.1 uA in power-down at ff_hot with vdd on its drain. A 2/0.13 um switch opens its drain, and the bandgap with its loads draws 26 nA there.
+- Narrowing the pair alone reached about 300 MHz at 12.6 dB, limited by the next stage's Miller capacitance. Neutralisation raised the ss_cold pole from 294 to 370 MHz in scratch runs, and capacitors of 2.5 to 3 um peaked the response.
+- The 2 um cmim PCell's own TopMetal1 is 1.26 um wide, under the 1.64 um TM1.a rule, so on small capacitors the top-plate landing now covers all of it.
+- fs_feedthrough at ff_hot keeps 1.2 dB over its 22 dB row on the extracted core and misses on the schematic (21.36 dB), because the faster upper edge passes more of the 195 MHz tone.
+
+The detector's input noise density at 60 MHz rose at ss_cold (7.48 against 6.58 nV/rtHz), while the total at the gates fell from 37.2 to 29.5 mV rms there, since the low band is gone.
+
+Replica threshold in envdet
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The detector pair XMdet1/XMdet2 and the replica XMrep1/XMrep2 are 32/1 um each, in weak inversion. The replica's gates sit at the two ends of a string of two rppd segments (2/57 um, about 7.6 kohm each) hung from the gate bias vb, whose bottom is sunk by envdet's copy of the reference current. The signal gates are biased from the midpoint through their rhigh, so sig - ref changes sign when the IF tone matches the replica's DC split of 78 mV. vb sources the string current from its own PMOS copy of the reference (XMfp, XMfo), so it does not move with it. The reference comes from the bandgap as two units of the core mirror (``XMth``, one 12/4 um instance in two fingers, 5.1 uA at tt) into a 4/8 um NMOS diode. bbamp has no threshold current left, and its input pair is 32/2 um (64 um2). Its bandwidth is 1.56 / 1.28 / 1.91 MHz at tt / ss_cold / ff_hot, as before.
+
+The threshold bench (``benches/threshold.sp``) drives envdet through IF4's load resistors with a 60 MHz tone whose amplitude ramps up from 60 to 200 mV and back in 3 us each way, and takes the mean of the two crossings of bbamp's output. Over 20 mismatch samples (``signoff sim signoff/petwake.toml threshold --samples 20``, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - tt
+     - ff_hot
+   * - nominal threshold, IF4 differential peak
+     - 123.8 mV
+     - 125.6 mV
+     - 127.5 mV
+   * - mean / sigma over 20 samples
+     - 123.2 / 5.05 mV
+     - 125.0 / 5.75 mV
+     - 126.9 / 6.64 mV
+   * - mean less 3 sigma / plus 3 sigma
+     - 108.1 / 138.4 mV
+     - 107.8 / 142.3 mV
+     - 107.0 / 146.8 mV
+   * - reference current, nominal and sigma
+     - 4.73 / 0.11 uA
+     - 5.11 / 0.13 uA
+     - 5.58 / 0.16 uA
+
+The least headroom over the 20 samples at ss_cold is 36.5 mV, at bbamp's first tail. The PMOS that feeds the string from vb keeps 101.7 mV and the gate-bias PMOS 110.6 mV. The rows are ``threshold_low`` (mean less 3 sigma at least 85 mV, from the first circuit's 47 mV rms at ss_cold, which detects like a 66 mV tone, with the feedthrough at 22 dB under the IF and 2 dB of input kept), ``threshold_high`` (mean plus 3 sigma at most 158 mV, the 200 mV that IF4 is to carry at -60 dBm less 2 dB) and ``threshold_headroom`` (at least 30 mV in every sample).
+
+- The first string of 66 um gave 144 mV at tt; 57 um gives 125.6 mV.
+- Six of 20 samples at ss_cold landed in the bandgap's second DC state at the operating point and collapsed envdet. The bench takes its operating point from a 10 us transient when vref is below 0.5 V, as quiet does.
+- The gate-bias PMOS of 2/4 um had 55 mV of headroom at ss_cold. At 8/4 um it has at least 101 mV.
+- A second XMth instance shifted every later mismatch draw of the bandgap, and the drift row read 164.7 ppm/C. One two-finger instance keeps the draws of the other devices, and drift reads 145.97 ppm/C. Enable settling over mismatch is now 1.84 us at worst (1.52 us before).
+- Trap stopped with a too small timestep at if_p in one ff_hot sample, so the bench runs gear, which read the same crossing within 0.1 mV in another.
+- The ramp sets the bench's cost, about 20 to 35 s of CPU a run, 60 runs in CI. Two shorter ramps did not agree with it (scratch copies of the deck, 20 samples): 1.2 us each way from 80 to 190 mV read 96 to 107 mV where the 3 us ramp reads 111 to 128 mV, and 1.71 us each way from 95 to 175 mV, the same slope over a narrower span, read 3 to 10 mV higher per sample. The bench keeps the 3 us ramp.
+- A string of 63 um (split for about 141 mV) balanced the window's two factors better in the model (about 2.0 and 2.2 at the worst corners, where 57 um gives 1.7 and 2.6), but row threshold_high read 161.6 mV at ff_hot over 20 samples against 158 mV (``signoff sim`` on a scratch edit of the cells). The string stays at 57 um, where every row and ber are met.
+
+quiet on the replica threshold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+quiet now prints the fs component at IF4 over its window (``fs_if4_mv``) for each sample. Over ten samples at tt it read 1.5 to 7.9 mV, at ss_cold 1.1 to 5.0 mV and at ff_hot 2.3 to 10.2 mV. Its margin at mean less 3 sigma is 83.3 mV at tt on the final cells.
+
+The margin spreads more than before: 31 mV sigma at bbamp's output at tt, which is 3.6 mV at sig - ref, where the area estimate of the decision offset is about 1.1 mV sigma. The spread is not a decision offset. At rest sig - ref sits at minus the threshold (-15 to -22 mV), bbamp's second stage is steered fully to one side, and its output difference is that stage's tail current times its load. In two tt samples rerun with bbamp's inner nodes saved (scratch copies of quiet's run folders), the first stage's output common mode differed by 158 mV and bbamp's outputs sat 114 and 231 mV apart, following the tail currents from the small ib_bb mirror, while sig - ref differed by only 2.2 mV. The decision, where sig - ref crosses zero, does not see that current. The model therefore takes from quiet the parts of its spread that act at the decision: the spread of ``detected_mv`` (envdet's offset and each sample's detected feedthrough, 0.89 to 1.01 mV sigma) and that of the comparator twin's trip point divided by bbamp's gain (5.5 to 6.7 mV sigma at bbamp's output), 1.14 to 1.17 mV sigma together, recorded in ``benches/model/quiet_spread.toml``. bbamp's own offset at its crossing is in the area estimate, and the threshold bench measures the crossing as a whole over 20 samples.
+
+Model bench on the new cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- One chain feeds two decisions, at plus and minus 3 sigma of offset, each through its own instance of ``petwake_ctrl``. The harness prints both counts, and ``scripts/ber.py`` keeps a bound for each, so there are still 36 bounds a level from 9 harness runs instead of 18. A harness run takes 11.3 s alone.
+- IF4 has its own high-pass, ``if4_highpass_hz``. ``band.sp`` also measures IF3, and the fit takes IF1 to IF3 from IF3's edges, IF4's corner from IF4 against IF3, and the common low-pass from IF4's upper edge.
+- The threshold is -(sig - ref) at zero amplitude from ``detector.sp``, plus bbamp's own crossing from ``smallsignal.sp`` (under 0.2 uV), and the detector law is fitted to (sig - ref)(A) - (sig - ref)(0). The bench prints the IF4 amplitude the threshold stands for.
+- The bench prints the window's terms and both factors against 1.6, the reason where one falls short, and the share of the detector's input noise below 20 MHz.
+- The decision offset is the larger of the area estimate and 3 sigma of quiet's record. The threshold's own 3 sigma is an estimate from vref's recorded spread over 20 drift samples (``benches/model/vref_spread.toml``, 2.1 to 2.6%), the string against vref's resistor, the bandgap's reference copy and envdet's string sink, carried through the law's local exponent.
+- ``chain.sp`` runs 0.25 us instead of 0.4 us. At tt and ss_cold the levels, gains and feedthrough agree with the longer run within 0.003 dB and 0.2%, at about 70% of its CPU.
+- ``make crossings`` also runs the model bench at the four crossings and appends its rows to ``sims/crossings.csv``.
+
+``signoff sim signoff/petwake.toml model --corner tt,ss_cold,ff_hot -j 3`` on the cells of commit eb79436 (extracted ifcore, model figures):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``ber``
+     - 1.5e-4 (no error)
+     - 1.5e-4 (no error)
+     - 1.5e-4 (no error)
+   * - ``ber_66`` (stretch)
+     - 1.5e-4 (no error)
+     - 0.43
+     - 0.14
+   * - ``gain_error_db``
+     - 0.78
+     - 0.47
+     - 0.91
+   * - stage gain, IF1 to IF3 high-pass, IF4 high-pass, low-pass
+     - 12.63 dB, 1.44, 10.31, 292 MHz
+     - 12.52 dB, 0.91, 8.10, 240 MHz
+     - 12.55 dB, 2.39, 13.18, 345 MHz
+   * - weakest -60 dBm level (902 MHz, 198 MHz clock)
+     - 81.3 mV
+     - 60.2 mV
+     - 54.1 mV
+   * - threshold (IF4 amplitude it stands for)
+     - 16.8 mV (129.2 mV)
+     - 20.4 mV (127.8 mV)
+     - 14.3 mV (130.5 mV)
+   * - threshold 3 sigma, estimate
+     - 2.20 mV
+     - 2.41 mV
+     - 2.08 mV
+   * - detected noise (rms at IF4)
+     - 5.16 mV (43.6 mV)
+     - 4.72 mV (35.3 mV)
+     - 4.74 mV (47.5 mV)
+   * - detected feedthrough
+     - 0.06 mV
+     - 0.004 mV
+     - 0.13 mV
+   * - 3 sigma offset (area estimate, quiet's record)
+     - 3.41 mV (3.32, 3.41)
+     - 3.47 mV (3.34, 3.47)
+     - 3.51 mV (3.32, 3.51)
+   * - signal / (threshold + 3 sigma), budget 1.6
+     - 4.27
+     - 2.63
+     - 3.30
+   * - threshold / no-signal level, budget 1.6
+     - 1.95
+     - 2.49
+     - 1.71
+   * - detector input noise below 20 MHz
+     - 14.6%
+     - 16.8%
+     - 12.4%
+   * - CPU (wall)
+     - 470 s (313 s)
+     - 475 s (310 s)
+     - 456 s (309 s)
+
+The first run of this bench on the new cells took the offset from quiet's record of the old cells (6.9 to 7.1 mV at 3 sigma) and missed at ff_hot with 1.7e-3, 283 false ones at +3 sigma, where the window's noise side was 1.20. The IF chain now carries more noise at ff_hot than before (47.5 against 36.9 mV rms at IF4), because its gain no longer falls there.
+
+Cost of the CI run on the new cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI run of commit daad5db (``bash .ci/run`` on a clean clone) took 4,174 s on 8 cores and 6.7 CPU-hours, against 2,482 s and 3.4 CPU-hours on commit 90950d6. Its 355 ngspice runs took 21,519 s: detect 5,405 s (1,760 to 1,850 s a corner, about 900 s before), quiet 3,235 s, wake 2,408 s, response 2,260 s, the new threshold bench 2,088 s over 60 runs, ramp 1,865 s, if_gain 1,540 s in petwake and 1,193 s in ifcore, pd_current 525 s and power 464 s. The model bench took 540 to 570 s a corner, and its planted fault as much again.
+
+Every chain bench costs 1.6 to 2 times its earlier figure, pd_current and power included. quiet's nominal run at tt (``signoff sim ... quiet --corner tt --samples 0``, one run of each side by side during the CI run) took 112 s on these cells against 69 s on the cells of commit 90950d6. With the schematic ifcore (``--schematic``, later and with less load on the machine) it took 73 s on the old cells, 65 s on the new cells and 75 s on the new cells without the IF stages' neutralising capacitors. The extra cost therefore comes with the extracted core of the new layout, whose netlist holds 111 devices and 341 capacitors against 107 and 313 before. Which net or device makes the solver work harder has not been traced. This keeps CI over its budget (``signoff/pending``, ``ci_budget``).
+
+Error rate against level on the new cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``sims/ber_sweep.csv`` now comes from ``scripts/ber_sweep.py`` on the parameter sets of the model bench runs in the table above (``signoff sim signoff/petwake.toml model --corner tt,ss_cold,ff_hot -j 3``, which ``make ber-sweep`` runs with ``-j 1``), on the cells of commit daad5db. Every corner holds 1.5e-4 (no error in any count) from -64 to -56 dBm, so -62 dBm holds 1e-3 with 2 dB to spare. The first level that errs is -66 dBm at ss_cold (0.43) and ff_hot (0.14) and -68 dBm at tt (0.22), always the first bit of 902 MHz at a 198 MHz clock at -3 sigma, where ones are missed. The sweep took about 15 minutes with five harness runs at a time.

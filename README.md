@@ -1,42 +1,42 @@
 # petwake
 
-petwake is a hard macro for IHP SG13G2: a 915 MHz subsampling wake-up receiver front end that turns 200 kbps OOK in the 902 to 928 MHz band into a data bit. Its main figure is a bit error rate of 1e-3 at -60 dBm from -40 to 85 C and from 1.08 to 1.32 V. A track-and-hold clocked at fs = 192 to 198 MHz aliases the RF with n = 5 to an IF of 5 fs - f_RF (32 to 88 MHz). Four AC-coupled differential stages amplify the IF, a square-law detector recovers the envelope, and a two-stage baseband amplifier with a current-set threshold feeds a StrongARM comparator. A current-mode bandgap biases every block, and a small synthesised control block divides the clock for the comparator, retimes the bit and holds it low while the chain starts.
+petwake is a hard macro for IHP SG13G2: a 915 MHz subsampling wake-up receiver front end that turns 200 kbps OOK in the 902 to 928 MHz band into a data bit. Its main figure is a bit error rate of 1e-3 at -60 dBm from -40 to 85 C and from 1.08 to 1.32 V. A track-and-hold clocked at fs = 192 to 198 MHz aliases the RF with n = 5 to an IF of 5 fs - f_RF (32 to 88 MHz). Four AC-coupled differential stages amplify the IF, a square-law detector recovers the envelope, and a two-stage baseband amplifier compares it with a replica of the detector held at a reference amplitude and feeds a StrongARM comparator. A current-mode bandgap biases every block (the IF tails through a constant-gm loop, so the IF gain is a resistor ratio), and a small synthesised control block divides the clock for the comparator, retimes the bit and holds it low while the chain starts.
 
 ```
           off-chip match (DC-blocked)    petwake
  50 ohm --[lattice L-C, Q=150]--||--> rf_p/n -> sampler -> IF1 -> IF2 -> IF3 -> IF4 -||-> envdet -> bbamp -> comparator -> ctrl -> data
-                                         ^   (ifcore: sampler, IF1, IF2)          |                ^ ithr        ^ clk_cmp   |
+                                         ^   (ifcore: sampler, IF1, IF2)          |                ^ iref        ^ clk_cmp   |
  clk_s --> clkbuf (gate, track pulse) ---+                                if_p/if_n (test)           |             +-----------+
- en -----> clkbuf, bandgap, ctrl         bandgap -> PTAT currents, vcm, ithr = vref/R_T, vref (pin), ready -> ctrl
+ en -----> clkbuf, bandgap, ctrl         bandgap -> constant-gm IF tails, PTAT currents, vcm, iref, vref (pin), ready -> ctrl
 ```
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of commit 908cd99 ("CI run": 50 minutes on 8 cores, 10,632 s of CPU in 295 ngspice runs, besides the model's harness, the flow and the runs of the planted faults), with the drawn core extracted in every chain bench ("extracted"), or from the schematic where the bench holds no part of the core. signoff's table calls the petwake rows "on the schematic" because the other blocks are schematics; the run folders' cells.spice show the extracted ifcore. That run ended SIGNOFF PASS for ifcore and SIGNOFF OPEN for petwake, open on row ber and on the planted fault that ber is to catch, both listed in `signoff/pending`. The other two planted faults of petwake and the layout fault of ifcore were caught.
+The figures below come from one run of `bash .ci/run` on a clean clone of commit daad5db ("CI run": 70 minutes on 8 cores, 21,519 s of CPU in 355 ngspice runs and 6.7 CPU-hours for the whole run, with the model's harness, the flow and the runs of the planted faults), with the drawn core extracted in every chain bench ("extracted"), or from the schematic where the bench holds no part of the core. signoff's table calls the petwake rows "on the schematic" because the other blocks are schematics; the run folders' cells.spice show the extracted ifcore. That run ended SIGNOFF PASS for ifcore and for petwake, with every planted fault caught. The stretch rows are missed, and the run's CPU is over its budget (`signoff/pending`).
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| ber | at most 1e-3 | 3.9e-4 / 2.5e-2 / 1.5e-4, missed at ss_cold | tt / ss_cold / ff_hot | model; false ones at +3 sigma of estimated offset, see `signoff/pending` |
-| ber_66 (stretch) | at most 1e-3 | 8.5e-3 / 2.5e-2 / 0.51, missed | tt / ss_cold / ff_hot | model |
-| model_gain | at most 1.5 dB | 0.80 / 0.57 / 0.93 dB | tt / ss_cold / ff_hot | model against extracted |
+| ber | at most 1e-3 | 1.5e-4 / 1.5e-4 / 1.5e-4 (no error in 36 counts of 20,000 bits) | tt / ss_cold / ff_hot | model; offset at +-3 sigma, see the design notes |
+| ber_66 (stretch) | at most 1e-3 | 1.5e-4 / 0.43 / 0.14, missed | tt / ss_cold / ff_hot | model |
+| model_gain | at most 1.5 dB | 0.78 / 0.47 / 0.91 dB | tt / ss_cold / ff_hot | model against extracted |
 | rise | at most 0.8 us | 0.140 / 0.222 / 0.140 us | tt / ss_cold / ff_hot | extracted |
-| fall | at most 0.8 us | 0.371 / 0.371 / 0.289 us | tt / ss_cold / ff_hot | extracted |
-| if_gain | at least 34 dB | 36.46 / 35.51 / 34.82 dB | tt / ss_cold / ff_hot (90 MHz) | extracted |
+| fall | at most 0.8 us | 0.371 / 0.371 / 0.371 us | tt / ss_cold / ff_hot | extracted |
+| if_gain | at least 34 dB | 37.68 / 35.12 / 37.34 dB | tt / ss_cold / ff_hot (90 MHz) | extracted |
 | receive | 0 errors | 0 errors at every corner | tt / ss_cold / ff_hot | extracted |
 | wake_receive | 0 errors | 0 errors (received 1 then 0) | tt | extracted |
-| active_power | at most 750 uW | 674.7 uW | tt | extracted |
-| pd_current | at most 200 nA | 84.0 nA | ff_hot | extracted |
-| pd_current_stretch (stretch) | at most 50 nA | 84.0 nA, missed | ff_hot | extracted |
-| vref_settle | at most 3 us | 1.45 us | ss_cold | schematic |
-| drift | at most 150 ppm/C | 144.8 ppm/C | ff_hot, sample 19 of 20 | schematic |
-| bandgap_loop | at least 45 deg | 72.5 deg | ss_cold | schematic |
-| bandgap_startup | at most 5 us | 2.92 us | ss_cold | schematic |
+| active_power | at most 750 uW | 735.1 uW | tt | extracted |
+| pd_current | at most 200 nA | 92.8 nA | ff_hot | extracted |
+| pd_current_stretch (stretch) | at most 50 nA | 92.8 nA, missed | ff_hot | extracted |
+| vref_settle | at most 3 us | 1.77 us | ss_cold | schematic |
+| drift | at most 150 ppm/C | 122.4 ppm/C | ff_hot, sample 19 of 20 | schematic |
+| bandgap_loop | at least 45 deg | 76.2 deg | ss_cold | schematic |
+| bandgap_startup | at most 5 us | 3.24 us | ss_cold | schematic |
 | logic_bench | 0 failures | 0 failures | 192, 195 and 198 MHz clocks | RTL |
 | logic_reset | 0 unknowns | 0 unknowns | 195 MHz clock | RTL and gate netlist |
 | flow_setup, flow_hold | at least 0 ns | 2.650 / 0.128 ns | worst of slow and fast, 5% derate | routed logic |
 | flow_violations | 0 | 0 | | routed logic |
 
-The project adds rows of its own. Over the drift row's 20 mismatch samples at every corner, vref settles within 1.52 us of enable (`vref_settle_mismatch`) and within 2.99 us of the start of a supply ramp (`startup_mismatch`). The no-signal margin at the comparator input (`quiet`, 10 samples, mean less 3 sigma) is 48.6 / 50.7 / 50.0 mV at tt / ss_cold / ff_hot (extracted core). The fs tone at IF4, read before the RF starts (`fs_feedthrough`, at least 22 dB below the least -60 dBm IF), lies 32.6 / 38.8 / 25.9 dB below. Through a 2 us supply ramp with en high, data stays under 17.5 mV (`ramp_data_low`, at most 0.1 V, tt). The drawn core passes DRC and LVS, and `signoff run signoff/ifcore.toml` ends SIGNOFF PASS in the same CI run. Open items, with their reasons, are in `signoff/pending`.
+The project adds rows of its own. Over the drift row's 20 mismatch samples at every corner, vref settles within 1.84 us of enable (`vref_settle_mismatch`) and within 3.30 us of the start of a supply ramp (`startup_mismatch`). The no-signal margin at the comparator input (`quiet`, 10 samples, mean less 3 sigma) is 76.5 / 85.2 / 66.0 mV at tt / ss_cold / ff_hot (extracted core). The fs tone at IF4, read before the RF starts (`fs_feedthrough`, at least 22 dB below the least -60 dBm IF), lies 31.7 / 40.5 / 23.6 dB below. The replica threshold stands for an IF4 tone of 109 to 148 mV peak within 3 sigma of 20 samples at every corner (`threshold_low` at least 85 mV, `threshold_high` at most 158 mV), and envdet's operating point keeps at least 31.6 mV of headroom in every sample (`threshold_headroom`, at least 30 mV). Through a 2 us supply ramp with en high, data stays under 17.5 mV (`ramp_data_low`, at most 0.1 V, tt). The drawn core passes DRC and LVS, and `signoff run signoff/ifcore.toml` ends SIGNOFF PASS in the same CI run, with if_gain 37.67 / 35.07 / 37.35 dB. The sweep of `sims/ber_sweep.csv` (model, cells of commit daad5db) holds 1.5e-4 (no error) from -64 to -56 dBm at every corner. Open items, with their reasons, are in `signoff/pending`.
 
 The datasheet is `doc/datasheet.rst`.
 
@@ -75,11 +75,11 @@ The project needs the tools of the machine image: Verilator 5, ngspice with its 
 On a fresh machine these two commands do all the set-up:
 
 ```
-make sim     # main job: the wake bench at tt, printing the received bits (about 15 to 23 CPU-minutes)
+make sim     # main job: the wake bench at tt, printing the received bits (about 40 CPU-minutes)
 make test    # builds the logic views and the core's GDS, runs the pytest tests and signoff run on every configuration in signoff/
 ```
 
-`make model` builds the real-number model of the chain with its control logic under Verilator into `build/model/petwake_model`, and `python3 scripts/ber.py run --harness build/model/petwake_model --params FILE --out DIR` counts its errors over the nine pairs of RF and clock frequency (see the design notes, Real-number model). The command bench `model` (`scripts/model_bench.py`, decks in `benches/model/`) gives the model's parameters from block runs at each corner and counts its errors, about 8 CPU-minutes a corner (`signoff sim signoff/petwake.toml model --corner tt`). `make ber-sweep` runs it at the three corners and then counts the model from -72 to -56 dBm into `sims/ber_sweep.csv`.
+`make model` builds the real-number model of the chain with its control logic under Verilator into `build/model/petwake_model`, and `python3 scripts/ber.py run --harness build/model/petwake_model --params FILE --out DIR` counts its errors over the nine pairs of RF and clock frequency (see the design notes, Real-number model). The command bench `model` (`scripts/model_bench.py`, decks in `benches/model/`) gives the model's parameters from block runs at each corner and counts its errors, about 9 CPU-minutes a corner (`signoff sim signoff/petwake.toml model --corner tt`). `make ber-sweep` runs it at the three corners and then counts the model from -72 to -56 dBm into `sims/ber_sweep.csv`.
 
 `make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and passives against transistors) from `sims/crossings.toml`, and records every figure in `sims/crossings.csv`. `make logic-bench` runs the control logic's self-checking testbench and its reset test in Icarus (a few seconds). `make flow` takes the control logic through the kit's stock OpenROAD flow to detailed routing in `build/flow` and prints its worst slack and violation count (about 2.5 CPU-minutes). `make layout` draws `build/gds/ifcore.gds`, and `make layout-image` renders `doc/ifcore_layout.png` from it.
 
