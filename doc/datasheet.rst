@@ -462,4 +462,4 @@ Each cell carries the reason for each size beside the device in ``cells/``. The 
 Cost of simulation
 ------------------
 
-The whole macro costs about 250 s of CPU per simulated microsecond on this machine with the co-simulated logic (trap at reltol 1e-3), so the receive rows run from settled bias and the wake bench at tt only. In the CI run of commit daad5db the detect bench (8.75 us of the whole macro) took 1,760 to 1,850 s of CPU a corner, and the whole run 6.7 CPU-hours, about twice the earlier cells' cost (``signoff/pending``, ``ci_budget``). The figures and convergence runs behind these choices are in ``doc/design_notes.rst``.
+The whole macro costs about 250 s of CPU per simulated microsecond on this machine with the co-simulated logic (trap at reltol 1e-3), so the receive rows run from settled bias and the wake bench at tt only. In the CI run of commit daad5db the detect bench (8.75 us of the whole macro) took 1,760 to 1,850 s of CPU a corner, and the whole run 6.7 CPU-hours, about twice the earlier CI run, mostly from the load of eight runs on the machine (``signoff/pending``, ``ci_budget``). The figures and convergence runs behind these choices are in ``doc/design_notes.rst``.

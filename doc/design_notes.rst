@@ -1484,7 +1484,7 @@ Cost of the CI run on the new cells
 
 The CI run of commit daad5db (``bash .ci/run`` on a clean clone) took 4,174 s on 8 cores and 6.7 CPU-hours, against 2,482 s and 3.4 CPU-hours on commit 90950d6. Its 355 ngspice runs took 21,519 s: detect 5,405 s (1,760 to 1,850 s a corner, about 900 s before), quiet 3,235 s, wake 2,408 s, response 2,260 s, the new threshold bench 2,088 s over 60 runs, ramp 1,865 s, if_gain 1,540 s in petwake and 1,193 s in ifcore, pd_current 525 s and power 464 s. The model bench took 540 to 570 s a corner, and its planted fault as much again.
 
-Every chain bench costs 1.6 to 2 times its earlier figure, pd_current and power included. quiet's nominal run at tt (``signoff sim ... quiet --corner tt --samples 0``, one run of each side by side during the CI run) took 112 s on these cells against 69 s on the cells of commit 90950d6. With the schematic ifcore (``--schematic``, later and with less load on the machine) it took 73 s on the old cells, 65 s on the new cells and 75 s on the new cells without the IF stages' neutralising capacitors. The extra cost therefore comes with the extracted core of the new layout, whose netlist holds 111 devices and 341 capacitors against 107 and 313 before. Which net or device makes the solver work harder has not been traced. This keeps CI over its budget (``signoff/pending``, ``ci_budget``).
+Every chain bench cost 1.6 to 2 times its figure in the CI run of commit 908cd99, pd_current and power included, yet the cells are hardly more expensive. quiet's nominal run at tt on the extracted core (copies of ``signoff sim`` run folders, run side by side on an otherwise idle machine) took 72.0 s on these cells and 68.9 s on the cells of commit 90950d6, and 95 s a sample inside this CI run. Removing the four neutralising capacitors from the extracted netlist changed nothing (61.8 s against 62.0 s in another pair of runs). A first comparison, made while the CI run was loading the machine, read 112 s against 69 s, but the two runs did not share the same load, so it is not a measure of the cells. The rise therefore came with eight runs sharing this machine during the CI run, and the threshold bench adds 2,088 s. This keeps CI over its budget (``signoff/pending``, ``ci_budget``).
 
 Error rate against level on the new cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

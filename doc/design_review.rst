@@ -176,7 +176,7 @@ The architecture was reviewed before any circuit work by reviewers who had no pa
      - serious
      - CI did not fit its budget: 12,227 s of CPU and 2,482 s on 8 cores, with the model bench and its planted fault taking most of what lay outside ngspice.
      - The model decides both offset signs from one harness run (9 harness runs a level instead of 18), and chain.sp runs 0.25 us instead of 0.4 us.
-     - ``.ci/run`` prints the CPU of every ngspice run, their sum and the CPU of the whole run. Not met: the CI run of commit daad5db took 70 minutes on 8 cores and 6.7 CPU-hours, because every chain bench costs 1.6 to 2 times more on the new cells and the threshold bench adds 60 runs (``signoff/pending`` ``ci_budget``).
+     - ``.ci/run`` prints the CPU of every ngspice run, their sum and the CPU of the whole run. Not met: the CI run of commit daad5db took 70 minutes on 8 cores and 6.7 CPU-hours, with every chain bench at 1.6 to 2 times its earlier CPU under the machine's load (the cells themselves cost about 5% more in side-by-side runs) and 60 runs of the threshold bench (``signoff/pending`` ``ci_budget``).
    * - 29
      - serious
      - With PTAT tails the stage gain spread 13.3 / 12.7 / 11.9 dB over ss_cold / tt / ff_hot, 5.3 dB over four stages, so the most noise came at ss_cold and the least signal at ff_hot.
