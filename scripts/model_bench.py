@@ -213,19 +213,22 @@ def chain_shape(f_hz, highpass_hz, if4_highpass_hz, lowpass_hz):
     return ct_stage(f_hz, highpass_hz, lowpass_hz) ** (STAGES - 1) * ct_stage(f_hz, if4_highpass_hz, lowpass_hz)
 
 
-def upper_edge(response_db, low_hz, high_hz=1e12):
-    """The -3 dB point above the peak of a band-pass response (dB by Hz), the peak searched from low_hz up."""
+def peak_and_edge_level(response_db, low_hz, high_hz):
+    """The peak of a band-pass response (dB by Hz) on a log grid from low_hz to high_hz, and the level 3 dB under it."""
     grid = [low_hz * (high_hz / low_hz) ** (k / 400) for k in range(401)]
     peak = max(grid, key=response_db)
-    level = response_db(peak) - 3
+    return peak, response_db(peak) - 3
+
+
+def upper_edge(response_db, low_hz, high_hz=1e12):
+    """The -3 dB point above the peak of a band-pass response, the peak searched from low_hz up."""
+    peak, level = peak_and_edge_level(response_db, low_hz, high_hz)
     return geometric_bisection(lambda f_hz: response_db(f_hz) > level, peak, high_hz)
 
 
 def lower_edge(response_db, low_hz, high_hz):
     """The -3 dB point below the peak of a band-pass response, the peak searched between low_hz and high_hz."""
-    grid = [low_hz * (high_hz / low_hz) ** (k / 400) for k in range(401)]
-    peak = max(grid, key=response_db)
-    level = response_db(peak) - 3
+    peak, level = peak_and_edge_level(response_db, low_hz, high_hz)
     return geometric_bisection(lambda f_hz: response_db(f_hz) > level, peak, low_hz)
 
 
