@@ -164,17 +164,18 @@ deps:
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run one after the other, each on every core, so no more ngspice runs than cores
-# share the machine. Side by side, wake and if_gain took about 2.6 and 3 times the CPU of runs on a
-# machine with fewer runs than cores (doc/design_notes.rst, Simulation cost).
+# The configurations run one after the other, each with JOBS runs at a time: the cores less a quarter of them,
+# rounded down (6 of 8, 2 of 2). On eight cores a copy of the quiet deck took 36 s alone, 39 s with four or six runs on
+# the machine, and 48 s with eight, for 9% more throughput than six (doc/design_notes.rst, Simulation cost).
 CORES ?= $(shell nproc)
+JOBS  ?= $(shell n=$(CORES); echo $$(( n - n / 4 )))
 
 signoff: all
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  signoff run -j $(CORES) $$config > build/signoff-$$name.log 2>&1 || status=1; \
+	  signoff run -j $(JOBS) $$config > build/signoff-$$name.log 2>&1 || status=1; \
 	  cat build/signoff-$$name.log; \
 	done; \
 	exit $$status

@@ -22,9 +22,14 @@ xenbuf en en_stim vdd_stim 0 sg13g2_buf_4
 
 * RF TONES
 * 945, 915 and 885 MHz at -60 dBm each fall on 30, 60 and 90 MHz IF at 195 MHz.
-Vtone1 tone1 0 sin(0 0.632m 945e6 1u)
-Vtone2 tone2 tone1 sin(0 0.632m 915e6 1u)
-Vtone3 tone3 tone2 sin(0 0.632m 885e6 1u)
+* They start at t_rf, once the chain has settled from its operating point with the clock running; the gains are
+* read over the last 15 MHz period, 0.23 us after they start. Starting them at 0.5 us instead of 1 us moved the
+* gains by under 0.05 dB and the feedthrough figure by under 0.1 dB at every corner (design notes).
+.param t_rf=0.5u
+.csparam t_rf={t_rf}
+Vtone1 tone1 0 sin(0 0.632m 945e6 {t_rf})
+Vtone2 tone2 tone1 sin(0 0.632m 915e6 {t_rf})
+Vtone3 tone3 tone2 sin(0 0.632m 885e6 {t_rf})
 Rsource tone3 in 50
 xmatch in rf_p rf_n rfmatch
 
@@ -55,7 +60,7 @@ Cref ref 0 100f
 Vreplica replica 0 0.4
 xreplica replica 0 0 rppd w=1u l=38u
 
-.tran 66p 1.3u 0 66p
+.tran 66p {t_rf + 0.3u} 0 66p
 .options klu method=trap reltol=1e-4
 .save v(vdd) v(vref) v(rf_p) v(rf_n) v(if_p) v(if_n) v(xcore.if1_p) v(xcore.if1_n) i(Vreplica)
 
@@ -66,10 +71,11 @@ rusage time
 * BIAS
 let input_cm = (v(rf_p) + v(rf_n)) / 2
 let load_drop = 2 * v(vdd) - v(xcore.if1_p) - v(xcore.if1_n)
-meas tran vin_cm avg input_cm from=0.9u to=1u
-meas tran drop avg load_drop from=0.9u to=1u
-meas tran ireplica avg i(Vreplica) from=0.9u to=1u
-meas tran vref_v avg v(vref) from=0.9u to=1u
+let t_bias = t_rf - 0.1u
+meas tran vin_cm avg input_cm from=$&t_bias to=$&t_rf
+meas tran drop avg load_drop from=$&t_bias to=$&t_rf
+meas tran ireplica avg i(Vreplica) from=$&t_bias to=$&t_rf
+meas tran vref_v avg v(vref) from=$&t_bias to=$&t_rf
 
 * SPECTRA
 set nfreqs=64
@@ -85,8 +91,8 @@ let out_mag = fourier12[1]
 * which add to or cancel the feedthrough with the tones' phases. The clock's own component is therefore
 * read before the tones start, over 13 periods of fs.
 let fs = 195e6
-let t_quiet0 = 1u - 13 / fs
-let t_quiet1 = 1u
+let t_quiet0 = t_rf - 13 / fs
+let t_quiet1 = t_rf
 let feed_cos = vout * cos(2 * pi * fs * time)
 let feed_sin = vout * sin(2 * pi * fs * time)
 let feed_re = 0

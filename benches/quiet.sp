@@ -12,7 +12,10 @@
 .include benches/match.spice
 
 .param fclk=195e6
-.param tstop=0.4u
+* The chain settles from its operating point in the first 0.1 us, and the window is the 0.2 us after it: 39 clock
+* periods and three chain decisions. A 0.4 us run with the window from 0.2 us read the margin 1 to 2 mV higher in
+* two ss_cold samples, the twin's trip point within 1.1 mV and the fs component within 0.04 mV (design notes).
+.param tstop=0.3u
 .param swing=25m
 
 * SUPPLIES
@@ -117,8 +120,8 @@ end
 run
 rusage time
 let period = 1 / 195e6
-let t0 = 0.2u
-let t1 = 0.4u
+let t0 = 0.1u
+let t1 = 0.3u
 let vhalf = v(vdd)[0] / 2
 let diff = v(bb_p) - v(bb_n)
 let detected = v(det_sig) - v(det_ref)

@@ -23,10 +23,12 @@ Venv rf_env 0 0
 .meas tran data_max_v max v(data) from=0 to={t_end}
 .meas tran t_ready when v(xdut.ready)=vhalf rise=1
 .meas tran ready_us param='t_ready * 1e6'
-.meas tran vref_v find v(vref) at={t_end}
+.meas tran vref_v find v(vref) at={t_end - 1n}
 
-* Gear at reltol 5e-4 reads data_max_v and ready_us of 1e-4 within 0.1 uV and 0.1 ns. At 1e-3 it stops with
-* "timestep too small" in the bandgap's Q1a at 2.21 us, just after ready rises (design notes).
+* Gear at reltol 5e-4 reads data_max_v and ready_us of 1e-4 within 0.1 uV and 0.1 ns. At 1e-3 alone it stops with
+* "timestep too small" in the bandgap's Q1a at 2.21 us, just after ready rises. With 1 Tohm from every node to ground
+* (rshunt, 1.2 pA at the supply) it runs through and reads both figures of 5e-4 within 0.5 uV and 0.05 ns, at about
+* 60% of the CPU (design notes).
 * KLU solves the whole macro about 1.7 times faster than the default solver; no .noise runs here.
-.options method=gear reltol=5e-4 acct klu
+.options method=gear reltol=1e-3 rshunt=1e12 acct klu
 .end

@@ -22,7 +22,7 @@ Ven en_src 0 {vdd}
 Venv rf_env 0 pwl(0 0 {t_burst} 0 {t_burst + 10n} 1 {t_burst + t_length} 1 {t_burst + t_length + 10n} 0)
 
 * The run ends 0.9 us after the burst, so a fall slower than the 0.8 us row leaves no crossing.
-.tran 1n {t_burst + t_length + 0.9u} 0 68p
+.tran 1n {t_burst + t_length + 0.9u} 0 136p
 .options method=trap reltol=1e-2 klu acct
 .save v(data) v(rf_p) v(rf_n) v(xdut.clk_cmp)
 

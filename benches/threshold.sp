@@ -55,8 +55,10 @@ Xw_bb_p bb_p 0 cparasitic c=5f
 Xw_bb_n bb_n 0 cparasitic c=5f
 Cq q 0 5f
 
-.tran 0.5n 6.6u 0 0.7n
+.tran 0.5n 6.6u 0 1.4n
 * Trap stopped on a too small timestep at if_p in one ff_hot sample. Gear read the same crossing within 0.1 mV.
+* A 1.4 ns maximum step (12 points per period of the tone) reads the crossing 0.2 to 0.3 mV above a 0.7 ns step at
+* tt, ss_cold and ff_hot, at about 60% of the CPU (design notes).
 .options method=gear reltol=1e-3
 .save v(amp) v(if_p) v(if_n) v(bb_p) v(bb_n) v(vref) v(sig) v(ref) v(xenv.vb) v(xenv.bottom)
 
@@ -120,7 +122,7 @@ let value = headroom_min * 1e3
 echo "headroom_min_mv = $&value"
 
 * RAMP
-tran 0.5n 6.6u 0 0.7n
+tran 0.5n 6.6u 0 1.4n
 rusage time
 let out = v(bb_p) - v(bb_n)
 let diff = v(if_p) - v(if_n)

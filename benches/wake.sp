@@ -16,7 +16,7 @@ Vstim vdd_stim 0 {vdd}
 Ven en_src 0 pwl(0 0 0.1u 0 0.1001u {vdd})
 
 .include benches/bits.spice
-.tran 1n {t_bit + 7.55u} 0 68p
+.tran 1n {t_bit + 7.55u} 0 136p
 .options method=trap reltol=1e-2 klu acct
 
 .control

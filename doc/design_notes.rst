@@ -114,7 +114,7 @@ Each bench's options were compared with a run at a tenth of the tolerance. Gains
      - 264 / 233 / 277 s
 
 - if_gain keeps trap at reltol 1e-4. Its gain and input level agree with reltol 1e-5 within 0.21 dB and 0.12 dB. Its feedthrough figure did not converge (5 dB apart) while it was read with the tones on, because the tones' own products fall on fs (see Clock feedthrough read without RF). Gear at reltol 1e-4 reads the gain about 0.3 dB high here, because it damps the Q = 150 match.
-- response and detect run trap at reltol 1e-2 with a 68 ps maximum step, as wake does. Their figures are times and bit decisions. At every corner the response times agree with the reltol 1e-3 runs of the CI run of commit 8435278 (rise 0.140 / 0.222 / 0.140 us, fall 0.371 / 0.371 / 0.289 us) within 1 ns, and detect reads the same bits, at a quarter to a fifth of the CPU. At reltol 1e-3, response agrees with reltol 1e-4 within 0.1 ns and its detector level within 0.07 dB, so the chain itself is converged there. The detector level reads up to 2.3 dB low at reltol 1e-2 (below), which is why neither bench prints an analog level besides the DC input common mode, and why the level rows (if_gain, quiet) keep their tighter options.
+- response and detect run trap at reltol 1e-2 with a 68 ps maximum step, as wake does (136 ps since the runs of Cutting the CI run to its budget). Their figures are times and bit decisions. At every corner the response times agree with the reltol 1e-3 runs of the CI run of commit 8435278 (rise 0.140 / 0.222 / 0.140 us, fall 0.371 / 0.371 / 0.289 us) within 1 ns, and detect reads the same bits, at a quarter to a fifth of the CPU. At reltol 1e-3, response agrees with reltol 1e-4 within 0.1 ns and its detector level within 0.07 dB, so the chain itself is converged there. The detector level reads up to 2.3 dB low at reltol 1e-2 (below), which is why neither bench prints an analog level besides the DC input common mode, and why the level rows (if_gain, quiet) keep their tighter options.
 - wake runs trap at reltol 1e-2 with the 68 ps maximum step, because at reltol 1e-3 it takes well over an hour of CPU on the extracted core and sets the length of the whole CI run. Its decisions agree with reltol 1e-3, and with the maximum step it ran through the bandgap's start-up on the extracted core, where reltol 1e-2 without it had stopped. It prints no analog level.
 - At reltol 1e-2 the detector level reads 0.52 dB low at -50 dBm and 2.3 dB low at -60 dBm, outside the rule for levels, although the times and bit decisions are the same. Without a maximum step reltol 1e-2 also stopped with "timestep too small" on the extracted core (response at 0.20 us, wake at 1.9 us in the bandgap's Q1a, and response at 1.3 us with ``xmu = 0.45``), so every receive bench keeps the 68 ps maximum step.
 - Trap also stopped with "timestep too small" in Q1a in the benches that keep the logic as transistors (power at 0.92 us, ramp at 2.2 us, both at reltol 1e-2 and 1e-3, and power from its operating point at 24 ns). pd_current therefore keeps gear at reltol 1e-4 from ``[spice]``, as in the first circuit, and power and ramp run gear at a looser tolerance (see Benches with transistor logic).
@@ -1485,6 +1485,67 @@ Cost of the CI run on the new cells
 The CI run of commit daad5db (``bash .ci/run`` on a clean clone) took 4,174 s on 8 cores and 6.7 CPU-hours, against 2,482 s and 3.4 CPU-hours on commit 90950d6. Its 355 ngspice runs took 21,519 s: detect 5,405 s (1,760 to 1,850 s a corner, about 900 s before), quiet 3,235 s, wake 2,408 s, response 2,260 s, the new threshold bench 2,088 s over 60 runs, ramp 1,865 s, if_gain 1,540 s in petwake and 1,193 s in ifcore, pd_current 525 s and power 464 s. The model bench took 540 to 570 s a corner, and its planted fault as much again.
 
 Every chain bench cost 1.6 to 2 times its figure in the CI run of commit 908cd99, pd_current and power included, yet the cells are hardly more expensive. quiet's nominal run at tt on the extracted core (copies of ``signoff sim`` run folders, run side by side on an otherwise idle machine) took 72.0 s on these cells and 68.9 s on the cells of commit 90950d6, and 95 s a sample inside this CI run. Removing the four neutralising capacitors from the extracted netlist changed nothing (61.8 s against 62.0 s in another pair of runs). A first comparison, made while the CI run was loading the machine, read 112 s against 69 s, but the two runs did not share the same load, so it is not a measure of the cells. The rise therefore came with eight runs sharing this machine during the CI run, and the threshold bench adds 2,088 s. This keeps CI over its budget (``signoff/pending``, ``ci_budget``).
+
+Cutting the CI run to its budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Runs of one bench at one corner on the cells of commit ffe658e (``signoff sim``, extracted core, two to eight runs on the eight cores, CPU from ngspice's accounting) show where the time goes: detect 798 s at tt, wake 1,362 s, ramp 1,182 s, response 362 s, pd_current 288 s at ff_hot, power 223 s, if_gain 193 s at tt, quiet 45 to 60 s a sample at ss_cold (four of its ten samples take their operating point from the 10 us transient, 5 to 14 s more), threshold 15 to 20 s a sample, and the model bench 230 s a corner (its decks 93 s, of which the chain deck 74 s, and 18 harness runs of about 7.8 s). The bandgap benches take about 3 s a run with signoff's own work, and their 60 samples a row make about 640 s with the drift fault. The detect run on the cells of commit 90950d6, side by side with the same run on these cells, took 768 s against 831 s with the same 154,228 time points, so the new cells cost about 8% in the whole macro.
+
+The machine's own sharing is the other part. Copies of quiet's tt deck (0.4 us) took 35.6 s of CPU with two runs on the eight cores, 38.5 to 39.6 s with four or six, and 47.3 to 49.4 s with eight; copies of the power deck took 223 s with four and 345 to 368 s with eight. Eight runs at a time give only 9% more throughput than six for 25 to 55% more CPU, so ``make signoff`` now runs each configuration with the cores less a quarter of them (6 of 8, 2 of 2), and the longest benches (wake, ramp, detect) come first in ``signoff/petwake.toml``.
+
+Each option below was compared with the bench as it was, one option changed, the runs side by side unless stated. Times must agree within 20 ns, levels within 0.25 dB, and bits exactly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Change
+     - Figures (change against as it was)
+     - CPU
+   * - detect, tt
+     - maximum step 68 / 136 / 200 ps (trap, reltol 1e-2)
+     - bits 1 then 0 in each; 154,228 / 103,845 / 97,286 time points
+     - 798 / 663 / 688 s
+   * - detect, ss_cold and ff_hot
+     - 136 ps
+     - bits 1 then 0 (1.08 V and -31 nV, 1.32 V and 4.4 uV)
+     - 631 / 677 s
+   * - response, tt / ss_cold / ff_hot
+     - 136 ps
+     - rise 0.13997 / 0.22217 / 0.13983 us, fall 0.37072 / 0.37086 / 0.37059 us, against 0.13992 / 0.222 / 0.140 us and 0.37067 / 0.371 / 0.371 us at 68 ps
+     - 240 / 231 / 249 s, against 362 s at tt in another run
+   * - wake, tt
+     - 136 ps (not side by side)
+     - bits 1 then 0 (1.2 V, 80 nV); 149,837 against 222,858 time points
+     - 927 s against 1,362 s
+   * - if_gain, tt / ss_cold / ff_hot
+     - tones from 0.5 us and the run to 0.8 us, against 1 us and 1.3 us
+     - gain_min_db 37.668 / 35.118 / 37.324 against 37.680 / 35.12 / 37.34; fs_below_if_db 31.71 / 40.51 / 23.65 against 31.66 / 40.5 / 23.6 (ss_cold and ff_hot against the CI run of commit daad5db)
+     - 131 s against 193 s at tt
+   * - if_gain, ss_cold / ff_hot
+     - tones from 0.35 us (not taken)
+     - gain_min_db 35.53 / 37.76, 0.41 and 0.44 dB above the 1 us run: the chain has not settled
+     - 92 / 95 s
+   * - threshold, tt / ss_cold / ff_hot
+     - maximum step 0.7 / 1.4 / 2 ns (gear, reltol 1e-3)
+     - threshold_mv 125.68 / 125.92 / -, 123.89 / 124.09 / 124.45, 127.51 / 127.81 / 128.40
+     - 16.8 / 14.6 / 8.5 s at ss_cold, 20.5 / 11.7 / 10.1 s at ff_hot
+   * - quiet, ss_cold samples 3 and 8
+     - 0.3 us with the window from 0.1 us, against 0.4 us from 0.2 us (not side by side)
+     - margin_mv 105.39 / 119.09 against 106.41 / 121.24; no_signal_mv -101.35 / -113.01 against -102.27 / -114.07; fs_if4_mv 5.630 / 1.061 against 5.635 / 1.059; twin offset 4.03 / 6.07 against 4.14 / 7.17 mV
+     - 36.0 / 37.2 s against 45.7 / 45.3 s
+   * - ramp, tt
+     - gear at reltol 1e-3 with rshunt = 1e12, against gear at 5e-4 (not side by side)
+     - data_max_v 17.5305 against 17.5300 mV, ready_us 2.39249 against 2.39253
+     - 725 s against 1,182 s
+   * - ramp, tt
+     - trap at reltol 1e-3 with rshunt = 1e12 (not taken)
+     - stopped with "timestep too small" at 2.42 us in the stimulus clock buffer
+     - 396 s to the stop
+
+Options tried and not taken: quiet at reltol 1e-2 (margins within 1 mV, fs_if4_mv within 0.04 mV, 5 to 8% less CPU); quiet with a 200 ps maximum step (fs_if4_mv 6.01 against 5.63 mV in sample 3); pd_current with a 30 or 68 ps maximum step instead of 10 ps (99.7 and 101.3 nA against 92.8 nA, see ``pd_step`` in ``signoff/pending``); ``trtol = 20`` at 136 ps in response (the same 36,732 time points); and the co-simulated logic clocked through its bridge from the ideal clock source rather than from the macro (54,651 against 54,653 time points, 360 against 362 s), which shows that the bridges add no points once the 68 ps step sets them.
+
+The quiet window now starts at 0.1 us. Its twin comparator ramps 25 mV over 0.25 us, so its trip point is read to about 1 mV where it was read to 0.7 mV; in both samples the margin reads 1 to 2 mV lower, on the safe side. ``benches/model/quiet_spread.toml`` keeps the spread of the 0.4 us runs it was typed from.
 
 Error rate against level on the new cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

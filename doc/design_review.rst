@@ -120,7 +120,7 @@ The architecture was reviewed before any circuit work by reviewers who had no pa
    * - 17
      - serious
      - Gear damps the Q = 150 match, so if_gain read about 0.5 dB high.
-     - if_gain runs trap at reltol 1e-4, quiet trap at 1e-3, and response, detect and wake trap at 1e-2 with a 68 ps maximum step, each checked against a run at a tenth of the tolerance (times and decisions for the receive benches, whose detector level reads low at 1e-2 and is not printed). Trap stopped in the bandgap in the benches with transistor logic, so power runs gear at 1e-3 from its operating point, ramp gear at 5e-4, and pd_current gear at 1e-4.
+     - if_gain runs trap at reltol 1e-4, quiet trap at 1e-3, and response, detect and wake trap at 1e-2 with a 136 ps maximum step (68 ps before the cost was cut), each checked against a run at a tenth of the tolerance or at the finer step (times and decisions for the receive benches, whose detector level reads low at 1e-2 and is not printed). Trap stopped in the bandgap in the benches with transistor logic, so power runs gear at 1e-3 from its operating point, ramp gear at 1e-3 with 1 Tohm from every node to ground, and pd_current gear at 1e-4.
      - The convergence tables in ``doc/design_notes.rst``.
    * - 18
      - serious
@@ -135,7 +135,7 @@ The architecture was reviewed before any circuit work by reviewers who had no pa
    * - 20
      - serious
      - The drawn core's finger count nearly doubles the cost per Newton iteration, and quiet over mismatch adds 66 us of chain time, so CI cannot fit 3 CPU-hours.
-     - The extracted core holds 70 MOS against 198 with the first finger counts (pairs in two fingers a side, the header in four, the switches in two). The mirror ratio moves with finger width in this kit, so the tail mirrors take about 9 uA into one 10 um reference finger and copy it with ten 10 um fingers instead of 45 fingers of 2 um from 2 uA. quiet runs 0.4 us without the logic, and each bench has its own options.
+     - The extracted core holds 70 MOS against 198 with the first finger counts (pairs in two fingers a side, the header in four, the switches in two). The mirror ratio moves with finger width in this kit, so the tail mirrors take about 9 uA into one 10 um reference finger and copy it with ten 10 um fingers instead of 45 fingers of 2 um from 2 uA. quiet runs 0.4 us (0.3 us since the cost was cut) without the logic, and each bench has its own options.
      - ``.ci/run`` prints the CPU of every ngspice run, their sum and the CPU of the whole run. The configurations run one after the other, and the receive benches run trap at reltol 1e-2. The CI run of commit 908cd99 took 10,632 s of ngspice CPU against 28,330 s before, still about 3.8 CPU-hours with the model and faults (pending ``ci_budget``).
    * - 21
      - serious
