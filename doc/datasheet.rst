@@ -67,7 +67,7 @@ With en high and the bias good, the chain runs continuously. The comparator deci
 
    Response to a 1 us burst of -50 dBm at 915 MHz at tt, from settled bias with the control logic co-simulated in Icarus. The run is ``benches/response.sp`` from ``signoff sim signoff/petwake.toml response --corner tt``, repeated from a copy of its run folder to write the waveforms (``make plot-response``, cells of commit 0148666, before the constant-gm IF tails and the replica threshold), with the extracted ifcore and the other blocks as schematics. The top trace is the largest value of rf_p - rf_n in each 10 ns. data rises 0.140 us after the burst starts and falls 0.371 us after it ends, as the bench itself measures.
 
-The RF level at the sampler pins is about 3 mV peak at -60 dBm through the match, and with three -60 dBm tones at once the chain gives 35.1 to 37.7 dB from there to IF4 at 90 MHz IF (if_gain, CI run of commit daad5db). The threshold is a replica of the detector: envdet's second pair sees a DC split of 78 mV from a reference current through an rppd string, which stands for an IF4 tone of about 125 mV peak at every corner (threshold bench), so sig - ref changes sign there and bbamp and the comparator only decide its sign. It sits between the weakest -60 dBm detector level and the no-signal level, which holds the detected noise, the clock feedthrough and the offsets of envdet, bbamp and the comparator.
+The RF level at the sampler pins is about 3 mV peak at -60 dBm through the match, and with three -60 dBm tones at once the chain gives 35.1 to 37.7 dB from there to IF4 at 90 MHz IF (if_gain, CI run of commit 2c34db9). The threshold is a replica of the detector: envdet's second pair sees a DC split of 78 mV from a reference current through an rppd string, which stands for an IF4 tone of about 125 mV peak at every corner (threshold bench), so sig - ref changes sign there and bbamp and the comparator only decide its sign. It sits between the weakest -60 dBm detector level and the no-signal level, which holds the detected noise, the clock feedthrough and the offsets of envdet, bbamp and the comparator.
 
 .. figure:: if_gain.png
    :alt: gain from the sampler input to IF4 against IF at tt, ss_cold and ff_hot
@@ -94,7 +94,7 @@ After en rises, the bandgap starts and ready rises once the core current passes 
      - Run
    * - vref within 1% of its settled value
      - 1.77 us at most (ss_cold), 1.84 us over 20 mismatch samples
-     - CI run of commit daad5db, schematic
+     - CI run of commit 2c34db9, schematic
    * - data hold-off ends
      - about 1.1 us after ready rises
      - logic design
@@ -105,7 +105,7 @@ After en rises, the bandgap starts and ready rises once the core current passes 
 Characteristics
 ---------------
 
-The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives and HBT worst case) and ff_hot (1.32 V, 85 C, passives and HBT best case). Every figure below comes from the CI run of commit daad5db (``bash .ci/run`` on a clean clone, 70 minutes on 8 cores), which ended SIGNOFF PASS for ifcore and petwake. An empty cell is a corner that the row does not name. The model rows count the real-number model on parameters from block runs at the corner, with noise and offset as estimates. "Extracted" means the drawn core was extracted and simulated in the chain with the other blocks as schematics.
+The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives and HBT worst case) and ff_hot (1.32 V, 85 C, passives and HBT best case). Every figure below comes from the CI run of commit 2c34db9 (``bash .ci/run`` on a clean clone, 33 minutes on 8 cores), which ended SIGNOFF PASS for ifcore and petwake. An empty cell is a corner that the row does not name. The model rows count the real-number model on parameters from block runs at the corner, with noise and offset as estimates. "Extracted" means the drawn core was extracted and simulated in the chain with the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -154,9 +154,9 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives and HBT worst
      - extracted
    * - if_gain, sampler input to IF4, least of 30, 60, 90 MHz IF
      - at least 34 dB
-     - 37.68 dB
+     - 37.67 dB
      - 35.12 dB
-     - 37.34 dB
+     - 37.32 dB
      - 1.12 dB
      - extracted
    * - receive, one 5 us bit at -60 dBm
@@ -280,31 +280,31 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives and HBT worst
      - extracted
    * - quiet (project), mean less 3 sigma of 10 samples
      - at least 0 mV
-     - 76.5 mV
-     - 85.2 mV
-     - 66.0 mV
-     - 66.0 mV
+     - 75.7 mV
+     - 83.5 mV
+     - 64.9 mV
+     - 64.9 mV
      - extracted
    * - fs_feedthrough (project), fs at IF4 below the least IF
      - at least 22 dB
-     - 31.66 dB
+     - 31.71 dB
      - 40.51 dB
-     - 23.64 dB
-     - 1.64 dB
+     - 23.65 dB
+     - 1.65 dB
      - extracted
    * - threshold_low (project), IF4 amplitude of the threshold, mean less 3 sigma of 20 samples
      - at least 85 mV
-     - 109.3 mV
-     - 109.2 mV
-     - 108.9 mV
-     - 23.9 mV
+     - 109.5 mV
+     - 109.4 mV
+     - 109.1 mV
+     - 24.1 mV
      - schematic
    * - threshold_high (project), mean plus 3 sigma of 20 samples
      - at most 158 mV
-     - 143.7 mV
-     - 139.8 mV
-     - 148.1 mV
-     - 9.9 mV
+     - 144.0 mV
+     - 140.0 mV
+     - 148.5 mV
+     - 9.5 mV
      - schematic
    * - threshold_headroom (project), least headroom, every one of 20 samples
      - at least 30 mV
@@ -462,4 +462,4 @@ Each cell carries the reason for each size beside the device in ``cells/``. The 
 Cost of simulation
 ------------------
 
-The whole macro costs about 250 s of CPU per simulated microsecond on this machine with the co-simulated logic (trap at reltol 1e-3), so the receive rows run from settled bias and the wake bench at tt only. In the CI run of commit daad5db the detect bench (8.75 us of the whole macro) took 1,760 to 1,850 s of CPU a corner, and the whole run 6.7 CPU-hours, about twice the earlier CI run, mostly from the load of eight runs on the machine (``signoff/pending``, ``ci_budget``). The figures and convergence runs behind these choices are in ``doc/design_notes.rst``.
+The whole macro costs about 75 s of CPU per simulated microsecond with the co-simulated logic (trap at reltol 1e-2 with a 136 ps maximum step, detect at 650 to 704 s for 8.75 us a corner in the CI run of commit 2c34db9), so the receive rows run from settled bias and the wake bench at tt only. That CI run took 33 minutes on 8 cores, with signoff running six benches at a time, 7,484 s of CPU in its 355 ngspice runs and 2.54 CPU-hours for the whole run, within its 40 minutes and 3 CPU-hours. The figures and convergence runs behind these choices are in ``doc/design_notes.rst``.

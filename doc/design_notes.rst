@@ -1484,7 +1484,7 @@ Cost of the CI run on the new cells
 
 The CI run of commit daad5db (``bash .ci/run`` on a clean clone) took 4,174 s on 8 cores and 6.7 CPU-hours, against 2,482 s and 3.4 CPU-hours on commit 90950d6. Its 355 ngspice runs took 21,519 s: detect 5,405 s (1,760 to 1,850 s a corner, about 900 s before), quiet 3,235 s, wake 2,408 s, response 2,260 s, the new threshold bench 2,088 s over 60 runs, ramp 1,865 s, if_gain 1,540 s in petwake and 1,193 s in ifcore, pd_current 525 s and power 464 s. The model bench took 540 to 570 s a corner, and its planted fault as much again.
 
-Every chain bench cost 1.6 to 2 times its figure in the CI run of commit 908cd99, pd_current and power included, yet the cells are hardly more expensive. quiet's nominal run at tt on the extracted core (copies of ``signoff sim`` run folders, run side by side on an otherwise idle machine) took 72.0 s on these cells and 68.9 s on the cells of commit 90950d6, and 95 s a sample inside this CI run. Removing the four neutralising capacitors from the extracted netlist changed nothing (61.8 s against 62.0 s in another pair of runs). A first comparison, made while the CI run was loading the machine, read 112 s against 69 s, but the two runs did not share the same load, so it is not a measure of the cells. The rise therefore came with eight runs sharing this machine during the CI run, and the threshold bench adds 2,088 s. This keeps CI over its budget (``signoff/pending``, ``ci_budget``).
+Every chain bench cost 1.6 to 2 times its figure in the CI run of commit 908cd99, pd_current and power included, yet the cells are hardly more expensive. quiet's nominal run at tt on the extracted core (copies of ``signoff sim`` run folders, run side by side on an otherwise idle machine) took 72.0 s on these cells and 68.9 s on the cells of commit 90950d6, and 95 s a sample inside this CI run. Removing the four neutralising capacitors from the extracted netlist changed nothing (61.8 s against 62.0 s in another pair of runs). A first comparison, made while the CI run was loading the machine, read 112 s against 69 s, but the two runs did not share the same load, so it is not a measure of the cells. The rise therefore came with eight runs sharing this machine during the CI run, and the threshold bench adds 2,088 s. This kept CI over its budget until the runs of the next section.
 
 Cutting the CI run to its budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1544,6 +1544,8 @@ Each option below was compared with the bench as it was, one option changed, the
      - 396 s to the stop
 
 Options tried and not taken: quiet at reltol 1e-2 (margins within 1 mV, fs_if4_mv within 0.04 mV, 5 to 8% less CPU); quiet with a 200 ps maximum step (fs_if4_mv 6.01 against 5.63 mV in sample 3); pd_current with a 30 or 68 ps maximum step instead of 10 ps (99.7 and 101.3 nA against 92.8 nA, see ``pd_step`` in ``signoff/pending``); ``trtol = 20`` at 136 ps in response (the same 36,732 time points); and the co-simulated logic clocked through its bridge from the ideal clock source rather than from the macro (54,651 against 54,653 time points, 360 against 362 s), which shows that the bridges add no points once the 68 ps step sets them.
+
+The CI run of commit 2c34db9 (``bash .ci/run`` on a clean clone, nothing else on the machine) took 1,999 s on 8 cores and 150m57s of user and 1m39s of system CPU for the whole run (2.54 CPU-hours, printed by ``.ci/run``), against 4,174 s and 6.7 CPU-hours for commit daad5db. Its 355 ngspice runs took 7,484 s: quiet 1,113 s over 30 samples, wake 999 s, ramp 802 s, detect 650 to 704 s a corner, threshold 475 s over 60 samples, pd_current 269 s, power 241 s, response 210 to 226 s a corner, if_gain 108 to 116 s a corner in petwake and 93 to 105 s in ifcore, and the bandgap benches 248 s with the drift fault. The model bench took 221 to 228 s a corner and 230 to 249 s in its planted fault. signoff started the ramp only at 13 minutes into the petwake run, after the benches of the locked rows, so the ramp ran alone for its last few minutes; the run still ended with ifcore and petwake at SIGNOFF PASS and every fault caught. Spread over two cores, 9,156 s of CPU is about 76 minutes, inside CI's 120; that is an estimate, as the run was not repeated on a 2-core machine.
 
 The quiet window now starts at 0.1 us. Its twin comparator ramps 25 mV over 0.25 us, so its trip point is read to about 1 mV where it was read to 0.7 mV; in both samples the margin reads 1 to 2 mV lower, on the safe side. ``benches/model/quiet_spread.toml`` keeps the spread of the 0.4 us runs it was typed from.
 

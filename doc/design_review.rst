@@ -136,7 +136,7 @@ The architecture was reviewed before any circuit work by reviewers who had no pa
      - serious
      - The drawn core's finger count nearly doubles the cost per Newton iteration, and quiet over mismatch adds 66 us of chain time, so CI cannot fit 3 CPU-hours.
      - The extracted core holds 70 MOS against 198 with the first finger counts (pairs in two fingers a side, the header in four, the switches in two). The mirror ratio moves with finger width in this kit, so the tail mirrors take about 9 uA into one 10 um reference finger and copy it with ten 10 um fingers instead of 45 fingers of 2 um from 2 uA. quiet runs 0.4 us (0.3 us since the cost was cut) without the logic, and each bench has its own options.
-     - ``.ci/run`` prints the CPU of every ngspice run, their sum and the CPU of the whole run. The configurations run one after the other, and the receive benches run trap at reltol 1e-2. The CI run of commit 908cd99 took 10,632 s of ngspice CPU against 28,330 s before, still about 3.8 CPU-hours with the model and faults (pending ``ci_budget``).
+     - ``.ci/run`` prints the CPU of every ngspice run, their sum and the CPU of the whole run. The configurations run one after the other, and the receive benches run trap at reltol 1e-2. The CI run of commit 908cd99 took 10,632 s of ngspice CPU against 28,330 s before, still about 3.8 CPU-hours with the model and faults; the CI run of commit 2c34db9 took 2.54 CPU-hours (finding 28).
    * - 21
      - serious
      - trk and trk_b drawn side by side along the axis couple unequally to hold_p and hold_n, and the step detects above the threshold with 3 sigma of offset.
@@ -175,8 +175,8 @@ The architecture was reviewed before any circuit work by reviewers who had no pa
    * - 28
      - serious
      - CI did not fit its budget: 12,227 s of CPU and 2,482 s on 8 cores, with the model bench and its planted fault taking most of what lay outside ngspice.
-     - The model decides both offset signs from one harness run (9 harness runs a level instead of 18), and chain.sp runs 0.25 us instead of 0.4 us.
-     - ``.ci/run`` prints the CPU of every ngspice run, their sum and the CPU of the whole run. Not met: the CI run of commit daad5db took 70 minutes on 8 cores and 6.7 CPU-hours, with every chain bench at 1.6 to 2 times its earlier CPU under the machine's load (the cells themselves cost about 5% more in side-by-side runs) and 60 runs of the threshold bench (``signoff/pending`` ``ci_budget``).
+     - The model decides both offset signs from one harness run (9 harness runs a level instead of 18), and chain.sp runs 0.25 us instead of 0.4 us. Each bench's length and step were then set by convergence runs (design notes, Cutting the CI run to its budget): response, detect and wake step at 136 ps, if_gain's tones start at 0.5 us, quiet runs 0.3 us, threshold steps at 1.4 ns, and ramp runs gear at 1e-3 with 1 Tohm to ground at every node. signoff runs six benches at a time on eight cores, because eight cost 25 to 55% more CPU a run for 9% more throughput.
+     - ``.ci/run`` prints the CPU of every ngspice run, their sum and the CPU of the whole run. The CI run of commit 2c34db9 took 33 minutes on 8 cores, 7,484 s of ngspice CPU and 2.54 CPU-hours for the whole run, against 70 minutes and 6.7 CPU-hours for commit daad5db.
    * - 29
      - serious
      - With PTAT tails the stage gain spread 13.3 / 12.7 / 11.9 dB over ss_cold / tt / ff_hot, 5.3 dB over four stages, so the most noise came at ss_cold and the least signal at ff_hot.

@@ -12,7 +12,7 @@ petwake is a hard macro for IHP SG13G2: a 915 MHz subsampling wake-up receiver f
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of commit daad5db ("CI run": 70 minutes on 8 cores, 21,519 s of CPU in 355 ngspice runs and 6.7 CPU-hours for the whole run, with the model's harness, the flow and the runs of the planted faults), with the drawn core extracted in every chain bench ("extracted"), or from the schematic where the bench holds no part of the core. signoff's table calls the petwake rows "on the schematic" because the other blocks are schematics; the run folders' cells.spice show the extracted ifcore. That run ended SIGNOFF PASS for ifcore and for petwake, with every planted fault caught. The stretch rows are missed, and the run's CPU is over its budget (`signoff/pending`).
+The figures below come from one run of `bash .ci/run` on a clean clone of commit 2c34db9 ("CI run": 1,999 s (33 minutes) on 8 cores, 7,484 s of CPU in 355 ngspice runs and 2.54 CPU-hours (150m57s user, 1m39s system) for the whole run, with the model's harness, the flow and the runs of the planted faults), with the drawn core extracted in every chain bench ("extracted"), or from the schematic where the bench holds no part of the core. signoff's table calls the petwake rows "on the schematic" because the other blocks are schematics; the run folders' cells.spice show the extracted ifcore. That run ended SIGNOFF PASS for ifcore and for petwake, with every planted fault caught. The stretch rows are missed (`signoff/pending`).
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
@@ -21,7 +21,7 @@ The figures below come from one run of `bash .ci/run` on a clean clone of commit
 | model_gain | at most 1.5 dB | 0.78 / 0.47 / 0.91 dB | tt / ss_cold / ff_hot | model against extracted |
 | rise | at most 0.8 us | 0.140 / 0.222 / 0.140 us | tt / ss_cold / ff_hot | extracted |
 | fall | at most 0.8 us | 0.371 / 0.371 / 0.371 us | tt / ss_cold / ff_hot | extracted |
-| if_gain | at least 34 dB | 37.68 / 35.12 / 37.34 dB | tt / ss_cold / ff_hot (90 MHz) | extracted |
+| if_gain | at least 34 dB | 37.67 / 35.12 / 37.32 dB | tt / ss_cold / ff_hot (90 MHz) | extracted |
 | receive | 0 errors | 0 errors at every corner | tt / ss_cold / ff_hot | extracted |
 | wake_receive | 0 errors | 0 errors (received 1 then 0) | tt | extracted |
 | active_power | at most 750 uW | 735.1 uW | tt | extracted |
@@ -36,7 +36,7 @@ The figures below come from one run of `bash .ci/run` on a clean clone of commit
 | flow_setup, flow_hold | at least 0 ns | 2.650 / 0.128 ns | worst of slow and fast, 5% derate | routed logic |
 | flow_violations | 0 | 0 | | routed logic |
 
-The project adds rows of its own. Over the drift row's 20 mismatch samples at every corner, vref settles within 1.84 us of enable (`vref_settle_mismatch`) and within 3.30 us of the start of a supply ramp (`startup_mismatch`). The no-signal margin at the comparator input (`quiet`, 10 samples, mean less 3 sigma) is 76.5 / 85.2 / 66.0 mV at tt / ss_cold / ff_hot (extracted core). The fs tone at IF4, read before the RF starts (`fs_feedthrough`, at least 22 dB below the least -60 dBm IF), lies 31.7 / 40.5 / 23.6 dB below. The replica threshold stands for an IF4 tone of 109 to 148 mV peak within 3 sigma of 20 samples at every corner (`threshold_low` at least 85 mV, `threshold_high` at most 158 mV), and envdet's operating point keeps at least 31.6 mV of headroom in every sample (`threshold_headroom`, at least 30 mV). Through a 2 us supply ramp with en high, data stays under 17.5 mV (`ramp_data_low`, at most 0.1 V, tt). The drawn core passes DRC and LVS, and `signoff run signoff/ifcore.toml` ends SIGNOFF PASS in the same CI run, with if_gain 37.67 / 35.07 / 37.35 dB. The sweep of `sims/ber_sweep.csv` (model, cells of commit daad5db) holds 1.5e-4 (no error) from -64 to -56 dBm at every corner. Open items, with their reasons, are in `signoff/pending`.
+The project adds rows of its own. Over the drift row's 20 mismatch samples at every corner, vref settles within 1.84 us of enable (`vref_settle_mismatch`) and within 3.30 us of the start of a supply ramp (`startup_mismatch`). The no-signal margin at the comparator input (`quiet`, 10 samples, mean less 3 sigma) is 75.7 / 83.5 / 64.9 mV at tt / ss_cold / ff_hot (extracted core). The fs tone at IF4, read before the RF starts (`fs_feedthrough`, at least 22 dB below the least -60 dBm IF), lies 31.7 / 40.5 / 23.6 dB below. The replica threshold stands for an IF4 tone of 109 to 148 mV peak within 3 sigma of 20 samples at every corner (`threshold_low` at least 85 mV, `threshold_high` at most 158 mV), and envdet's operating point keeps at least 31.6 mV of headroom in every sample (`threshold_headroom`, at least 30 mV). Through a 2 us supply ramp with en high, data stays under 17.5 mV (`ramp_data_low`, at most 0.1 V, tt). The drawn core passes DRC and LVS, and `signoff run signoff/ifcore.toml` ends SIGNOFF PASS in the same CI run, with if_gain 37.67 / 35.11 / 37.32 dB. The sweep of `sims/ber_sweep.csv` (model, cells of commit daad5db) holds 1.5e-4 (no error) from -64 to -56 dBm at every corner. Open items, with their reasons, are in `signoff/pending`.
 
 The datasheet is `doc/datasheet.rst`.
 
@@ -75,7 +75,7 @@ The project needs the tools of the machine image: Verilator 5, ngspice with its 
 On a fresh machine these two commands do all the set-up:
 
 ```
-make sim     # main job: the wake bench at tt, printing the received bits (about 40 CPU-minutes)
+make sim     # main job: the wake bench at tt, printing the received bits (about 17 CPU-minutes)
 make test    # builds the logic views and the core's GDS, runs the pytest tests and signoff run on every configuration in signoff/
 ```
 
