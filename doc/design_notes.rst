@@ -395,6 +395,88 @@ The first run, before the hysteresis change, read 889 ppm/C at ff_hot_wcs_passiv
 - if_gain keeps under 1 dB over the 34 dB row at ff_hot_low_supply and ss_cold_bcs_passives on the schematic, and gear at reltol 1e-4 reads it about 0.5 dB high. At ss_cold_bcs_passives the fs component at IF4 lies only 14.8 dB below the -60 dBm IF, against the 22 dB the architecture asks for.
 - pd_current at -40 C reads -0.45 and 0.69 nA. That leakage is below what an average over 40 clock periods resolves, so the sign is noise.
 
+Crossings on the replica threshold and the constant-gm tails
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings CROSSING_JOBS=6`` on commit 123160d (the cells of commit daad5db, the benches of commit 2c34db9), with the extracted ifcore in if_gain and the model bench at each crossing. Mismatch rows give the worst of 20 samples. Every one of the 80 runs of each bandgap row gave its figure this time, so no transient stopped at a crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - ss_cold_high_supply
+     - ff_hot_low_supply
+     - ss_cold_bcs_passives
+     - ff_hot_wcs_passives
+   * - vref_settle (3 us)
+     - 1.45 us
+     - 2.39 us
+     - 1.55 us
+     - 1.54 us
+   * - vref_settle_mismatch (3 us)
+     - 1.51 us
+     - 2.45 us
+     - 1.64 us
+     - 1.64 us
+   * - bandgap_startup (5 us)
+     - 2.87 us
+     - 3.68 us
+     - 2.95 us
+     - 2.76 us
+   * - startup_mismatch (5 us)
+     - 2.91 us
+     - 3.73 us
+     - 3.03 us
+     - 2.89 us
+   * - bandgap_loop (45 deg)
+     - 75.6 deg
+     - 80.1 deg
+     - 77.4 deg
+     - 78.8 deg
+   * - drift (150 ppm/C)
+     - 85.8 ppm/C
+     - 151.9 ppm/C, missed (sample 19)
+     - 152.6 ppm/C, missed (sample 19)
+     - 97.2 ppm/C
+   * - if_gain (34 dB), extracted core
+     - 38.98 dB
+     - 35.72 dB
+     - 34.18 dB
+     - 39.57 dB
+   * - fs_feedthrough (22 dB)
+     - 30.66 dB
+     - 36.78 dB
+     - 37.13 dB
+     - 30.74 dB
+   * - pd_current (200 nA)
+     - -0.35 nA
+     - 88.6 nA
+     - 0.80 nA
+     - 92.8 nA
+   * - ber (1e-3), model
+     - 1.5e-4
+     - 1.5e-4
+     - 1.5e-3, missed
+     - 2.4e-4
+   * - ber_66 (stretch), model
+     - 1.5e-4
+     - 0.51
+     - 0.51
+     - 2.4e-4
+   * - model_gain (1.5 dB)
+     - 1.62 dB, missed
+     - 0.20 dB
+     - 0.32 dB
+     - 1.22 dB
+
+What the crossings show:
+
+- The main figure misses at ss 1.08 V -40 C with bcs passives: ber 1.5e-3, the first bit at 902 MHz with a 192 MHz clock at -3 sigma of offset. The model bench there puts the weakest -60 dBm level at 27.5 mV against a threshold of 19.9 mV (an IF4 tone of 130.5 mV) with 2.3 mV of threshold spread, a signal factor of 1.24 against the 1.6 of the budget; the noise side holds 3.14.
+- The IF gain follows the passives, not only the process. Between the two ss crossings, both at -40 C, it reads 37.25 / 36.45 / 34.18 dB at 30 / 60 / 90 MHz with bcs passives at 1.08 V against 43.23 / 41.62 / 38.98 dB with wcs passives at 1.32 V, 1.5 dB a stage. The model's stage gain is 11.91 dB at the first against 12.52 dB at ss_cold. The load replica reads 8.78 and 10.71 kohm there, 22% apart, while the constant-gm loop's output current moves only 12.5% (7.71 and 6.85 uA, operating point of scratch copies of the two if_gain runs), and the IF1 tail reads 72.8 uA at both, so the tail mirror loses about 6% at 1.08 V. A loop that held gm R constant would move the current at least as much as the resistor. The loop's replica device XMg1 has L = 0.72 um where the pair has 0.18 um, so the two need not follow one law, and that is the first suspect. It is not yet mended (``signoff/pending``, ``crossing_ber``).
+- model_gain reads 1.62 dB at ss 1.32 V -40 C, where the transistor gain is highest.
+- Drift misses in sample 19 at ff 1.08 V 85 C and ss 1.08 V -40 C with bcs passives (151.9 and 152.6 ppm/C), the sample that leads at the three corners.
+- if_gain keeps 0.18 dB over the 34 dB row at ss_cold_bcs_passives. The fs component at IF4 lies at least 30.7 dB below the least -60 dBm IF at every crossing, read before the tones start.
+
 Planted circuit fault
 ---------------------
 

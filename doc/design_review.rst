@@ -181,7 +181,7 @@ The architecture was reviewed before any circuit work by reviewers who had no pa
      - serious
      - With PTAT tails the stage gain spread 13.3 / 12.7 / 11.9 dB over ss_cold / tt / ff_hot, 5.3 dB over four stages, so the most noise came at ss_cold and the least signal at ff_hot.
      - The IF tails take a constant-gm current (``bandgap_gm`` in ``cells/bandgap.spice``: a replica of the pair device at the pair's current density over an rppd resistor, K = 12, started by the core and switched off in power-down). The stage gain is 12.52 / 12.63 / 12.55 dB.
-     - ``if_stage_gain_db`` of the model bench at every corner; ``make crossings`` runs the model bench at the four crossings; ``make ber-sweep``.
+     - ``if_stage_gain_db`` of the model bench at every corner; ``make crossings`` runs the model bench at the four crossings; ``make ber-sweep``. Open: on commit 123160d the crossings show the gain following the passives (11.91 dB a stage at ss 1.08 V -40 C with bcs passives, 1.5 dB a stage below the wcs crossing), and ber misses there at 1.5e-3 (``signoff/pending`` ``crossing_ber``).
    * - 30
      - serious
      - Raising every coupling corner to 8 to 10 MHz would break if_gain (bias resistor loading, capacitive division, the rhigh spread and the hold capacitor's discharge).
@@ -191,7 +191,7 @@ The architecture was reviewed before any circuit work by reviewers who had no pa
      - serious
      - A split made by pushing and pulling currents at the two replica gates moves the common mode, which sig - ref follows, and the pushing device has no headroom at 1.08 V, -40 C.
      - A two-segment rppd string hangs from the gate bias with one sink; the replica gates sit at its ends and the signal gates are biased from its midpoint. vb sources the string current from its own PMOS copy of the reference, so vb does not move with it.
-     - The threshold bench prints every headroom of envdet's operating point and bbamp's first tail (row ``threshold_headroom``, at least 30 mV in every one of 20 samples at every corner; least 36.5 mV at ss_cold) and the crossing over the same samples.
+     - The threshold bench prints every headroom of envdet's operating point and bbamp's first tail (row ``threshold_headroom``, at least 30 mV in every one of 20 samples at every corner; least 31.6 mV at ss_cold sample 2 in the CI run of commit 2c34db9) and the crossing over the same samples.
    * - 32
      - serious
      - The threshold amplitude carries the spread of vref and of the reference mirror (a single 2.25/4 um finger), raised to about the power 1.7 through the detector law.
