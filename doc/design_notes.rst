@@ -286,7 +286,7 @@ Runs of the receive benches on the extracted core:
 A deck with both ``.meas`` lines and a ``.control`` section that calls ``run`` is simulated twice by ngspice in batch mode, so no bench mixes the two. ``.options acct`` prints no accounting after a ``.control`` section, and ``d_cosim`` ends ngspice before the accounting of a plain deck, so every ``.control`` deck calls ``rusage time`` after its analyses and ``scripts/cpu_report.py`` reads that line.
 
 The drift sweep and a second core state
---------------------------------------
+---------------------------------------
 
 When the drift deck was given the shared bandgap loads (1 pF on vref and 5 fF on ready), mismatch sample 19 at ss_cold read 4,714 ppm/C. We ran that sample's deck by hand (the run deck of ``signoff sim`` with seed 19, node voltages printed) and found no second state of the core. Two faults of the DC analysis met in it instead.
 
@@ -473,7 +473,18 @@ What the crossings show:
 
 - The main figure misses at ss 1.08 V -40 C with bcs passives: ber 1.5e-3, the first bit at 902 MHz with a 192 MHz clock at -3 sigma of offset. The model bench there puts the weakest -60 dBm level at 27.5 mV against a threshold of 19.9 mV (an IF4 tone of 130.5 mV) with 2.3 mV of threshold spread, a signal factor of 1.24 against the 1.6 of the budget; the noise side holds 3.14.
 - The IF gain follows the passives, not only the process. Between the two ss crossings, both at -40 C, it reads 37.25 / 36.45 / 34.18 dB at 30 / 60 / 90 MHz with bcs passives at 1.08 V against 43.23 / 41.62 / 38.98 dB with wcs passives at 1.32 V, 1.5 dB a stage. The model's stage gain is 11.91 dB at the first against 12.52 dB at ss_cold. The load replica reads 8.78 and 10.71 kohm there, 22% apart, while the constant-gm loop's output current moves only 12.5% (7.71 and 6.85 uA, operating point of scratch copies of the two if_gain runs), and the IF1 tail reads 72.8 uA at both, so the tail mirror loses about 6% at 1.08 V. A loop that held gm R constant would move the current at least as much as the resistor. The loop's replica device XMg1 has L = 0.72 um where the pair has 0.18 um, so the two need not follow one law, and that is the first suspect. It is not yet mended (``signoff/pending``, ``crossing_ber``).
-- Attempt 1 on that miss (scratch worktree of commit 852b892, not kept): XMg1, XMg2 and XMk2 at the pair's length, 1.6 / 0.18 um a finger, so that replica and pair share one law. if_gain at 90 MHz rose to 38.43 / 36.09 / 37.82 dB at tt / ss_cold / ff_hot and 35.11 dB at ss_cold_bcs_passives, but the two ss crossings still read 38.37 and 44.41 dB at 30 MHz, 6.0 dB apart, with IF1 tails of 78.5 and 80.7 uA, and the fs component at ff_hot fell to 23.04 dB under the IF. So the replica's length is not the cause. Each crossing pairs bcs passives with 1.08 V and wcs with 1.32 V, and the tails stay equal across each pair: the current that the loop takes away for the larger resistor comes back with the higher supply. The next suspect is the supply dependence of the tails (the loop's PMOS mirrors and the common mode that IF2 to IF4 take from the previous stage's loads), to be separated by runs at one supply with both passives.
+- Attempt 1 on that miss (scratch worktree of commit 852b892, not kept): XMg1, XMg2 and XMk2 at the pair's length, 1.6 / 0.18 um a finger, so that replica and pair share one law. if_gain at 90 MHz rose to 38.43 / 36.09 / 37.82 dB at tt / ss_cold / ff_hot and 35.11 dB at ss_cold_bcs_passives, but the two ss crossings still read 38.37 and 44.41 dB at 30 MHz, 6.0 dB apart, with IF1 tails of 78.5 and 80.7 uA, and the fs component at ff_hot fell to 23.04 dB under the IF. So the replica's length is not the cause. Each crossing pairs bcs passives with 1.08 V and wcs with 1.32 V, and the tails stay equal across each pair: the current that the loop takes away for the larger resistor comes back with the higher supply. Runs at one supply with both passives separate the two (``signoff sim sims/crossings.toml if_gain --corner ss_cold_bcs_passives,ss_cold_high_supply --at vdd=1.08,1.32`` on commit ff028b7):
+
+  ========================  ========  ===============  ===============  ==========
+  ss, -40 C                 supply    gain at 30 MHz   gain at 90 MHz   IF1 tail
+  ========================  ========  ===============  ===============  ==========
+  bcs passives              1.08 V    37.25 dB         34.18 dB         72.8 uA
+  wcs passives              1.08 V    37.98 dB         35.12 dB         58.6 uA
+  bcs passives              1.32 V    42.42 dB         37.20 dB         90.1 uA
+  wcs passives              1.32 V    43.23 dB         38.98 dB         72.7 uA
+  ========================  ========  ===============  ===============  ==========
+
+  At one supply the loop follows the resistors (the tail moves 24% where rppd moves 22%) and the passives move the gain by 0.7 to 1.8 dB. The supply moves it by 5.2 dB at 30 MHz over 0.24 V, with 24% more tail current, so the IF gain is flat over the three corners only because ss_cold sits at 1.08 V and ff_hot at 1.32 V. The ber miss itself comes mostly from the input: the model bench at ss_cold_bcs_passives reads 2.25 mV at the sampler at 902 MHz and -60 dBm against 3.01 mV at ss_cold, and 3.06 against 2.65 mV at 928 MHz, so the Q = 150 match, tuned with the pins' cap_cmim, moves up in frequency with bcs capacitors, and with the stage gain at 11.91 dB against 12.52 dB the weakest level falls from 60.2 to 27.5 mV. The remedies lie in the tails' supply dependence and in the share of the match's tuning that the on-chip capacitors carry; neither is made yet.
 - model_gain reads 1.62 dB at ss 1.32 V -40 C, where the transistor gain is highest.
 - Drift misses in sample 19 at ff 1.08 V 85 C and ss 1.08 V -40 C with bcs passives (151.9 and 152.6 ppm/C), the sample that leads at the three corners.
 - if_gain keeps 0.18 dB over the 34 dB row at ss_cold_bcs_passives. The fs component at IF4 lies at least 30.7 dB below the least -60 dBm IF at every crossing, read before the tones start.
