@@ -314,7 +314,7 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives and HBT worst
      - 1.6 mV
      - schematic
 
-The bit error rate rows (ber at -60 dBm, ber_66 at -66 dBm) and the model's gain agreement are judged on the real-number model, with parameters from block runs at each corner (design notes, Model bench). ber is met at every corner with no error in any of the 36 counts, and the model's IF gain lies within 0.91 dB of the transistors'.
+The bit error rate rows (ber at -60 dBm, ber_66 at -66 dBm) and the model's gain agreement are judged on the real-number model, with parameters from block runs at each corner (design notes, Model bench). ber is met at every corner with no error in any of the 36 counts, and the model's IF gain lies within 0.91 dB of the transistors'. The specification's ranges are wider than the three corners: at the crossings (``make crossings`` on commit 123160d, outside CI) ber misses at ss, 1.08 V, -40 C with best-case passives (1.5e-3), where the match, tuned with the pins' on-chip capacitors, moves up in frequency and the IF gain is lowest, and model_gain reads 1.62 dB at ss, 1.32 V, -40 C. Both are open (``signoff/pending``, ``crossing_ber`` and ``crossing_model_gain``).
 
 .. figure:: ber.png
    :alt: bit error rate against input level at tt, ss_cold and ff_hot
