@@ -36,7 +36,7 @@ The figures below come from one run of `bash .ci/run` on a clean clone of commit
 | flow_setup, flow_hold | at least 0 ns | 2.650 / 0.128 ns | worst of slow and fast, 5% derate | routed logic |
 | flow_violations | 0 | 0 | | routed logic |
 
-The project adds rows of its own. Over the drift row's 20 mismatch samples at every corner, vref settles within 1.84 us of enable (`vref_settle_mismatch`) and within 3.30 us of the start of a supply ramp (`startup_mismatch`). The no-signal margin at the comparator input (`quiet`, 10 samples, mean less 3 sigma) is 75.7 / 83.5 / 64.9 mV at tt / ss_cold / ff_hot (extracted core). The fs tone at IF4, read before the RF starts (`fs_feedthrough`, at least 22 dB below the least -60 dBm IF), lies 31.7 / 40.5 / 23.6 dB below. The replica threshold stands for an IF4 tone of 109 to 148 mV peak within 3 sigma of 20 samples at every corner (`threshold_low` at least 85 mV, `threshold_high` at most 158 mV), and envdet's operating point keeps at least 31.6 mV of headroom in every sample (`threshold_headroom`, at least 30 mV). Through a 2 us supply ramp with en high, data stays under 17.5 mV (`ramp_data_low`, at most 0.1 V, tt). The drawn core passes DRC and LVS, and `signoff run signoff/ifcore.toml` ends SIGNOFF PASS in the same CI run, with if_gain 37.67 / 35.11 / 37.32 dB. The sweep of `sims/ber_sweep.csv` (model, cells of commit daad5db) holds 1.5e-4 (no error) from -64 to -56 dBm at every corner. Open items, with their reasons, are in `signoff/pending`.
+The project adds rows of its own. Over the drift row's 20 mismatch samples at every corner, vref settles within 1.84 us of enable (`vref_settle_mismatch`) and within 3.30 us of the start of a supply ramp (`startup_mismatch`). The no-signal margin at the comparator input (`quiet`, 10 samples, mean less 3 sigma) is 75.7 / 83.5 / 64.9 mV at tt / ss_cold / ff_hot (extracted core). The fs tone at IF4, read before the RF starts (`fs_feedthrough`, at least 22 dB below the least -60 dBm IF), lies 31.7 / 40.5 / 23.6 dB below. The replica threshold stands for an IF4 tone of 109 to 148 mV peak within 3 sigma of 20 samples at every corner (`threshold_low` at least 85 mV, `threshold_high` at most 158 mV), and envdet's operating point keeps at least 31.6 mV of headroom in every sample (`threshold_headroom`, at least 30 mV). Through a 2 us supply ramp with en high, data stays under 17.5 mV (`ramp_data_low`, at most 0.1 V, tt). The drawn core passes DRC and LVS, and `signoff run signoff/ifcore.toml` ends SIGNOFF PASS in the same CI run, with if_gain 37.67 / 35.11 / 37.32 dB. The sweep of `sims/ber_sweep.csv` (model, cells of commit daad5db) holds 1.5e-4 (no error) from -64 to -56 dBm at every corner. Outside CI, `make crossings` (commit 123160d) finds ber missed at ss, 1.08 V, -40 C with best-case passives (1.5e-3) and model_gain at 1.62 dB at ss, 1.32 V, -40 C. Open items, with their reasons, are in `signoff/pending`.
 
 The datasheet is `doc/datasheet.rst`.
 
