@@ -1639,7 +1639,7 @@ Each option below was compared with the bench as it was, one option changed, the
 
 Options tried and not taken: quiet at reltol 1e-2 (margins within 1 mV, fs_if4_mv within 0.04 mV, 5 to 8% less CPU); quiet with a 200 ps maximum step (fs_if4_mv 6.01 against 5.63 mV in sample 3); pd_current with a 30 or 68 ps maximum step instead of 10 ps (99.7 and 101.3 nA against 92.8 nA, see ``pd_step`` in ``signoff/pending``); ``trtol = 20`` at 136 ps in response (the same 36,732 time points); and the co-simulated logic clocked through its bridge from the ideal clock source rather than from the macro (54,651 against 54,653 time points, 360 against 362 s), which shows that the bridges add no points once the 68 ps step sets them.
 
-The CI run of commit 2c34db9 (``bash .ci/run`` on a clean clone, nothing else on the machine) took 1,999 s on 8 cores and 150m57s of user and 1m39s of system CPU for the whole run (2.54 CPU-hours, printed by ``.ci/run``), against 4,174 s and 6.7 CPU-hours for commit daad5db. Its 355 ngspice runs took 7,484 s: quiet 1,113 s over 30 samples, wake 999 s, ramp 802 s, detect 650 to 704 s a corner, threshold 475 s over 60 samples, pd_current 269 s, power 241 s, response 210 to 226 s a corner, if_gain 108 to 116 s a corner in petwake and 93 to 105 s in ifcore, and the bandgap benches 248 s with the drift fault. The model bench took 221 to 228 s a corner and 230 to 249 s in its planted fault. signoff started the ramp only at 13 minutes into the petwake run, after the benches of the locked rows, so the ramp ran alone for its last few minutes; the run still ended with ifcore and petwake at SIGNOFF PASS and every fault caught. Spread over two cores, 9,156 s of CPU is about 76 minutes, inside CI's 120; that is an estimate, as the run was not repeated on a 2-core machine.
+The CI run of commit 2c34db9 (``bash .ci/run`` on a clean clone, nothing else on the machine) took 1,999 s on 8 cores and 150m57s of user and 1m39s of system CPU for the whole run (2.54 CPU-hours, printed by ``.ci/run``), against 4,174 s and 6.7 CPU-hours for commit daad5db. Its 355 ngspice runs took 7,484 s: quiet 1,113 s over 30 samples, wake 999 s, ramp 802 s, detect 650 to 704 s a corner, threshold 475 s over 60 samples, pd_current 269 s, power 241 s, response 210 to 226 s a corner, if_gain 108 to 116 s a corner in petwake and 93 to 105 s in ifcore, and the bandgap benches 248 s with the drift fault. The model bench took 221 to 228 s a corner and 230 to 249 s in its planted fault. signoff started the ramp only at 13 minutes into the petwake run, after the benches of the locked rows, so the ramp ran alone for its last few minutes; the run still ended with ifcore and petwake at SIGNOFF PASS and every fault caught. Spread over two cores, 9,156 s of CPU is about 76 minutes, inside CI's 120; that is an estimate, as the run was not repeated on a 2-core machine. A second CI run, on commit 1b35eda (documents and records only since 2c34db9), took 1,850 s, 137m52s of user and 1m35s of system CPU, and 6,887 s in ngspice, with both configurations at SIGNOFF PASS.
 
 The quiet window now starts at 0.1 us. Its twin comparator ramps 25 mV over 0.25 us, so its trip point is read to about 1 mV where it was read to 0.7 mV; in both samples the margin reads 1 to 2 mV lower, on the safe side. ``benches/model/quiet_spread.toml`` keeps the spread of the 0.4 us runs it was typed from.
 

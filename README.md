@@ -12,7 +12,7 @@ petwake is a hard macro for IHP SG13G2: a 915 MHz subsampling wake-up receiver f
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of commit 2c34db9 ("CI run": 1,999 s (33 minutes) on 8 cores, 7,484 s of CPU in 355 ngspice runs and 2.54 CPU-hours (150m57s user, 1m39s system) for the whole run, with the model's harness, the flow and the runs of the planted faults), with the drawn core extracted in every chain bench ("extracted"), or from the schematic where the bench holds no part of the core. signoff's table calls the petwake rows "on the schematic" because the other blocks are schematics; the run folders' cells.spice show the extracted ifcore. That run ended SIGNOFF PASS for ifcore and for petwake, with every planted fault caught. The stretch rows are missed (`signoff/pending`).
+The figures below come from one run of `bash .ci/run` on a clean clone of commit 2c34db9 ("CI run": 1,999 s (33 minutes) on 8 cores, 7,484 s of CPU in 355 ngspice runs and 2.54 CPU-hours (150m57s user, 1m39s system) for the whole run, with the model's harness, the flow and the runs of the planted faults), with the drawn core extracted in every chain bench ("extracted"), or from the schematic where the bench holds no part of the core. signoff's table calls the petwake rows "on the schematic" because the other blocks are schematics; the run folders' cells.spice show the extracted ifcore. That run ended SIGNOFF PASS for ifcore and for petwake, with every planted fault caught. A second run on commit 1b35eda, which changed only documents and records, took 1,850 s on 8 cores and 2.32 CPU-hours (137m52s user, 1m35s system, 6,887 s in ngspice) and ended the same way. The stretch rows are missed (`signoff/pending`).
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
