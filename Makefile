@@ -165,8 +165,8 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run one after the other, each with JOBS runs at a time: the cores less a quarter of them,
-# rounded down (6 of 8, 2 of 2). On eight cores a copy of the quiet deck took 36 s alone, 39 s with four or six runs on
-# the machine, and 48 s with eight, for 9% more throughput than six (doc/design_notes.rst, Simulation cost).
+# rounded down (6 of 8, 2 of 2). On eight cores a copy of the quiet deck took 36 s with two runs, 39 s with four or six
+# on the machine, and 48 s with eight, for 9% more throughput than six (doc/design_notes.rst, Cutting the CI run to its budget).
 CORES ?= $(shell nproc)
 JOBS  ?= $(shell n=$(CORES); echo $$(( n - n / 4 )))
 

@@ -1585,7 +1585,7 @@ Cutting the CI run to its budget
 
 Runs of one bench at one corner on the cells of commit ffe658e (``signoff sim``, extracted core, two to eight runs on the eight cores, CPU from ngspice's accounting) show where the time goes: detect 798 s at tt, wake 1,362 s, ramp 1,182 s, response 362 s, pd_current 288 s at ff_hot, power 223 s, if_gain 193 s at tt, quiet 45 to 60 s a sample at ss_cold (four of its ten samples take their operating point from the 10 us transient, 5 to 14 s more), threshold 15 to 20 s a sample, and the model bench 230 s a corner (its decks 93 s, of which the chain deck 74 s, and 18 harness runs of about 7.8 s). The bandgap benches take about 3 s a run with signoff's own work, and their 60 samples a row make about 640 s with the drift fault. The detect run on the cells of commit 90950d6, side by side with the same run on these cells, took 768 s against 831 s with the same 154,228 time points, so the new cells cost about 8% in the whole macro.
 
-The machine's own sharing is the other part. Copies of quiet's tt deck (0.4 us) took 35.6 s of CPU with two runs on the eight cores, 38.5 to 39.6 s with four or six, and 47.3 to 49.4 s with eight; copies of the power deck took 223 s with four and 345 to 368 s with eight. Eight runs at a time give only 9% more throughput than six for 25 to 55% more CPU, so ``make signoff`` now runs each configuration with the cores less a quarter of them (6 of 8, 2 of 2), and the longest benches (wake, ramp, detect) come first in ``signoff/petwake.toml``.
+The machine's own sharing is the other part. Copies of quiet's tt deck (0.4 us) took 35.6 s of CPU with two runs on the eight cores, 38.5 to 39.6 s with four or six, and 47.3 to 49.4 s with eight; copies of the power deck took 223 s with four and 345 to 368 s with eight. Eight runs at a time give only 9% more throughput than six for 25 to 55% more CPU, so ``make signoff`` now runs each configuration with the cores less a quarter of them (6 of 8, 2 of 2).
 
 Each option below was compared with the bench as it was, one option changed, the runs side by side unless stated. Times must agree within 20 ns, levels within 0.25 dB, and bits exactly.
 
@@ -1639,7 +1639,7 @@ Each option below was compared with the bench as it was, one option changed, the
 
 Options tried and not taken: quiet at reltol 1e-2 (margins within 1 mV, fs_if4_mv within 0.04 mV, 5 to 8% less CPU); quiet with a 200 ps maximum step (fs_if4_mv 6.01 against 5.63 mV in sample 3); pd_current with a 30 or 68 ps maximum step instead of 10 ps (99.7 and 101.3 nA against 92.8 nA, see ``pd_step`` in ``signoff/pending``); ``trtol = 20`` at 136 ps in response (the same 36,732 time points); and the co-simulated logic clocked through its bridge from the ideal clock source rather than from the macro (54,651 against 54,653 time points, 360 against 362 s), which shows that the bridges add no points once the 68 ps step sets them.
 
-The CI run of commit 2c34db9 (``bash .ci/run`` on a clean clone, nothing else on the machine) took 1,999 s on 8 cores and 150m57s of user and 1m39s of system CPU for the whole run (2.54 CPU-hours, printed by ``.ci/run``), against 4,174 s and 6.7 CPU-hours for commit daad5db. Its 355 ngspice runs took 7,484 s: quiet 1,113 s over 30 samples, wake 999 s, ramp 802 s, detect 650 to 704 s a corner, threshold 475 s over 60 samples, pd_current 269 s, power 241 s, response 210 to 226 s a corner, if_gain 108 to 116 s a corner in petwake and 93 to 105 s in ifcore, and the bandgap benches 248 s with the drift fault. The model bench took 221 to 228 s a corner and 230 to 249 s in its planted fault. signoff started the ramp only at 13 minutes into the petwake run, after the benches of the locked rows, so the ramp ran alone for its last few minutes; the run still ended with ifcore and petwake at SIGNOFF PASS and every fault caught. Spread over two cores, 9,156 s of CPU is about 76 minutes, inside CI's 120; that is an estimate, as the run was not repeated on a 2-core machine. A second CI run, on commit 1b35eda (documents and records only since 2c34db9), took 1,850 s, 137m52s of user and 1m35s of system CPU, and 6,887 s in ngspice, with both configurations at SIGNOFF PASS.
+The CI run of commit 2c34db9 (``bash .ci/run`` on a clean clone, nothing else on the machine) took 1,999 s on 8 cores and 150m57s of user and 1m39s of system CPU for the whole run (2.54 CPU-hours, printed by ``.ci/run``), against 4,174 s and 6.7 CPU-hours for commit daad5db. Its 355 ngspice runs took 7,484 s: quiet 1,113 s over 30 samples, wake 999 s, ramp 802 s, detect 650 to 704 s a corner, threshold 475 s over 60 samples, pd_current 269 s, power 241 s, response 210 to 226 s a corner, if_gain 108 to 116 s a corner in petwake and 93 to 105 s in ifcore, and the bandgap benches 248 s with the drift fault. The model bench took 221 to 228 s a corner and 230 to 249 s in its planted fault. signoff started the benches in the order of the rows, the locked ones first, so the ramp (a project row) started only 13 minutes into the petwake run and ran alone for its last few minutes; the order of the benches in ``signoff/petwake.toml``, which that run had changed to put the longest first, did not set it, and was put back; the run still ended with ifcore and petwake at SIGNOFF PASS and every fault caught. Spread over two cores, 9,156 s of CPU is about 76 minutes, inside CI's 120; that is an estimate, as the run was not repeated on a 2-core machine. A second CI run, on commit 1b35eda (documents and records only since 2c34db9), took 1,850 s, 137m52s of user and 1m35s of system CPU, and 6,887 s in ngspice, with both configurations at SIGNOFF PASS.
 
 The quiet window now starts at 0.1 us. Its twin comparator ramps 25 mV over 0.25 us, so its trip point is read to about 1 mV where it was read to 0.7 mV; in both samples the margin reads 1 to 2 mV lower, on the safe side. ``benches/model/quiet_spread.toml`` keeps the spread of the 0.4 us runs it was typed from.
 
