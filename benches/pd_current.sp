@@ -15,14 +15,24 @@ Vstim vdd_stim 0 {vdd}
 Ven en_src 0 0
 Venv rf_env 0 0
 
-.tran 1n {t_end} 0 10p
-.save i(Vdd) i(Vstim) v(data) v(vref)
+* SUPPLY CHARGE
+* Fq copies the supply current into Cq, so the simulator integrates the charge with its own method, in step with
+* the circuit's charges. The clock's charging currents reach microamperes and cancel over each period, and an
+* average of the saved current read 82 to 98 nA at ff_hot for maximum steps of 2.5 to 20 ps. The integrated charge
+* read 91.419 to 91.420 nA from 10 to 100 ps (design notes).
+Fq 0 qdd Vdd 1
+Cq qdd 0 1p
+Rq qdd 0 1e15
+.ic v(qdd)=0
+
+.tran 1n {t_end} 0 100p
+.save i(Vdd) i(Vstim) v(data) v(vref) v(qdd)
 
 * READOUT
-* The clock's charging currents reach microamperes, so the window is a whole number of periods at a fine step.
-* The figure is not converged in the step (20 / 10 / 5 / 2.5 ps read 92 / 84 / 89 / 98 nA, design notes).
-.meas tran idd_avg avg i(Vdd) from={t_start} to={t_end}
-.meas tran idd_na param='-idd_avg * 1e9'
+* The window is a whole number of clock periods.
+.meas tran charge_start find v(qdd) at={t_start}
+.meas tran charge_end find v(qdd) at={t_end}
+.meas tran idd_na param='-(charge_end - charge_start) * 1e-12 / (t_end - t_start) * 1e9'
 .meas tran istim_avg avg i(Vstim) from={t_start} to={t_end}
 .meas tran stimulus_ua param='-istim_avg * 1e6'
 .meas tran data_max_v max v(data) from={t_start} to={t_end}

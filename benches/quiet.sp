@@ -17,6 +17,8 @@
 * two ss_cold samples, the twin's trip point within 1.1 mV and the fs component within 0.04 mV (design notes).
 .param tstop=0.3u
 .param swing=25m
+* clock_on=0 stops the sampling clock low, which leaves envdet's offset without the detected feedthrough.
+.param clock_on=1
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -24,7 +26,7 @@ Vstim vdd_stim 0 {vdd}
 
 * CLOCK AND ENABLE
 * No logic is in this bench, so it starts from the operating point with en high and the bias settled.
-Vclk clk_stim 0 pulse(0 {vdd} 0 100p 100p {0.5/fclk-100p} {1/fclk})
+Vclk clk_stim 0 pulse(0 {vdd * clock_on} 0 100p 100p {0.5/fclk-100p} {1/fclk})
 Ven en_stim 0 {vdd}
 xclkbuf clk_s clk_stim vdd_stim 0 sg13g2_buf_4
 xenbuf en en_stim vdd_stim 0 sg13g2_buf_4

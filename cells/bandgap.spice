@@ -20,21 +20,39 @@ XMpb core_b gate_core vdd vdd sg13_lv_pmos w=6u l=4u ng=1
 * BIPOLAR PAIR
 * Self-heating is switched off on every HBT. At a microampere it is below 0.01 K, and its thermal node stalls DC sweeps that start cold.
 * The kit draws one 10 % area spread per HBT instance whatever its Nx or emitter size.
-* The ratio of 10 therefore comes from Nx, and the matching from four instances a side.
-XQ1a core_a core_a vss vss npn13G2 Nx=1 selft=0 $ 4 units
+* The area ratio therefore comes from Nx, and the matching from the number of instances.
+* Q2 has twice the instances of Q1, for a ratio of 20. Against ln(20) the area spread moves the PTAT voltage less than
+* against ln(10), and this beat eight Nx=10 instances for Q2 in the drift over mismatch.
+XQ1a core_a core_a vss vss npn13G2 Nx=1 selft=0 $ 8 units
 XQ1b core_a core_a vss vss npn13G2 Nx=1 selft=0
 XQ1c core_a core_a vss vss npn13G2 Nx=1 selft=0
 XQ1d core_a core_a vss vss npn13G2 Nx=1 selft=0
-XQ2a core_c core_c vss vss npn13G2 Nx=10 selft=0 $ 40 units
+XQ1e core_a core_a vss vss npn13G2 Nx=1 selft=0
+XQ1f core_a core_a vss vss npn13G2 Nx=1 selft=0
+XQ1g core_a core_a vss vss npn13G2 Nx=1 selft=0
+XQ1h core_a core_a vss vss npn13G2 Nx=1 selft=0
+XQ2a core_c core_c vss vss npn13G2 Nx=10 selft=0 $ 160 units, ratio 20
 XQ2b core_c core_c vss vss npn13G2 Nx=10 selft=0
 XQ2c core_c core_c vss vss npn13G2 Nx=10 selft=0
 XQ2d core_c core_c vss vss npn13G2 Nx=10 selft=0
+XQ2e core_c core_c vss vss npn13G2 Nx=10 selft=0
+XQ2f core_c core_c vss vss npn13G2 Nx=10 selft=0
+XQ2g core_c core_c vss vss npn13G2 Nx=10 selft=0
+XQ2h core_c core_c vss vss npn13G2 Nx=10 selft=0
+XQ2i core_c core_c vss vss npn13G2 Nx=10 selft=0
+XQ2j core_c core_c vss vss npn13G2 Nx=10 selft=0
+XQ2k core_c core_c vss vss npn13G2 Nx=10 selft=0
+XQ2l core_c core_c vss vss npn13G2 Nx=10 selft=0
+XQ2m core_c core_c vss vss npn13G2 Nx=10 selft=0
+XQ2n core_c core_c vss vss npn13G2 Nx=10 selft=0
+XQ2o core_c core_c vss vss npn13G2 Nx=10 selft=0
+XQ2p core_c core_c vss vss npn13G2 Nx=10 selft=0
 
 * CORE RESISTORS
 * Every resistor is rppd, so the PTAT currents follow the rppd loads of the IF stages.
-XR1 core_b core_c vss rppd w=0.5u l=115.2u $ 60 kohm
-XR2a core_a vss vss rppd w=0.5u l=822u $ 430 kohm, set for zero slope at 27 C
-XR2b core_b vss vss rppd w=0.5u l=822u
+XR1 core_b core_c vss rppd w=0.5u l=144.3u $ 75 kohm, 1 uA PTAT
+XR2a core_a vss vss rppd w=0.5u l=820u $ 430 kohm, set with XR1 for zero slope at 27 C and vref 0.60 V
+XR2b core_b vss vss rppd w=0.5u l=820u
 
 * TAIL BIAS
 XMbp bias_tail gate_core vdd vdd sg13_lv_pmos w=1.1u l=4u ng=1 $ 0.47 uA
@@ -42,15 +60,17 @@ XMbn bias_tail bias_tail vss vss sg13_lv_nmos w=2u l=8u ng=1
 
 * VREF BRANCH
 XMr vref gate_core vdd vdd sg13_lv_pmos w=18u l=4u ng=3 $ 3 units, 7.6 uA
-XR3a vref vcm vss rppd w=0.5u l=78u $ 40 kohm each half
-XR3b vcm vss vss rppd w=0.5u l=78u
+* vcm sits at a third of vref, about 0.2 V, so the sampler's NMOS switches keep their overdrive at 1.08 V and -40 C.
+* At half of vref (0.3 V) the hold tone at ss, 1.08 V and -40 C lay 2.4 dB under that at 1.32 V, and 1.7 dB of it came back.
+XR3a vref vcm vss rppd w=0.5u l=104u $ 54 kohm
+XR3b vcm vss vss rppd w=0.5u l=52u $ 27 kohm
 * Two whole units of the core mirror, so that the reference current matches like the core itself.
 * They are two fingers of one instance. A second instance shifted every later mismatch draw of the bandgap and moved the drift samples.
 XMth iref gate_core vdd vdd sg13_lv_pmos w=12u l=4u ng=2 $ 2 units, 5.1 uA at tt, sets the threshold
 
 * PTAT OUTPUTS
-XQ3a gate_ptat core_a vss vss npn13G2 Nx=2 selft=0 $ copies the Q1 current, 1 uA
-XQ3b gate_ptat core_a vss vss npn13G2 Nx=2 selft=0
+XQ3a gate_ptat core_a vss vss npn13G2 Nx=4 selft=0 $ 8 units as Q1, copies its current, 1 uA
+XQ3b gate_ptat core_a vss vss npn13G2 Nx=4 selft=0
 XMpd gate_ptat gate_ptat vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 $ small, so ready does not wait on gate_ptat
 XMo5 ib_env gate_ptat vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 XMo6 ib_bb gate_ptat vdd vdd sg13_lv_pmos w=1u l=1u ng=1
@@ -100,8 +120,8 @@ Xw9 ready_sense vss cparasitic c=3f
 .subckt bandgap_amplifier vdd vss en en_b inp inn bias_tail out
 
 * INPUT PAIR AND MIRROR
-XMin1 out inp amp_tail vss sg13_lv_nmos w=1u l=8u ng=1 $ small gate, so that core_a follows the core current on start-up
-XMin2 amp_mirror inn amp_tail vss sg13_lv_nmos w=1u l=8u ng=1
+XMin1 out inp amp_tail vss sg13_lv_nmos w=4u l=8u ng=1 $ offset well below the HBT spread, gate still small for start-up
+XMin2 amp_mirror inn amp_tail vss sg13_lv_nmos w=4u l=8u ng=1
 XMld1 out amp_mirror vdd vdd sg13_lv_pmos w=2u l=6u ng=1
 XMld2 amp_mirror amp_mirror vdd vdd sg13_lv_pmos w=2u l=6u ng=1
 

@@ -222,7 +222,7 @@ power, ramp and pd_current keep the logic as transistors and took 3,799, 2,645 a
 - Scaled by their Newton iterations from the CI run's CPU, ramp and pd_current should take about 1,570 and 520 s in CI. power cannot be scaled so, because its old run was not repeated here, but its new run took 180 to 220 s here against 3,799 s in CI. These are estimates until the next CI run.
 - ramp's ``vref_v`` prints no value, because ngspice finds no point at exactly 3 us ("out of interval"), in every ramp run above. No row reads it.
 - pd_current's window now opens 0.05 us after the operating point instead of 0.2 us, which saves 37% of the Newton iterations. Windows from 0.02 to 0.15 us read within 0.3% of the one from 0.2 us.
-- pd_current is not converged in its maximum step. A 20 ps step reads 9.7% above 10 ps, but 5 ps and 2.5 ps read 6.3% and 17% above it, so no step within reach satisfies the 3% rule. The step stays at 10 ps, as in the CI run, and the row keeps a wide margin (98.3 nA at 2.5 ps against 200 nA), but the figure itself is open (``signoff/pending``).
+- pd_current is not converged in its maximum step. A 20 ps step reads 9.7% above 10 ps, but 5 ps and 2.5 ps read 6.3% and 17% above it, so no step within reach satisfies the 3% rule. The step stays at 10 ps, as in the CI run, and the row keeps a wide margin (98.3 nA at 2.5 ps against 200 nA), and the figure was left open. It is now read from the integrated supply charge (see Power-down leakage of the whole macro).
 
 Bandgap
 -------
@@ -265,7 +265,8 @@ The first whole-macro ``pd_current`` run at ff_hot read 4.4 uA against the 200 n
 - The stage now takes 0.3 us (tt) to 0.5 us (ss_cold) after ib appears to reach full gain, because the input gates start at vss and charge through the bias resistors. That is well inside the 5 us before data is valid.
 - A first pull-up of three thin-oxide PMOS with gates at vss leaked 2.5 nA from channel to gate. One thick-oxide PMOS replaced them.
 - In the clock gate, the clock NMOS at the bottom of the stack pumped the stack node to -0.23 V on each clk_s edge, which turned the enable device on and drew 35 nA with en low. The clock device is now on top. The delay line and window logic run from a supply gated by a thick-oxide header while en is low; the trk driver's PMOS stays on vdd so that trk holds the sampler in track. The clock buffer draws 9.8 nA in power-down with the clock toggling.
-- Averaging the supply current over a window that is not a whole number of clock periods, or at a 0.1 ns step, misreads the power-down current by tens of nanoamperes, because the clock's charging currents reach microamperes. ``pd_current`` averages over exactly 40 periods at a 10 ps maximum step.
+- Averaging the supply current over a window that is not a whole number of clock periods, or at a 0.1 ns step, misreads the power-down current by tens of nanoamperes, because the clock's charging currents reach microamperes. ``pd_current`` then averaged over exactly 40 periods at a 10 ps maximum step, but the average still moved with the step (92 / 84 / 89 / 98 nA at 20 / 10 / 5 / 2.5 ps at ff_hot), because ``meas avg`` integrates the saved points by the trapezoid rule while the circuit's charges follow gear.
+- The figure is now the supply charge over the 40 periods, integrated by the simulator itself: a current-controlled current source copies i(Vdd) into 1 pF, held at zero for the operating point. In scratch copies of the ff_hot_low_supply crossing deck (commit 123160d cells) the charge read 91.4190 / 91.4197 / 91.4199 / 91.4186 nA at 10 / 20 / 50 / 100 ps, where the average of the same runs read 89.1 / 82.3 / 81.5 / 84.1 nA. The operating points with the clock held low and held high read 90.7 and 91.4 nA, so the clock's edges add almost nothing. The bench runs at a 100 ps step, which took 68 s of analysis against 219 s at 10 ps.
 
 Open margins
 ------------
@@ -488,6 +489,31 @@ What the crossings show:
 - model_gain reads 1.62 dB at ss 1.32 V -40 C, where the transistor gain is highest.
 - Drift misses in sample 19 at ff 1.08 V 85 C and ss 1.08 V -40 C with bcs passives (151.9 and 152.6 ppm/C), the sample that leads at the three corners.
 - if_gain keeps 0.18 dB over the 34 dB row at ss_cold_bcs_passives. The fs component at IF4 lies at least 30.7 dB below the least -60 dBm IF at every crossing, read before the tones start.
+
+Sampler bias at a third of vref
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To find where the 5.2 dB between 1.08 and 1.32 V comes from, we split the chain gain by block in scratch copies of the if_gain deck (schematic ifcore, the three -60 dBm tones, Fourier of the hold nodes and of each stage output at 30 MHz):
+
+==================  =========  =======  =======  =======  =======  ========
+ss, wcs, -40 C      sampler    IF1      IF2      IF3      IF4      chain
+==================  =========  =======  =======  =======  =======  ========
+1.08 V, vcm 0.3 V   -7.16 dB   12.64    12.63    12.33    7.37     37.82 dB
+1.32 V, vcm 0.3 V   -4.71 dB   13.60    13.59    13.15    6.46     42.09 dB
+1.08 V, vcm 0.2 V   -5.50 dB   12.64    12.63    12.20    6.31     38.28 dB
+1.32 V, vcm 0.2 V   -4.44 dB   13.60    13.58    13.10    6.22     42.07 dB
+==================  =========  =======  =======  =======  =======  ========
+
+Half of the supply dependence is in the sampler. Its NMOS switches take their gate from trk, which swings to vdd, and with the pins at 0.3 V they keep about 0.28 V of overdrive at ss, 1.08 V and -40 C, so the track resistance rises and the held tone falls 2.4 dB. The rest is about 1 dB in each of IF1 to IF3, from the tails. IF4 compresses with three tones at -60 dBm and gains less at 1.32 V than at 1.08 V.
+
+Operating points of the same decks at nine combinations of process, passives, supply and temperature show the tails' part:
+
+- The IF1 to IF3 gates sit at the outputs' common mode, so the tail node follows vdd. At ss, 1.08 V, -40 C it sits at 0.22 V. XMT (1 um) then carries 11% less than at the 0.36 V it sees at 1.32 V, by drain-induced barrier lowering, while the diode XMB sees 0.34 V at both. A DC sweep of one 100 / 1 um device at ss and -40 C read 68.4 uA at 0.22 V against 76.3 uA at 0.34 V.
+- The constant-gm loop's own output rose 11.7% from 1.08 to 1.32 V (7.72 to 8.62 uA), because XMg2's drain moves with vdd (0.30 to 0.51 V) and the PMOS mirrors see unequal drains.
+
+Attempt 2 on the ber miss (scratch copies, not kept): XMB's drain moved onto a replica of a pair side (1.6 / 0.18 um, gate on cm) so that reference and tail share one drain voltage, a resistor from top to cm to lift the gates and tail by a quarter (or a sixth) of the load drop, and the loop's devices four times longer (XMg1 25.6 / 2.88 um, PMOS mirrors 8 / 4 um) with XRs at 43 um to keep 94 uA at tt. The loop's supply dependence fell to 7%, and the chain gain at 90 MHz rose 0.6 dB at ss, 1.08 V with bcs passives, but fell 1.2 dB at tt and 2.1 to 3.2 dB at ff and 85 C, because the lifted tail takes the pair's drain headroom, which IF4's swing needs at ff. Without the lift, the matched reference drove the tail into triode at ff, 1.08 V and 85 C (0.02 V). So the IF stages' headroom does not allow the tail to be made supply-independent this way.
+
+Attempt 3, kept: the bandgap's divider puts vcm at a third of vref (0.20 V) instead of half. The sampler's switches gain 0.1 V of overdrive, and the held tone rises 1.7 dB at ss, 1.08 V and 0.3 dB at 1.32 V. The model reads the IF gain from -70 dBm tones and so sees the whole of it, while if_gain, with -60 dBm tones, sees less because IF4 compresses. vref and the branch current are unchanged.
 
 Planted circuit fault
 ---------------------
