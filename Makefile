@@ -88,7 +88,7 @@ flow:
 # then the model bench there (rows ber, ber_66 and model_gain). Rows with mismatch samples run their samples there
 # too. Every figure is recorded, misses included.
 # The model bench runs two processes of its own, so it runs alone, one corner at a time.
-CROSSING_BENCHES := enable startup bg_loop drift if_gain pd_current
+CROSSING_BENCHES := enable startup bg_loop drift if_gain pd_current quiet
 CROSSING_CORNERS := ss_cold_high_supply,ff_hot_low_supply,ss_cold_bcs_passives,ff_hot_wcs_passives
 CROSSING_JOBS    := 2
 

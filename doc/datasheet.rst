@@ -37,7 +37,7 @@ Ports
      - 1.08 to 1.32 V, one domain
    * - rf_p, rf_n
      - analog in
-     - Differential RF from a DC-blocked match. The pins are biased inside to vcm (about 0.3 V) through 100 kohm and carry 1 pF each. Each DC block may be at most 2 pF.
+     - Differential RF from a DC-blocked match. The pins are biased inside to vcm (about 0.2 V) through 100 kohm and carry 1 pF each. Each DC block may be at most 2 pF.
    * - clk_s
      - in
      - Sampling clock, 192 to 198 MHz, CMOS levels
@@ -448,12 +448,16 @@ Each cell carries the reason for each size beside the device in ``cells/``. The 
      - chain offset of 1.46 mV sigma referred to the detector at tt
    * - bandgap
      - HBT pair
-     - four npn13G2 of Nx = 1 against four of Nx = 10
-     - ratio 10 from Nx, matching from four instances a side
+     - eight npn13G2 of Nx = 1 against sixteen of Nx = 10
+     - ratio 20, so the kit's per-instance area spread moves the PTAT voltage less; matching from the instance count
    * - bandgap
      - core resistors
-     - rppd 60 kohm (R1), 430 kohm (R2)
-     - zero slope at 27 C
+     - rppd 75 kohm (R1), 430 kohm (R2)
+     - zero slope at 27 C, vref 0.60 V
+   * - bandgap
+     - vcm divider
+     - rppd 54 and 27 kohm from vref
+     - vcm at a third of vref, so the sampler's NMOS switches keep their overdrive at 1.08 V
    * - clkbuf
      - delay line
      - four inverters at L = 0.9 um

@@ -515,10 +515,62 @@ Attempt 2 on the ber miss (scratch copies, not kept): XMB's drain moved onto a r
 
 Attempt 3, kept: the bandgap's divider puts vcm at a third of vref (0.20 V) instead of half. The sampler's switches gain 0.1 V of overdrive, and the held tone rises 1.7 dB at ss, 1.08 V and 0.3 dB at 1.32 V. The model reads the IF gain from -70 dBm tones and so sees the whole of it, while if_gain, with -60 dBm tones, sees less because IF4 compresses. vref and the branch current are unchanged.
 
+Bandgap core at an area ratio of 20
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drift row's worst sample was 122.4 ppm/C at ff_hot and 151.9 / 152.6 ppm/C at two crossings, always sample 19. We split the spread of the fitted vref slope by device group in scratch runs at tt over 60 seeds, with the mismatch of one group switched off at a time (``mm_ok=0``). With eight HBT instances a side the spread was about 50 ppm/C, of which 39 came from the HBTs (Q1 26, Q2 23), 14 from the amplifier's pair and load, 12 from the core mirror and 5.5 from the resistors. The amplifier's offset mostly moves vref, not its slope.
+
+Worst drift over 20 samples (``signoff sim signoff/petwake.toml drift --samples 20``, schematic, in a scratch worktree of commit ef779c7; the crossings from ``sims/crossings.toml``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - tt
+     - ss_cold
+     - ff_hot
+     - worst crossing
+   * - Q1 4 x Nx=1, Q2 4 x Nx=10 (before)
+     - 112.0
+     - 118.7
+     - 122.4
+     - 152.6
+   * - 8 a side, XR1 110.8 um, XR2 821 um
+     - 153.6
+     - 157.1
+     - 174.3
+     - 202.3
+   * - the same, amplifier pair 4 / 8 um
+     - 143.5
+     - 144.4
+     - 156.0
+     - not run
+   * - Q1 8 x Nx=1, Q2 16 x Nx=10, XR1 144.3 um, XR2 820 um
+     - 92.1
+     - 96.2
+     - 104.7
+     - not run
+   * - the same, amplifier pair 2 / 8 um
+     - 85.8
+     - 88.1
+     - 93.8
+     - 121.6
+   * - the same, amplifier pair 4 / 8 um (kept)
+     - 82.5
+     - 85.2
+     - 88.2
+     - 116.1
+
+More instances alone did not help, because every draw moves, and with four more Q1 units the resistors had to be set again (XR1 and XR2 together, for zero slope at 27 C and vref at 0.603 V at tt). The area ratio of 20 lowers the share of the HBT spread in the PTAT voltage, from 1/ln 10 to 1/ln 20 per unit of area error, and brought the spread to about 35 ppm/C; the larger amplifier pair to 33 ppm/C, and vref's spread from 9.6 to 6.4 mV. Q3 moves to Nx=4 a side so that it still copies Q1's current (ib_env rises 4% at tt, 1.97 to 2.05 uA).
+
+The larger pair costs phase margin: bg_loop reads 65.6 / 58.8 / 69.6 deg at tt / ss_cold / ff_hot against 78.2 / 76.2 / 79.6 deg, with the crossover at 1.2 / 1.66 / 0.94 MHz; the limit is 45 deg. Over 20 samples the worst enable settling is 1.92 us and the worst start-up from a ramp 3.37 us (ss_cold, sample 4), against 1.84 and 3.30 us. An enable run takes 1.95 s of analysis against 1.57 s.
+
+The planted circuit fault moved with the resistor: it now draws R1 114.3 um long instead of 144.3 um. A scratch run of that slip at tt without mismatch read 354 ppm/C.
+
 Planted circuit fault
 ---------------------
 
-``tests/faults/ptat_resistor_length.patch`` draws the PTAT resistor R1 of the bandgap core 151.2 um long instead of 115.2 um, two digits swapped, and the ``[[fault]]`` entry ``ptat_resistor_length`` expects the drift row to catch it. The bandgap cell is read directly by the testbenches, so the fault needs no build. On a patched copy, ``signoff sim signoff/petwake.toml drift --corner tt,ss_cold,ff_hot`` read 325 to 539 ppm/C, with all 60 samples over the limit (210 s of CPU), where the clean cells give at most 144.8 ppm/C. The enable, startup and bg_loop rows still pass with the fault, so only the drift row sees it.
+``tests/faults/ptat_resistor_length.patch`` draws the PTAT resistor R1 of the bandgap core 114.3 um long instead of 144.3 um, one digit mistyped (until the core at an area ratio of 20 it drew 151.2 um instead of 115.2 um), and the ``[[fault]]`` entry ``ptat_resistor_length`` expects the drift row to catch it. The bandgap cell is read directly by the testbenches, so the fault needs no build. On a patched copy of the earlier core, ``signoff sim signoff/petwake.toml drift --corner tt,ss_cold,ff_hot`` read 325 to 539 ppm/C, with all 60 samples over the limit (210 s of CPU), where the clean cells gave at most 144.8 ppm/C. On the present core the fault is judged in the CI run (README). The enable, startup and bg_loop rows still pass with the fault, so only the drift row sees it.
 
 No-signal margin over mismatch
 ------------------------------

@@ -1,8 +1,9 @@
-* model chain: sampler input, hold and IF4 spectra with three -70 dBm tones, clock at 195 MHz
+* model chain: sampler input, hold and IF4 spectra with three -80 dBm tones, clock at 195 MHz
 * Run by scripts/model_bench.py, which puts the corner's header ($SIGNOFF_HEADER), the cells ($SIGNOFF_NETLIST)
 * and the kit's standard cells ahead of this text. The circuit is that of benches/if_gain.sp: bandgap, clkbuf,
-* ifcore, IF3, IF4 and envdet as load, driven through the match. The tones are 10 dB under those of if_gain,
-* because -60 dBm tones compress IF3 and IF4 and the model takes small-signal gains.
+* ifcore, IF3, IF4 and envdet as load, driven through the match. The tones are 20 dB under those of if_gain,
+* because the model takes small-signal gains: -60 dBm tones compress IF3 and IF4, and at ss, 1.32 V and -40 C
+* -70 dBm tones still read the gains 0.6 dB under -80 and -90 dBm tones, which agree within 0.05 dB.
 * Two zero-volt sources at the pins give the current into the sampler, so the pins' impedance at 915 MHz can be
 * read for the match deck (match.sp).
 
@@ -17,8 +18,8 @@ xclkbuf clk_s clk_stim vdd_stim 0 sg13g2_buf_4
 xenbuf en en_stim vdd_stim 0 sg13g2_buf_4
 
 * RF TONES
-* 945, 915 and 885 MHz fall on 30, 60 and 90 MHz IF at 195 MHz; -70 dBm is 0.2 mV of source EMF.
-.param emf=0.2m
+* 945, 915 and 885 MHz fall on 30, 60 and 90 MHz IF at 195 MHz; -80 dBm is 63.2 uV of source EMF.
+.param emf=63.246u
 Vtone1 tone1 0 sin(0 {emf} 945e6)
 Vtone2 tone2 tone1 sin(0 {emf} 915e6)
 Vtone3 tone3 tone2 sin(0 {emf} 885e6)

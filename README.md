@@ -45,7 +45,7 @@ The datasheet is `doc/datasheet.rst`.
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| rf_p, rf_n | analog in | Differential RF from a DC-blocked match; biased inside to vcm (about 0.3 V) through 100 kohm rhigh. Each DC block may be at most 2 pF. |
+| rf_p, rf_n | analog in | Differential RF from a DC-blocked match; biased inside to vcm (about 0.2 V) through 100 kohm rhigh. Each DC block may be at most 2 pF. |
 | clk_s | in | Sampling clock, 192 to 198 MHz, CMOS levels |
 | en | in | High to receive, low for power-down |
 | data | out | Received bit, CMOS; low in power-down and until about 1.07 us after the bias is ready |
