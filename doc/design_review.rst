@@ -181,7 +181,7 @@ The architecture was reviewed before any circuit work by reviewers who had no pa
      - serious
      - With PTAT tails the stage gain spread 13.3 / 12.7 / 11.9 dB over ss_cold / tt / ff_hot, 5.3 dB over four stages, so the most noise came at ss_cold and the least signal at ff_hot.
      - The IF tails take a constant-gm current (``bandgap_gm`` in ``cells/bandgap.spice``: a replica of the pair device at the pair's current density over an rppd resistor, K = 12, started by the core and switched off in power-down). The stage gain is 12.52 / 12.63 / 12.55 dB.
-     - ``if_stage_gain_db`` of the model bench at every corner; ``make crossings`` runs the model bench at the four crossings; ``make ber-sweep``. Open: on commit 123160d the crossings show the gain following the passives (11.91 dB a stage at ss 1.08 V -40 C with bcs passives, 1.5 dB a stage below the wcs crossing), and ber misses there at 1.5e-3 (``signoff/pending`` ``crossing_ber``).
+     - ``if_stage_gain_db`` of the model bench at every corner; ``make crossings`` runs the model bench at the four crossings; ``make ber-sweep``. On commit 123160d the crossings showed the chain gain 5.2 dB lower at 1.08 V than at 1.32 V, half of it in the sampler's track switches, and ber missed at ss 1.08 V -40 C with bcs passives (1.5e-3). vcm now sits at a third of vref (design notes, Sampler bias at a third of vref), and ``make crossings`` on commit 45ef939 reads ber within the row at every crossing.
    * - 30
      - serious
      - Raising every coupling corner to 8 to 10 MHz would break if_gain (bias resistor loading, capacitive division, the rhigh spread and the hold capacitor's discharge).
@@ -201,4 +201,4 @@ The architecture was reviewed before any circuit work by reviewers who had no pa
      - serious
      - quiet's spread over mismatch was 1.5 times the area estimate of offset, and one sample once carried 72 mV of fs at IF4.
      - quiet prints the fs component at IF4 (``fs_if4_mv``) for every sample. The model takes the larger of the area estimate and quiet's measured spread at the decision (envdet's detected level and the comparator's trip point, ``benches/model/quiet_spread.toml``), 3.4 to 3.5 mV at 3 sigma. quiet's margin itself is not used, because at rest bbamp's second stage is steered fully to one side and the margin follows that stage's tail current, which moves no decision.
-     - Project row ``quiet`` at every corner. A run with the clock stopped and a run at ss_cold with bcs passives are not built (``signoff/pending`` ``quiet_clock_stopped``).
+     - Project row ``quiet`` at every corner, and at the four crossings in ``make crossings``. ``make records`` runs quiet with the sampling clock stopped as well and writes ``sims/quiet_split.csv`` and the model's records (design notes, Mismatch records of the model).
