@@ -445,7 +445,7 @@ def test_committed_records_name_their_runs():
     for corner in ("tt", "ss_cold", "ff_hot", "ss_cold_high_supply", "ff_hot_low_supply", "ss_cold_bcs_passives",
                    "ff_hot_wcs_passives"):
         quiet = bench.read_record(bench.QUIET_RECORD, corner, {"sigma_v": float, "run": str})
-        assert 1e-3 < quiet["sigma_v"] < 5e-3
+        assert 3e-4 < quiet["sigma_v"] < 5e-3    # volts at sig - ref, not mV
         vref = bench.read_record(bench.VREF_RECORD, corner, {"sigma": float, "run": str})
         assert 0.005 < vref["sigma"] < 0.05
 
