@@ -67,7 +67,7 @@ With en high and the bias good, the chain runs continuously. The comparator deci
 
    Response to a 1 us burst of -50 dBm at 915 MHz at tt, from settled bias with the control logic co-simulated in Icarus. The run is ``benches/response.sp`` from ``signoff sim signoff/petwake.toml response --corner tt``, repeated from a copy of its run folder to write the waveforms (``make plot-response`` on commit 123160d, with the bench's trap at reltol 1e-2 and 136 ps maximum step, at which the detector level reads up to about 2 dB low), with the extracted ifcore and the other blocks as schematics. The top trace is the largest value of rf_p - rf_n in each 10 ns. data rises 0.140 us after the burst starts and falls 0.371 us after it ends, as the bench itself measures.
 
-The RF level at the sampler pins is about 3 mV peak at -60 dBm through the match, and with three -60 dBm tones at once the chain gives 35.1 to 37.7 dB from there to IF4 at 90 MHz IF (if_gain, CI run of commit 2c34db9). The threshold is a replica of the detector: envdet's second pair sees a DC split of 78 mV from a reference current through an rppd string, which stands for an IF4 tone of about 125 mV peak at every corner (threshold bench), so sig - ref changes sign there and bbamp and the comparator only decide its sign. It sits between the weakest -60 dBm detector level and the no-signal level, which holds the detected noise, the clock feedthrough and the offsets of envdet, bbamp and the comparator.
+The RF level at the sampler pins is about 3 mV peak at -60 dBm through the match, and with three -60 dBm tones at once the chain gives 36.3 to 37.5 dB from there to IF4 at 90 MHz IF (if_gain, CI run of commit 1ade81e). The threshold is a replica of the detector: envdet's second pair sees a DC split of 78 mV from a reference current through an rppd string, which stands for an IF4 tone of about 125 mV peak at every corner (threshold bench), so sig - ref changes sign there and bbamp and the comparator only decide its sign. It sits between the weakest -60 dBm detector level and the no-signal level, which holds the detected noise, the clock feedthrough and the offsets of envdet, bbamp and the comparator.
 
 .. figure:: if_gain.png
    :alt: gain from the sampler input to IF4 against IF at tt, ss_cold and ff_hot
@@ -93,8 +93,8 @@ After en rises, the bandgap starts and ready rises once the core current passes 
      - Time after en rises
      - Run
    * - vref within 1% of its settled value
-     - 1.77 us at most (ss_cold), 1.84 us over 20 mismatch samples
-     - CI run of commit 2c34db9, schematic
+     - 1.67 us at most (ss_cold), 1.79 us over 20 mismatch samples
+     - CI run of commit 1ade81e, schematic
    * - data hold-off ends
      - about 1.1 us after ready rises
      - logic design
@@ -105,7 +105,7 @@ After en rises, the bandgap starts and ready rises once the core current passes 
 Characteristics
 ---------------
 
-The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives and HBT worst case) and ff_hot (1.32 V, 85 C, passives and HBT best case). Every figure below comes from the CI run of commit 2c34db9 (``bash .ci/run`` on a clean clone, 33 minutes on 8 cores), which ended SIGNOFF PASS for ifcore and petwake. An empty cell is a corner that the row does not name. The model rows count the real-number model on parameters from block runs at the corner, with noise and offset as estimates. "Extracted" means the drawn core was extracted and simulated in the chain with the other blocks as schematics.
+The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives and HBT worst case) and ff_hot (1.32 V, 85 C, passives and HBT best case). Every figure below comes from the CI run of commit 1ade81e (``bash .ci/run`` on a clean clone, 29 minutes on 8 cores), which ended SIGNOFF PASS for ifcore and petwake. An empty cell is a corner that the row does not name. The model rows count the real-number model on parameters from block runs at the corner, with noise and offset as estimates. "Extracted" means the drawn core was extracted and simulated in the chain with the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -127,23 +127,23 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives and HBT worst
    * - ber_66 (stretch), as ber at -66 dBm
      - at most 1e-3
      - 1.5e-4
-     - 0.43
-     - 0.14
+     - 1.5e-4
+     - 0.082
      - missed
      - model
    * - model_gain, model against transistor IF gain
      - at most 1.5 dB
-     - 0.78 dB
-     - 0.47 dB
-     - 0.91 dB
-     - 0.59 dB
+     - 0.65 dB
+     - 0.09 dB
+     - 0.75 dB
+     - 0.75 dB
      - model against extracted
    * - rise, -50 dBm burst
      - at most 0.8 us
      - 0.140 us
-     - 0.222 us
      - 0.140 us
-     - 0.578 us
+     - 0.140 us
+     - 0.660 us
      - extracted
    * - fall, -50 dBm burst
      - at most 0.8 us
@@ -154,10 +154,10 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives and HBT worst
      - extracted
    * - if_gain, sampler input to IF4, least of 30, 60, 90 MHz IF
      - at least 34 dB
-     - 37.67 dB
-     - 35.12 dB
-     - 37.32 dB
-     - 1.12 dB
+     - 37.51 dB
+     - 36.26 dB
+     - 37.45 dB
+     - 2.26 dB
      - extracted
    * - receive, one 5 us bit at -60 dBm
      - 0 errors
@@ -175,52 +175,52 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives and HBT worst
      - extracted
    * - active_power
      - at most 750 uW
-     - 735.1 uW
+     - 736.6 uW
      - 
      - 
-     - 14.9 uW
+     - 13.4 uW
      - extracted
    * - pd_current
      - at most 200 nA
      - 
      - 
-     - 92.8 nA
-     - 107.2 nA
+     - 131.3 nA
+     - 68.7 nA
      - extracted
    * - pd_current_stretch (stretch)
      - at most 50 nA
      - 
      - 
-     - 92.8 nA
+     - 131.3 nA
      - missed
      - extracted
    * - vref_settle, from enable
      - at most 3 us
+     - 1.42 us
+     - 1.67 us
      - 1.34 us
-     - 1.77 us
-     - 1.68 us
-     - 1.23 us
+     - 1.33 us
      - schematic
    * - drift, box method, worst of 20 mismatch samples
      - at most 150 ppm/C
-     - 112.0 ppm/C
-     - 118.7 ppm/C
-     - 122.4 ppm/C
-     - 27.6 ppm/C
+     - 82.5 ppm/C
+     - 85.2 ppm/C
+     - 88.2 ppm/C
+     - 61.8 ppm/C
      - schematic
    * - bandgap_loop, phase margin
      - at least 45 deg
-     - 78.2 deg
-     - 76.2 deg
-     - 79.6 deg
-     - 31.2 deg
+     - 65.6 deg
+     - 58.8 deg
+     - 69.6 deg
+     - 13.8 deg
      - schematic
    * - bandgap_startup, from a 2 us supply ramp
      - at most 5 us
-     - 2.65 us
-     - 3.24 us
-     - 2.98 us
-     - 1.76 us
+     - 2.77 us
+     - 3.11 us
+     - 2.60 us
+     - 1.89 us
      - schematic
    * - logic_bench, failures at 192, 195 and 198 MHz
      - 0
@@ -259,17 +259,17 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives and HBT worst
      - routed logic
    * - vref_settle_mismatch (project), worst of 20 samples
      - at most 3 us
-     - 1.47 us
-     - 1.84 us
-     - 1.76 us
-     - 1.16 us
+     - 1.48 us
+     - 1.79 us
+     - 1.39 us
+     - 1.21 us
      - schematic
    * - startup_mismatch (project), worst of 20 samples
      - at most 5 us
-     - 2.88 us
-     - 3.30 us
-     - 3.05 us
-     - 1.70 us
+     - 2.84 us
+     - 3.23 us
+     - 2.65 us
+     - 1.77 us
      - schematic
    * - ramp_data_low (project)
      - at most 0.1 V
@@ -280,41 +280,41 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives and HBT worst
      - extracted
    * - quiet (project), mean less 3 sigma of 10 samples
      - at least 0 mV
-     - 75.7 mV
-     - 83.5 mV
-     - 64.9 mV
-     - 64.9 mV
+     - 71.1 mV
+     - 73.5 mV
+     - 62.2 mV
+     - 62.2 mV
      - extracted
    * - fs_feedthrough (project), fs at IF4 below the least IF
      - at least 22 dB
-     - 31.71 dB
-     - 40.51 dB
-     - 23.65 dB
-     - 1.65 dB
+     - 31.18 dB
+     - 40.33 dB
+     - 24.19 dB
+     - 2.19 dB
      - extracted
    * - threshold_low (project), IF4 amplitude of the threshold, mean less 3 sigma of 20 samples
      - at least 85 mV
-     - 109.5 mV
-     - 109.4 mV
-     - 109.1 mV
-     - 24.1 mV
+     - 107.9 mV
+     - 108.3 mV
+     - 107.2 mV
+     - 22.2 mV
      - schematic
    * - threshold_high (project), mean plus 3 sigma of 20 samples
      - at most 158 mV
-     - 144.0 mV
-     - 140.0 mV
-     - 148.5 mV
-     - 9.5 mV
+     - 141.3 mV
+     - 137.5 mV
+     - 145.7 mV
+     - 12.3 mV
      - schematic
    * - threshold_headroom (project), least headroom, every one of 20 samples
      - at least 30 mV
-     - 112.9 mV
-     - 31.6 mV
-     - 171.2 mV
-     - 1.6 mV
+     - 127.3 mV
+     - 54.7 mV
+     - 183.4 mV
+     - 24.7 mV
      - schematic
 
-The bit error rate rows (ber at -60 dBm, ber_66 at -66 dBm) and the model's gain agreement are judged on the real-number model, with parameters from block runs at each corner (design notes, Model bench). ber is met at every corner with no error in any of the 36 counts, and the model's IF gain lies within 0.91 dB of the transistors'. The specification's ranges are wider than the three corners: at the crossings (``make crossings`` on commit 123160d, outside CI) ber misses at ss, 1.08 V, -40 C with best-case passives (1.5e-3), where the match, tuned with the pins' on-chip capacitors, moves up in frequency and the IF gain is lowest, and model_gain reads 1.62 dB at ss, 1.32 V, -40 C. Both are open (``signoff/pending``, ``crossing_ber`` and ``crossing_model_gain``).
+The bit error rate rows (ber at -60 dBm, ber_66 at -66 dBm) and the model's gain agreement are judged on the real-number model, with parameters from block runs at each corner (design notes, Model bench). ber is met at every corner with no error in any of the 36 counts, and the model's IF gain lies within 0.75 dB of the transistors'. The specification's ranges are wider than the three corners. At the crossings (``make crossings`` on commit 45ef939, outside CI) ber holds 2.4e-4 or better and model_gain 1.11 dB or better, and every other row is met (design notes, Crossings on the new sampler bias and bandgap core). The sampler's switches are biased at a third of vref so that their overdrive holds at 1.08 V and -40 C, which the weakest crossing (ss, 1.08 V, -40 C, best-case passives) needed.
 
 .. figure:: ber.png
    :alt: bit error rate against input level at tt, ss_cold and ff_hot
@@ -331,7 +331,7 @@ Reference over temperature
 
    vref from -40 to 85 C at the process, supply and passives of each corner, without mismatch. The curves are the temperature sweeps of ``benches/drift.sp`` from ``signoff sim signoff/petwake.toml drift --corner tt,ss_cold,ff_hot --samples 0``, repeated from copies of the run folders to write them (``make plot-vref`` on commit 123160d), on the bandgap schematic.
 
-Without mismatch the box-method drift is 3.6, 7.1 and 16.7 ppm/C at tt, ss_cold and ff_hot. The drift row is judged over 20 mismatch samples, where the worst sample reaches 122.4 ppm/C (table above), so the curves show the shape of the nominal reference and not its spread.
+Without mismatch the box-method drift is 3.6, 7.1 and 16.7 ppm/C at tt, ss_cold and ff_hot. The drift row is judged over 20 mismatch samples, where the worst sample reaches 88.2 ppm/C (table above), so the curves show the shape of the nominal reference and not its spread.
 
 Control logic
 ~~~~~~~~~~~~~
@@ -466,4 +466,4 @@ Each cell carries the reason for each size beside the device in ``cells/``. The 
 Cost of simulation
 ------------------
 
-The whole macro costs about 75 s of CPU per simulated microsecond with the co-simulated logic (trap at reltol 1e-2 with a 136 ps maximum step, detect at 650 to 704 s for 8.75 us a corner in the CI run of commit 2c34db9), so the receive rows run from settled bias and the wake bench at tt only. That CI run took 33 minutes on 8 cores, with signoff running six benches at a time, 7,484 s of CPU in its 355 ngspice runs and 2.54 CPU-hours for the whole run, within its 40 minutes and 3 CPU-hours. The figures and convergence runs behind these choices are in ``doc/design_notes.rst``.
+The whole macro costs about 75 s of CPU per simulated microsecond with the co-simulated logic (trap at reltol 1e-2 with a 136 ps maximum step, detect at 650 to 704 s for 8.75 us a corner in the CI run of commit 2c34db9), so the receive rows run from settled bias and the wake bench at tt only. The CI run of commit 1ade81e took 29 minutes on 8 cores, with signoff running six benches at a time, 6,591 s of CPU in its 355 ngspice runs and 2.29 CPU-hours for the whole run, within its 40 minutes and 3 CPU-hours. The figures and convergence runs behind these choices are in ``doc/design_notes.rst``.

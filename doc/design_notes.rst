@@ -651,7 +651,7 @@ The planted circuit fault moved with the resistor: it now draws R1 114.3 um long
 Planted circuit fault
 ---------------------
 
-``tests/faults/ptat_resistor_length.patch`` draws the PTAT resistor R1 of the bandgap core 114.3 um long instead of 144.3 um, one digit mistyped (until the core at an area ratio of 20 it drew 151.2 um instead of 115.2 um), and the ``[[fault]]`` entry ``ptat_resistor_length`` expects the drift row to catch it. The bandgap cell is read directly by the testbenches, so the fault needs no build. On a patched copy of the earlier core, ``signoff sim signoff/petwake.toml drift --corner tt,ss_cold,ff_hot`` read 325 to 539 ppm/C, with all 60 samples over the limit (210 s of CPU), where the clean cells gave at most 144.8 ppm/C. On the present core the fault is judged in the CI run (README). The enable, startup and bg_loop rows still pass with the fault, so only the drift row sees it.
+``tests/faults/ptat_resistor_length.patch`` draws the PTAT resistor R1 of the bandgap core 114.3 um long instead of 144.3 um, one digit mistyped (until the core at an area ratio of 20 it drew 151.2 um instead of 115.2 um), and the ``[[fault]]`` entry ``ptat_resistor_length`` expects the drift row to catch it. The bandgap cell is read directly by the testbenches, so the fault needs no build. On a patched copy of the earlier core, ``signoff sim signoff/petwake.toml drift --corner tt,ss_cold,ff_hot`` read 325 to 539 ppm/C, with all 60 samples over the limit (210 s of CPU), where the clean cells gave at most 144.8 ppm/C. On the present core the CI run of commit 1ade81e read 262 to 394 ppm/C, all 60 samples over the limit. The enable, startup and bg_loop rows still pass with the fault, so only the drift row sees it.
 
 No-signal margin over mismatch
 ------------------------------
@@ -1839,4 +1839,9 @@ model      47.93 dB         47.06 dB         45.21 dB
 =========  ===============  ===============  ===============
 
 At -70 dBm the chain was 0.6 dB into compression there, and model_gain read 1.71 dB against the 1.5 dB row, of which 1.07 dB is the model's own shape error at 90 MHz. The model takes small-signal gains, so the deck now runs at -80 dBm, within 0.05 dB of -90 dBm; the unchanged trap at reltol 1e-5 agrees with itself across the two levels.
+
+CI run on the new sampler bias and bandgap core
+-----------------------------------------------
+
+``bash .ci/run`` on a clean clone of commit 1ade81e, beside the lock: exit 0 in 1,719 s on 8 cores, 6,591 s of CPU in 355 ngspice runs, 135m49s user and 1m20s system for the whole run. ifcore and petwake ended SIGNOFF PASS, and the three circuit and logic faults and the layout fault were caught (ptat_resistor_length by drift at 262 to 394 ppm/C; threshold_mirror_width by ber at 2.4e-3 at ff_hot). pd_current took 79 s at its 100 ps step against 288 s at 10 ps. power took 216 s, detect 584 to 622 s a corner, wake 864 s and ramp 664 s. The bigger bandgap core cost no visible time in the whole-macro benches.
 

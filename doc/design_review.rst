@@ -176,7 +176,7 @@ The architecture was reviewed before any circuit work by reviewers who had no pa
      - serious
      - CI did not fit its budget: 12,227 s of CPU and 2,482 s on 8 cores, with the model bench and its planted fault taking most of what lay outside ngspice.
      - The model decides both offset signs from one harness run (9 harness runs a level instead of 18), and chain.sp runs 0.25 us instead of 0.4 us. Each bench's length and step were then set by convergence runs (design notes, Cutting the CI run to its budget): response, detect and wake step at 136 ps, if_gain's tones start at 0.5 us, quiet runs 0.3 us, threshold steps at 1.4 ns, and ramp runs gear at 1e-3 with 1 Tohm to ground at every node. signoff runs six benches at a time on eight cores, because eight cost 25 to 55% more CPU a run for 9% more throughput.
-     - ``.ci/run`` prints the CPU of every ngspice run, their sum and the CPU of the whole run. The CI run of commit 2c34db9 took 33 minutes on 8 cores, 7,484 s of ngspice CPU and 2.54 CPU-hours for the whole run, against 70 minutes and 6.7 CPU-hours for commit daad5db.
+     - ``.ci/run`` prints the CPU of every ngspice run, their sum and the CPU of the whole run. The CI run of commit 2c34db9 took 33 minutes on 8 cores, 7,484 s of ngspice CPU and 2.54 CPU-hours for the whole run, against 70 minutes and 6.7 CPU-hours for commit daad5db. The CI run of commit 1ade81e took 29 minutes, 6,591 s of ngspice CPU and 2.29 CPU-hours.
    * - 29
      - serious
      - With PTAT tails the stage gain spread 13.3 / 12.7 / 11.9 dB over ss_cold / tt / ff_hot, 5.3 dB over four stages, so the most noise came at ss_cold and the least signal at ff_hot.
@@ -191,7 +191,7 @@ The architecture was reviewed before any circuit work by reviewers who had no pa
      - serious
      - A split made by pushing and pulling currents at the two replica gates moves the common mode, which sig - ref follows, and the pushing device has no headroom at 1.08 V, -40 C.
      - A two-segment rppd string hangs from the gate bias with one sink; the replica gates sit at its ends and the signal gates are biased from its midpoint. vb sources the string current from its own PMOS copy of the reference, so vb does not move with it.
-     - The threshold bench prints every headroom of envdet's operating point and bbamp's first tail (row ``threshold_headroom``, at least 30 mV in every one of 20 samples at every corner; least 31.6 mV at ss_cold sample 2 in the CI run of commit 2c34db9) and the crossing over the same samples.
+     - The threshold bench prints every headroom of envdet's operating point and bbamp's first tail (row ``threshold_headroom``, at least 30 mV in every one of 20 samples at every corner; least 54.7 mV at ss_cold sample 17 in the CI run of commit 1ade81e) and the crossing over the same samples.
    * - 32
      - serious
      - The threshold amplitude carries the spread of vref and of the reference mirror (a single 2.25/4 um finger), raised to about the power 1.7 through the detector law.

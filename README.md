@@ -12,31 +12,31 @@ petwake is a hard macro for IHP SG13G2: a 915 MHz subsampling wake-up receiver f
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of commit 2c34db9 ("CI run": 1,999 s (33 minutes) on 8 cores, 7,484 s of CPU in 355 ngspice runs and 2.54 CPU-hours (150m57s user, 1m39s system) for the whole run, with the model's harness, the flow and the runs of the planted faults), with the drawn core extracted in every chain bench ("extracted"), or from the schematic where the bench holds no part of the core. signoff's table calls the petwake rows "on the schematic" because the other blocks are schematics; the run folders' cells.spice show the extracted ifcore. That run ended SIGNOFF PASS for ifcore and for petwake, with every planted fault caught. A second run on commit 1b35eda, which changed only documents and records, took 1,850 s on 8 cores and 2.32 CPU-hours (137m52s user, 1m35s system, 6,887 s in ngspice) and ended the same way. The stretch rows are missed (`signoff/pending`).
+The figures below come from one run of `bash .ci/run` on a clean clone of commit 1ade81e ("CI run": 1,719 s (29 minutes) on 8 cores, 6,591 s of CPU in 355 ngspice runs and 2.29 CPU-hours (135m49s user, 1m20s system) for the whole run, with the model's harness, the flow and the runs of the planted faults), with the drawn core extracted in every chain bench ("extracted"), or from the schematic where the bench holds no part of the core. signoff's table calls the petwake rows "on the schematic" because the other blocks are schematics; the run folders' cells.spice show the extracted ifcore. That run ended SIGNOFF PASS for ifcore and for petwake, with every planted fault caught. The stretch rows are missed (`signoff/pending`).
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
 | ber | at most 1e-3 | 1.5e-4 / 1.5e-4 / 1.5e-4 (no error in 36 counts of 20,000 bits) | tt / ss_cold / ff_hot | model; offset at +-3 sigma, see the design notes |
-| ber_66 (stretch) | at most 1e-3 | 1.5e-4 / 0.43 / 0.14, missed | tt / ss_cold / ff_hot | model |
-| model_gain | at most 1.5 dB | 0.78 / 0.47 / 0.91 dB | tt / ss_cold / ff_hot | model against extracted |
-| rise | at most 0.8 us | 0.140 / 0.222 / 0.140 us | tt / ss_cold / ff_hot | extracted |
+| ber_66 (stretch) | at most 1e-3 | 1.5e-4 / 1.5e-4 / 0.082, missed | tt / ss_cold / ff_hot | model |
+| model_gain | at most 1.5 dB | 0.65 / 0.09 / 0.75 dB | tt / ss_cold / ff_hot | model against extracted |
+| rise | at most 0.8 us | 0.140 / 0.140 / 0.140 us | tt / ss_cold / ff_hot | extracted |
 | fall | at most 0.8 us | 0.371 / 0.371 / 0.371 us | tt / ss_cold / ff_hot | extracted |
-| if_gain | at least 34 dB | 37.67 / 35.12 / 37.32 dB | tt / ss_cold / ff_hot (90 MHz) | extracted |
+| if_gain | at least 34 dB | 37.51 / 36.26 / 37.45 dB | tt / ss_cold / ff_hot (90 MHz) | extracted |
 | receive | 0 errors | 0 errors at every corner | tt / ss_cold / ff_hot | extracted |
 | wake_receive | 0 errors | 0 errors (received 1 then 0) | tt | extracted |
-| active_power | at most 750 uW | 735.1 uW | tt | extracted |
-| pd_current | at most 200 nA | 92.8 nA | ff_hot | extracted |
-| pd_current_stretch (stretch) | at most 50 nA | 92.8 nA, missed | ff_hot | extracted |
-| vref_settle | at most 3 us | 1.77 us | ss_cold | schematic |
-| drift | at most 150 ppm/C | 122.4 ppm/C | ff_hot, sample 19 of 20 | schematic |
-| bandgap_loop | at least 45 deg | 76.2 deg | ss_cold | schematic |
-| bandgap_startup | at most 5 us | 3.24 us | ss_cold | schematic |
+| active_power | at most 750 uW | 736.6 uW | tt | extracted |
+| pd_current | at most 200 nA | 131.3 nA (integrated supply charge) | ff_hot | extracted |
+| pd_current_stretch (stretch) | at most 50 nA | 131.3 nA, missed | ff_hot | extracted |
+| vref_settle | at most 3 us | 1.67 us | ss_cold | schematic |
+| drift | at most 150 ppm/C | 88.2 ppm/C | ff_hot, sample 16 of 20 | schematic |
+| bandgap_loop | at least 45 deg | 58.8 deg | ss_cold | schematic |
+| bandgap_startup | at most 5 us | 3.11 us | ss_cold | schematic |
 | logic_bench | 0 failures | 0 failures | 192, 195 and 198 MHz clocks | RTL |
 | logic_reset | 0 unknowns | 0 unknowns | 195 MHz clock | RTL and gate netlist |
 | flow_setup, flow_hold | at least 0 ns | 2.650 / 0.128 ns | worst of slow and fast, 5% derate | routed logic |
 | flow_violations | 0 | 0 | | routed logic |
 
-The project adds rows of its own. Over the drift row's 20 mismatch samples at every corner, vref settles within 1.84 us of enable (`vref_settle_mismatch`) and within 3.30 us of the start of a supply ramp (`startup_mismatch`). The no-signal margin at the comparator input (`quiet`, 10 samples, mean less 3 sigma) is 75.7 / 83.5 / 64.9 mV at tt / ss_cold / ff_hot (extracted core). The fs tone at IF4, read before the RF starts (`fs_feedthrough`, at least 22 dB below the least -60 dBm IF), lies 31.7 / 40.5 / 23.6 dB below. The replica threshold stands for an IF4 tone of 109 to 148 mV peak within 3 sigma of 20 samples at every corner (`threshold_low` at least 85 mV, `threshold_high` at most 158 mV), and envdet's operating point keeps at least 31.6 mV of headroom in every sample (`threshold_headroom`, at least 30 mV). Through a 2 us supply ramp with en high, data stays under 17.5 mV (`ramp_data_low`, at most 0.1 V, tt). The drawn core passes DRC and LVS, and `signoff run signoff/ifcore.toml` ends SIGNOFF PASS in the same CI run, with if_gain 37.67 / 35.11 / 37.32 dB. The sweep of `sims/ber_sweep.csv` (model, cells of commit daad5db) holds 1.5e-4 (no error) from -64 to -56 dBm at every corner. Outside CI, `make crossings` (commit 123160d) finds ber missed at ss, 1.08 V, -40 C with best-case passives (1.5e-3) and model_gain at 1.62 dB at ss, 1.32 V, -40 C. Open items, with their reasons, are in `signoff/pending`.
+The project adds rows of its own. Over the drift row's 20 mismatch samples at every corner, vref settles within 1.79 us of enable (`vref_settle_mismatch`) and within 3.23 us of the start of a supply ramp (`startup_mismatch`). The no-signal margin at the comparator input (`quiet`, 10 samples, mean less 3 sigma) is 71.1 / 73.5 / 62.2 mV at tt / ss_cold / ff_hot (extracted core). The fs tone at IF4, read before the RF starts (`fs_feedthrough`, at least 22 dB below the least -60 dBm IF), lies 31.2 / 40.3 / 24.2 dB below. The replica threshold stands for an IF4 tone of 107 to 146 mV peak within 3 sigma of 20 samples at every corner (`threshold_low` at least 85 mV, `threshold_high` at most 158 mV), and envdet's operating point keeps at least 54.7 mV of headroom in every sample (`threshold_headroom`, at least 30 mV). Through a 2 us supply ramp with en high, data stays under 17.5 mV (`ramp_data_low`, at most 0.1 V, tt). The drawn core passes DRC and LVS, and `signoff run signoff/ifcore.toml` ends SIGNOFF PASS in the same CI run, with if_gain 37.51 / 36.22 / 37.44 dB. Outside CI, `make crossings` (commit 45ef939) meets every row at the four crossings of the specification's ranges, with ber at 2.4e-4 or better, drift at 116.1 ppm/C or better and model_gain at 1.11 dB or better, and `make records` regenerates the mismatch records that the model reads. Open items, with their reasons, are in `signoff/pending`.
 
 The datasheet is `doc/datasheet.rst`.
 
@@ -81,7 +81,7 @@ make test    # builds the logic views and the core's GDS, runs the pytest tests 
 
 `make model` builds the real-number model of the chain with its control logic under Verilator into `build/model/petwake_model`, and `python3 scripts/ber.py run --harness build/model/petwake_model --params FILE --out DIR` counts its errors over the nine pairs of RF and clock frequency (see the design notes, Real-number model). The command bench `model` (`scripts/model_bench.py`, decks in `benches/model/`) gives the model's parameters from block runs at each corner and counts its errors, about 9 CPU-minutes a corner (`signoff sim signoff/petwake.toml model --corner tt`). `make ber-sweep` runs it at the three corners and then counts the model from -72 to -56 dBm into `sims/ber_sweep.csv`.
 
-`make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and passives against transistors) from `sims/crossings.toml`, and records every figure in `sims/crossings.csv`. `make logic-bench` runs the control logic's self-checking testbench and its reset test in Icarus (a few seconds). `make flow` takes the control logic through the kit's stock OpenROAD flow to detailed routing in `build/flow` and prints its worst slack and violation count (about 2.5 CPU-minutes). `make layout` draws `build/gds/ifcore.gds`, and `make layout-image` renders `doc/ifcore_layout.png` from it.
+`make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and passives against transistors) from `sims/crossings.toml`, and records every figure in `sims/crossings.csv`. `make records` runs quiet (with the sampling clock running and stopped), drift and the model bench at the three corners and writes the model's mismatch records `benches/model/quiet_spread.toml` and `benches/model/vref_spread.toml`, and `sims/quiet_split.csv`, with `scripts/spread_record.py`; a change of the cells needs it. `make logic-bench` runs the control logic's self-checking testbench and its reset test in Icarus (a few seconds). `make flow` takes the control logic through the kit's stock OpenROAD flow to detailed routing in `build/flow` and prints its worst slack and violation count (about 2.5 CPU-minutes). `make layout` draws `build/gds/ifcore.gds`, and `make layout-image` renders `doc/ifcore_layout.png` from it.
 
 `make plots` draws the datasheet's figures into doc/ from their own runs in `build/plots` (see the datasheet for each run). Its last step, `make plot-ber`, reads `sims/ber_sweep.csv` from `make ber-sweep` and fails while that file is missing. The figures are not part of CI.
 
