@@ -60,21 +60,21 @@ Operation
 Receive
 ~~~~~~~
 
-With en high and the bias good, the chain runs continuously. The comparator decides on the rising edge of clk_cmp (fs / 16, about 12 MHz) and the logic takes the decision into data on the falling edge, half a clk_cmp period later. A -50 dBm burst at 915 MHz sets data high 0.14 to 0.22 us after the burst starts, and data falls 0.37 us after the burst ends (extracted core in the chain, every corner). At 200 kbps a bit lasts 5 us, so data should be read at the bit centre.
+With en high and the bias good, the chain runs continuously. The comparator decides on the rising edge of clk_cmp (fs / 16, about 12 MHz) and the logic takes the decision into data on the falling edge, half a clk_cmp period later. A -50 dBm burst at 915 MHz sets data high 0.14 us after the burst starts, and data falls 0.37 us after the burst ends (extracted core in the chain, every corner). At 200 kbps a bit lasts 5 us, so data should be read at the bit centre.
 
 .. figure:: response.png
    :alt: RF at the sampler, detector output, baseband output and data around a 1 us burst
 
-   Response to a 1 us burst of -50 dBm at 915 MHz at tt, from settled bias with the control logic co-simulated in Icarus. The run is ``benches/response.sp`` from ``signoff sim signoff/petwake.toml response --corner tt``, repeated from a copy of its run folder to write the waveforms (``make plot-response`` on commit 123160d, with the bench's trap at reltol 1e-2 and 136 ps maximum step, at which the detector level reads up to about 2 dB low), with the extracted ifcore and the other blocks as schematics. The top trace is the largest value of rf_p - rf_n in each 10 ns. data rises 0.140 us after the burst starts and falls 0.371 us after it ends, as the bench itself measures.
+   Response to a 1 us burst of -50 dBm at 915 MHz at tt, from settled bias with the control logic co-simulated in Icarus. The run is ``benches/response.sp`` from ``signoff sim signoff/petwake.toml response --corner tt``, repeated from a copy of its run folder to write the waveforms (``make plot-response`` on commit 6bbce15, with the bench's trap at reltol 1e-2 and 136 ps maximum step, at which the detector level reads up to about 2 dB low), with the extracted ifcore and the other blocks as schematics. The top trace is the largest value of rf_p - rf_n in each 10 ns. data rises 0.140 us after the burst starts and falls 0.371 us after it ends, as the bench itself measures.
 
 The RF level at the sampler pins is about 3 mV peak at -60 dBm through the match, and with three -60 dBm tones at once the chain gives 36.3 to 37.5 dB from there to IF4 at 90 MHz IF (if_gain, CI run of commit 1ade81e). The threshold is a replica of the detector: envdet's second pair sees a DC split of 78 mV from a reference current through an rppd string, which stands for an IF4 tone of about 125 mV peak at every corner (threshold bench), so sig - ref changes sign there and bbamp and the comparator only decide its sign. It sits between the weakest -60 dBm detector level and the no-signal level, which holds the detected noise, the clock feedthrough and the offsets of envdet, bbamp and the comparator.
 
 .. figure:: if_gain.png
    :alt: gain from the sampler input to IF4 against IF at tt, ss_cold and ff_hot
 
-   Gain from the sampler input (rf_p - rf_n) to IF4 (if_p - if_n) at tt, ss_cold and ff_hot, with the extracted ifcore and the other blocks as schematics. The curves come from ``benches/plots/if_sweep.sp``, the circuit of the if_gain bench driven by 18 tones of -78 dBm each from 880 to 965 MHz and read by a Fourier transform over the last 200 ns of a 1.5 us transient (``make plot-if-gain`` on commit 123160d). The squares are the if_gain bench itself at the same corners (``signoff sim signoff/petwake.toml if_gain``, three tones of -60 dBm), the run that the if_gain row judges. The shaded band is the IF range of 902 to 928 MHz with clocks of 192 to 198 MHz.
+   Gain from the sampler input (rf_p - rf_n) to IF4 (if_p - if_n) at tt, ss_cold and ff_hot, with the extracted ifcore and the other blocks as schematics. The curves come from ``benches/plots/if_sweep.sp``, the circuit of the if_gain bench driven by 18 tones of -78 dBm each from 880 to 965 MHz and read by a Fourier transform over the last 200 ns of a 1.5 us transient (``make plot-if-gain`` on commit 6bbce15). The squares are the if_gain bench itself at the same corners (``signoff sim signoff/petwake.toml if_gain``, three tones of -60 dBm), the run that the if_gain row judges. The shaded band is the IF range of 902 to 928 MHz with clocks of 192 to 198 MHz.
 
-The curves lie 2.4 to 3.6 dB above the bench's points (at tt 44.07 / 43.00 / 40.91 dB at 30 / 60 / 90 MHz against 41.10 / 40.28 / 37.67 dB), because the gain of the chain falls with level: the if_gain row is a large-signal figure, three -60 dBm tones at once. Within the IF range the small-signal gain is lowest at 85 MHz, the last point inside it: 41.37, 38.53 and 41.26 dB at tt, ss_cold and ff_hot. The small-signal curve at ss_cold lies about 2.8 dB under tt at 30 MHz, and the bench's points 3.1 dB under at 30 MHz and 2.6 dB under at 90 MHz.
+The curves lie 2.4 to 4.3 dB above the bench's points (at tt 44.42 / 43.23 / 40.89 dB at 30 / 60 / 90 MHz against 41.48 / 40.33 / 37.51 dB), because the gain of the chain falls with level: the if_gain row is a large-signal figure, three -60 dBm tones at once. Within the IF range the small-signal gain is lowest at 85 MHz, the last point inside it: 41.43, 40.29 and 41.42 dB at tt, ss_cold and ff_hot. The small-signal curve at ss_cold lies about 1.3 dB under tt at 30 MHz, and the bench's points 2.7 dB under at 30 MHz and 1.3 dB under at 90 MHz, where IF4 compresses the three tones.
 
 Power-down
 ~~~~~~~~~~
@@ -329,9 +329,9 @@ Reference over temperature
 .. figure:: vref_temperature.png
    :alt: vref against temperature at tt, ss_cold and ff_hot
 
-   vref from -40 to 85 C at the process, supply and passives of each corner, without mismatch. The curves are the temperature sweeps of ``benches/drift.sp`` from ``signoff sim signoff/petwake.toml drift --corner tt,ss_cold,ff_hot --samples 0``, repeated from copies of the run folders to write them (``make plot-vref`` on commit 123160d), on the bandgap schematic.
+   vref from -40 to 85 C at the process, supply and passives of each corner, without mismatch. The curves are the temperature sweeps of ``benches/drift.sp`` from ``signoff sim signoff/petwake.toml drift --corner tt,ss_cold,ff_hot --samples 0``, repeated from copies of the run folders to write them (``make plot-vref`` on commit 6bbce15), on the bandgap schematic.
 
-Without mismatch the box-method drift is 3.6, 7.1 and 16.7 ppm/C at tt, ss_cold and ff_hot. The drift row is judged over 20 mismatch samples, where the worst sample reaches 88.2 ppm/C (table above), so the curves show the shape of the nominal reference and not its spread.
+Without mismatch the box-method drift is 3.1, 1.8 and 8.4 ppm/C at tt, ss_cold and ff_hot. The drift row is judged over 20 mismatch samples, where the worst sample reaches 88.2 ppm/C (table above), so the curves show the shape of the nominal reference and not its spread.
 
 Control logic
 ~~~~~~~~~~~~~
