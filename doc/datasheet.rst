@@ -319,9 +319,9 @@ The bit error rate rows (ber at -60 dBm, ber_66 at -66 dBm) and the model's gain
 .. figure:: ber.png
    :alt: bit error rate against input level at tt, ss_cold and ff_hot
 
-   Bit error rate of the model against the input level at tt, ss_cold and ff_hot (``sims/ber_sweep.csv``, counted by ``scripts/ber_sweep.py`` on the parameter sets of the model bench on the cells of commit daad5db, drawn by ``make plot-ber``). The triangles are the largest 95% upper bound over the nine pairs of RF and clock frequency, both offset signs, and steady and first bits, 20,000 bits each. The dots are the errors over all bits of that level. With no error in 20,000 bits the bound is 1.5e-4.
+   Bit error rate of the model against the input level at tt, ss_cold and ff_hot (``sims/ber_sweep.csv``, counted by ``scripts/ber_sweep.py`` on the parameter sets of the model bench on the cells of commit eadda12, drawn by ``make plot-ber``). The triangles are the largest 95% upper bound over the nine pairs of RF and clock frequency, both offset signs, and steady and first bits, 20,000 bits each. The dots are the errors over all bits of that level. With no error in 20,000 bits the bound is 1.5e-4.
 
-Every corner holds 1e-3 down to -64 dBm, 4 dB below the row's level. Below that the first bit of the weakest pair (902 MHz RF at a 198 MHz clock, 88 MHz IF) is missed at -3 sigma of offset, at -66 dBm at ss_cold and ff_hot and at -68 dBm at tt, so the stretch row ber_66 is missed at ss_cold and ff_hot.
+Every corner holds 1e-3 down to -64 dBm, 4 dB below the row's level, and tt and ss_cold down to -66 dBm. Below that the first bit of the weakest pair (902 MHz RF, 88 MHz IF) is missed at -3 sigma of offset, at -66 dBm at ff_hot (8.2e-2) and at -68 dBm at tt and ss_cold, so the stretch row ber_66 is missed at ff_hot.
 
 Reference over temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -1845,3 +1845,4 @@ CI run on the new sampler bias and bandgap core
 
 ``bash .ci/run`` on a clean clone of commit 1ade81e, beside the lock: exit 0 in 1,719 s on 8 cores, 6,591 s of CPU in 355 ngspice runs, 135m49s user and 1m20s system for the whole run. ifcore and petwake ended SIGNOFF PASS, and the three circuit and logic faults and the layout fault were caught (ptat_resistor_length by drift at 262 to 394 ppm/C; threshold_mirror_width by ber at 2.4e-3 at ff_hot). pd_current took 79 s at its 100 ps step against 288 s at 10 ps. power took 216 s, detect 584 to 622 s a corner, wake 864 s and ramp 664 s. The bigger bandgap core cost no visible time in the whole-macro benches.
 
+``make ber-sweep`` on the same cells (``sims/ber_sweep.csv``, commit eadda12) holds 1e-3 down to -64 dBm at every corner and down to -66 dBm at tt and ss_cold, where it stopped at -64 dBm at ss_cold and ff_hot before; -66 dBm at ff_hot reads 8.2e-2.
