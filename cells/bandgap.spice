@@ -22,7 +22,7 @@ XMpb core_b gate_core vdd vdd sg13_lv_pmos w=6u l=4u ng=1
 * The kit draws one 10 % area spread per HBT instance whatever its Nx or emitter size.
 * The area ratio therefore comes from Nx, and the matching from the number of instances.
 * Q2 has twice the instances of Q1, for a ratio of 20. Against ln(20) the area spread moves the PTAT voltage less than
-* against ln(10), and this beat eight Nx=10 instances for Q2 in the drift over mismatch.
+* against ln(10).
 XQ1a core_a core_a vss vss npn13G2 Nx=1 selft=0 $ 8 units
 XQ1b core_a core_a vss vss npn13G2 Nx=1 selft=0
 XQ1c core_a core_a vss vss npn13G2 Nx=1 selft=0

@@ -5,7 +5,11 @@ import math
 import re
 import statistics
 import sys
+import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from model_bench import BenchError, parse_values  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -18,19 +22,10 @@ CROSSINGS = {
 }
 
 SAMPLE_FOLDER = re.compile(r"^(?P<corner>[a-z_][a-z0-9_.]*)_sample_(?P<sample>\d+)$")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class RecordError(Exception):
     pass
-
-
-def read_figure(log, name):
-    """The one value of `name = number` in a run log."""
-    found = re.findall(rf"^{re.escape(name)} = ({NUMBER})\s*$", log.read_text(), re.M)
-    if len(found) != 1:
-        raise RecordError(f"{log}: {len(found)} lines of {name}, expected one")
-    return float(found[0])
 
 
 def sample_figures(bench_folder, corner, names, setting=""):
@@ -46,7 +41,10 @@ def sample_figures(bench_folder, corner, names, setting=""):
         log = folder / "run.log"
         if not log.is_file():
             raise RecordError(f"{folder}: no run.log")
-        samples[int(match["sample"])] = {name: read_figure(log, name) for name in names}
+        try:
+            samples[int(match["sample"])] = parse_values(log.read_text(), names, log)
+        except BenchError as error:
+            raise RecordError(str(error)) from None
     if len(samples) < 2:
         raise RecordError(f"{bench_folder}: {len(samples)} samples at {corner}, a spread needs at least two")
     return samples
@@ -55,12 +53,14 @@ def sample_figures(bench_folder, corner, names, setting=""):
 def bbamp_gain(model_folder, corner):
     """bbamp's gain from the model bench's parameters at the corner."""
     path = Path(model_folder) / corner / "parameters.toml"
-    if not path.is_file():
-        raise RecordError(f"{path}: missing")
-    found = re.findall(rf"^bbamp_gain = ({NUMBER})\s*$", path.read_text(), re.M)
-    if len(found) != 1 or float(found[0]) <= 0:
+    try:
+        with open(path, "rb") as handle:
+            gain = tomllib.load(handle).get("bbamp_gain")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RecordError(f"{path}: {error}") from None
+    if isinstance(gain, bool) or not isinstance(gain, (int, float)) or not gain > 0:
         raise RecordError(f"{path}: no positive bbamp_gain")
-    return float(found[0])
+    return float(gain)
 
 
 def quiet_sigma(samples, gain):

@@ -75,17 +75,15 @@ def test_other_corners_are_not_read(tmp_path):
     assert sigma_of(text, "ss_cold", "sigma_v") < 2e-3
 
 
-def test_two_values_in_a_log_fail(tmp_path):
+@pytest.mark.parametrize("log", [
+    "detected_mv = 1.0\ndetected_mv = 2.0\ncomparator_offset_mv = 1\n",   # printed twice
+    "detected_mv = nan\ncomparator_offset_mv = 1\n",                     # not finite
+    "detected_mv = 1.0x\ncomparator_offset_mv = 1\n",                    # garbled
+    "comparator_offset_mv = 1\n",                                        # missing
+])
+def test_bad_log_fails(tmp_path, log):
     quiet, model = quiet_tree(tmp_path)
-    log = quiet / "tt_sample_1" / "run.log"
-    log.write_text(log.read_text() + "detected_mv = 2.0\n")
-    with pytest.raises(spread_record.RecordError):
-        spread_record.quiet_record(quiet, model, "x")
-
-
-def test_garbled_value_fails(tmp_path):
-    quiet, model = quiet_tree(tmp_path)
-    (quiet / "tt_sample_2" / "run.log").write_text("detected_mv = nan\ncomparator_offset_mv = 1\n")
+    (quiet / "tt_sample_2" / "run.log").write_text(log)
     with pytest.raises(spread_record.RecordError):
         spread_record.quiet_record(quiet, model, "x")
 
