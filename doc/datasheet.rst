@@ -60,12 +60,12 @@ Operation
 Receive
 ~~~~~~~
 
-With en high and the bias good, the chain runs continuously. The comparator decides on the rising edge of clk_cmp (fs / 16, about 12 MHz) and the logic takes the decision into data on the falling edge, half a clk_cmp period later. A -50 dBm burst at 915 MHz sets data high 0.14 us after the burst starts, and data falls 0.37 us after the burst ends (extracted core in the chain, every corner). At 200 kbps a bit lasts 5 us, so data should be read at the bit centre.
+With en high and the bias good, the chain runs continuously. The comparator decides on the rising edge of clk_cmp (fs / 16, about 12 MHz) and the logic takes the decision into data on the falling edge, half a clk_cmp period later. A -50 dBm burst at 915 MHz sets data high 0.14 us after the burst starts, and data falls 0.37 us after the burst ends (extracted core in the chain, every corner). These figures are for the response bench's timing of the burst against clk_cmp, which is the same at every corner; with another timing either edge of data can come up to one clk_cmp period (about 82 ns) later. At 200 kbps a bit lasts 5 us, so data should be read at the bit centre.
 
 .. figure:: response.png
    :alt: RF at the sampler, detector output, baseband output and data around a 1 us burst
 
-   Response to a 1 us burst of -50 dBm at 915 MHz at tt, from settled bias with the control logic co-simulated in Icarus. The run is ``benches/response.sp`` from ``signoff sim signoff/petwake.toml response --corner tt``, repeated from a copy of its run folder to write the waveforms (``make plot-response`` on commit 6bbce15, with the bench's trap at reltol 1e-2 and 136 ps maximum step, at which the detector level reads up to about 2 dB low), with the extracted ifcore and the other blocks as schematics. The top trace is the largest value of rf_p - rf_n in each 10 ns. data rises 0.140 us after the burst starts and falls 0.371 us after it ends, as the bench itself measures.
+   Response to a 1 us burst of -50 dBm at 915 MHz at tt, from settled bias with the control logic co-simulated in Icarus. The run is ``benches/response.sp`` from ``signoff sim signoff/petwake.toml response --corner tt``, repeated from a copy of its run folder to write the waveforms (``make plot-response`` on commit 6bbce15, with the bench's trap at reltol 1e-2 and 136 ps maximum step, at which the detector level reads up to about 2 dB low), with the extracted ifcore and the other blocks as schematics. The top trace is the largest value of rf_p - rf_n in each 10 ns. data rises 0.140 us after the burst starts and falls 0.371 us after it ends, as the bench itself measures, at the bench's timing of the burst against clk_cmp; with another timing either edge can come up to one clk_cmp period later.
 
 The RF level at the sampler pins is about 3 mV peak at -60 dBm through the match, and with three -60 dBm tones at once the chain gives 36.3 to 37.5 dB from there to IF4 at 90 MHz IF (if_gain, CI run of commit 1ade81e). The threshold is a replica of the detector: envdet's second pair sees a DC split of 78 mV from a reference current through an rppd string, which stands for an IF4 tone of about 125 mV peak at every corner (threshold bench), so sig - ref changes sign there and bbamp and the comparator only decide its sign. It sits between the weakest -60 dBm detector level and the no-signal level, which holds the detected noise, the clock feedthrough and the offsets of envdet, bbamp and the comparator.
 
@@ -84,7 +84,7 @@ With en low the clock is gated at the input of clkbuf, the bandgap and every bia
 Start-up
 ~~~~~~~~
 
-After en rises, the bandgap starts and ready rises once the core current passes about 80% of its settled value. ready and en release the logic's reset through two flip-flops on clk_g, and data is then held low for 13 clk_cmp periods (1.05 to 1.08 us at 198 to 192 MHz). vref is within 1% of its settled value 1.77 us after enable at ss_cold, so data is valid well within the 5 us allowed. The same sequence runs when vdd ramps with en already high.
+After en rises, the bandgap starts and ready rises once the core current passes about 80% of its settled value. ready and en release the logic's reset through two flip-flops on clk_g, and data is then held low for 13 clk_cmp periods (1.05 to 1.08 us at 198 to 192 MHz). For the bandgap alone with lumped loads (the enable bench, each RF pin 0.5 pF behind its 100 kohm bias resistor), vref is within 1% of its settled value 1.67 us after enable at ss_cold. In the macro vref settles later, because each RF pin with its DC block charges from vcm through 100 kohm. The wake bench runs the macro, with the logic co-simulated, from en at tt, and receives its bits after the 5 us wake-up with no error. The same sequence runs when vdd ramps with en already high.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +93,7 @@ After en rises, the bandgap starts and ready rises once the core current passes 
      - Time after en rises
      - Run
    * - vref within 1% of its settled value
-     - 1.67 us at most (ss_cold), 1.79 us over 20 mismatch samples
+     - 1.67 us at most (ss_cold), 1.79 us over 20 mismatch samples, for the bandgap alone with lumped loads; later in the macro, as the RF pins and their DC blocks charge from vcm through 100 kohm
      - CI run of commit 1ade81e, schematic
    * - data hold-off ends
      - about 1.1 us after ready rises
@@ -138,14 +138,14 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives and HBT worst
      - 0.75 dB
      - 0.75 dB
      - model against extracted
-   * - rise, -50 dBm burst
+   * - rise, -50 dBm burst, at the bench's burst timing against clk_cmp; at another timing up to one clk_cmp period later
      - at most 0.8 us
      - 0.140 us
      - 0.140 us
      - 0.140 us
      - 0.660 us
      - extracted
-   * - fall, -50 dBm burst
+   * - fall, -50 dBm burst, at the bench's burst timing against clk_cmp; at another timing up to one clk_cmp period later
      - at most 0.8 us
      - 0.371 us
      - 0.371 us
@@ -194,7 +194,7 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives and HBT worst
      - 131.3 nA
      - missed
      - extracted
-   * - vref_settle, from enable
+   * - vref_settle, from enable, bandgap alone with lumped loads; later in the macro, as the RF pins and their DC blocks charge from vcm through 100 kohm
      - at most 3 us
      - 1.42 us
      - 1.67 us
@@ -257,7 +257,7 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives and HBT worst
      - 
      - met
      - routed logic
-   * - vref_settle_mismatch (project), worst of 20 samples
+   * - vref_settle_mismatch (project), worst of 20 samples, bandgap alone with lumped loads; later in the macro, as the RF pins and their DC blocks charge from vcm through 100 kohm
      - at most 3 us
      - 1.48 us
      - 1.79 us

@@ -202,3 +202,8 @@ The architecture was reviewed before any circuit work by reviewers who had no pa
      - quiet's spread over mismatch was 1.5 times the area estimate of offset, and one sample once carried 72 mV of fs at IF4.
      - quiet prints the fs component at IF4 (``fs_if4_mv``) for every sample. The model takes the larger of the area estimate and quiet's measured spread at the decision (envdet's detected level and the comparator's trip point, ``benches/model/quiet_spread.toml``), 3.4 to 3.5 mV at 3 sigma. quiet's margin itself is not used, because at rest bbamp's second stage is steered fully to one side and the margin follows that stage's tail current, which moves no decision.
      - Project row ``quiet`` at every corner, and at the four crossings in ``make crossings``. ``make records`` runs quiet with the sampling clock stopped as well and writes ``sims/quiet_split.csv`` and the model's records (design notes, Mismatch records of the model).
+   * - 34
+     - minor
+     - The documents gave vref_settle and the rise and fall figures as the macro's.
+     - Each figure names its conditions: bandgap alone with lumped loads; the response bench's burst timing against clk_cmp.
+     - No run; documents only.

@@ -19,15 +19,15 @@ The figures below come from one run of `bash .ci/run` on a clean clone of commit
 | ber | at most 1e-3 | 1.5e-4 / 1.5e-4 / 1.5e-4 (no error in 36 counts of 20,000 bits) | tt / ss_cold / ff_hot | model; offset at +-3 sigma, see the design notes |
 | ber_66 (stretch) | at most 1e-3 | 1.5e-4 / 1.5e-4 / 0.082, missed | tt / ss_cold / ff_hot | model |
 | model_gain | at most 1.5 dB | 0.65 / 0.09 / 0.75 dB | tt / ss_cold / ff_hot | model against extracted |
-| rise | at most 0.8 us | 0.140 / 0.140 / 0.140 us | tt / ss_cold / ff_hot | extracted |
-| fall | at most 0.8 us | 0.371 / 0.371 / 0.371 us | tt / ss_cold / ff_hot | extracted |
+| rise | at most 0.8 us | 0.140 / 0.140 / 0.140 us, at the bench's burst timing against clk_cmp; at another timing up to one clk_cmp period later | tt / ss_cold / ff_hot | extracted |
+| fall | at most 0.8 us | 0.371 / 0.371 / 0.371 us, at the bench's burst timing against clk_cmp; at another timing up to one clk_cmp period later | tt / ss_cold / ff_hot | extracted |
 | if_gain | at least 34 dB | 37.51 / 36.26 / 37.45 dB | tt / ss_cold / ff_hot (90 MHz) | extracted |
 | receive | 0 errors | 0 errors at every corner | tt / ss_cold / ff_hot | extracted |
 | wake_receive | 0 errors | 0 errors (received 1 then 0) | tt | extracted |
 | active_power | at most 750 uW | 736.6 uW | tt | extracted |
 | pd_current | at most 200 nA | 131.3 nA (integrated supply charge) | ff_hot | extracted |
 | pd_current_stretch (stretch) | at most 50 nA | 131.3 nA, missed | ff_hot | extracted |
-| vref_settle | at most 3 us | 1.67 us | ss_cold | schematic |
+| vref_settle | at most 3 us | 1.67 us, bandgap alone with lumped loads; in the macro vref settles later, as the RF pins and their DC blocks charge from vcm through 100 kohm | ss_cold | schematic |
 | drift | at most 150 ppm/C | 88.2 ppm/C | ff_hot, sample 16 of 20 | schematic |
 | bandgap_loop | at least 45 deg | 58.8 deg | ss_cold | schematic |
 | bandgap_startup | at most 5 us | 3.11 us | ss_cold | schematic |
@@ -36,7 +36,7 @@ The figures below come from one run of `bash .ci/run` on a clean clone of commit
 | flow_setup, flow_hold | at least 0 ns | 2.650 / 0.128 ns | worst of slow and fast, 5% derate | routed logic |
 | flow_violations | 0 | 0 | | routed logic |
 
-The project adds rows of its own. Over the drift row's 20 mismatch samples at every corner, vref settles within 1.79 us of enable (`vref_settle_mismatch`) and within 3.23 us of the start of a supply ramp (`startup_mismatch`). The no-signal margin at the comparator input (`quiet`, 10 samples, mean less 3 sigma) is 71.1 / 73.5 / 62.2 mV at tt / ss_cold / ff_hot (extracted core). The fs tone at IF4, read before the RF starts (`fs_feedthrough`, at least 22 dB below the least -60 dBm IF), lies 31.2 / 40.3 / 24.2 dB below. The replica threshold stands for an IF4 tone of 107 to 146 mV peak within 3 sigma of 20 samples at every corner (`threshold_low` at least 85 mV, `threshold_high` at most 158 mV), and envdet's operating point keeps at least 54.7 mV of headroom in every sample (`threshold_headroom`, at least 30 mV). Through a 2 us supply ramp with en high, data stays under 17.5 mV (`ramp_data_low`, at most 0.1 V, tt). The drawn core passes DRC and LVS, and `signoff run signoff/ifcore.toml` ends SIGNOFF PASS in the same CI run, with if_gain 37.51 / 36.22 / 37.44 dB. Outside CI, `make crossings` (commit 45ef939) meets every row at the four crossings of the specification's ranges, with ber at 2.4e-4 or better, drift at 116.1 ppm/C or better and model_gain at 1.11 dB or better, and `make records` regenerates the mismatch records that the model reads. The sweep of `sims/ber_sweep.csv` (model, commit eadda12) holds 1.5e-4 (no error) from -64 to -56 dBm at every corner and from -66 dBm at tt and ss_cold. Open items, with their reasons, are in `signoff/pending`.
+The project adds rows of its own. Over the drift row's 20 mismatch samples at every corner, the bandgap alone with lumped loads brings vref within 1% of its settled value 1.79 us after enable (`vref_settle_mismatch`) and 3.23 us after the start of a supply ramp (`startup_mismatch`); in the macro vref settles later, because the RF pins and their DC blocks charge from vcm through 100 kohm. The no-signal margin at the comparator input (`quiet`, 10 samples, mean less 3 sigma) is 71.1 / 73.5 / 62.2 mV at tt / ss_cold / ff_hot (extracted core). The fs tone at IF4, read before the RF starts (`fs_feedthrough`, at least 22 dB below the least -60 dBm IF), lies 31.2 / 40.3 / 24.2 dB below. The replica threshold stands for an IF4 tone of 107 to 146 mV peak within 3 sigma of 20 samples at every corner (`threshold_low` at least 85 mV, `threshold_high` at most 158 mV), and envdet's operating point keeps at least 54.7 mV of headroom in every sample (`threshold_headroom`, at least 30 mV). Through a 2 us supply ramp with en high, data stays under 17.5 mV (`ramp_data_low`, at most 0.1 V, tt). The drawn core passes DRC and LVS, and `signoff run signoff/ifcore.toml` ends SIGNOFF PASS in the same CI run, with if_gain 37.51 / 36.22 / 37.44 dB. Outside CI, `make crossings` (commit 45ef939) meets every row at the four crossings of the specification's ranges, with ber at 2.4e-4 or better, drift at 116.1 ppm/C or better and model_gain at 1.11 dB or better, and `make records` regenerates the mismatch records that the model reads. The sweep of `sims/ber_sweep.csv` (model, commit eadda12) holds 1.5e-4 (no error) from -64 to -56 dBm at every corner and from -66 dBm at tt and ss_cold. Open items, with their reasons, are in `signoff/pending`.
 
 The datasheet is `doc/datasheet.rst`.
 
